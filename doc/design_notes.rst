@@ -1,0 +1,101 @@
+Design notes
+============
+
+Each failure met while building the first circuit, with its cause and what was done. Figures come from
+hand runs of the block decks at the corner named, on the schematic. Open items are also on the pending list.
+
+Bias and arrays
+---------------
+
+Range mirror 7% high
+   In weak inversion the 2.5 um NMOS range mirror changed its current with drain voltage (0.42 V at the
+   input, 0.54 V at the outputs). The mirror length was raised to 6 um, which leaves 2.5%. A cascode on the
+   range mirror is the next step.
+
+Ratio error g of 5.5 to 7.5% in the 0.5 mA range
+   The single-device MSB unit gains current with drain voltage (DIBL), while the four series fingers of an
+   LSB source barely do. A sweep of VBC moved g by 1 to 2.5% per 100 mV and could not bring it under 1.35%.
+   The VBC branch current now drops to about 40% in the 0.5 mA range, which gives g of 1.6 to 3.5% in that
+   range (0.8% at tt in the 2 mA range, 1.4% at fast). Still open: the budget is +-1%, and at the fast
+   corner in the 0.5 mA range the MSB 512 correction (-512 g) passes the +-16 LSB limit.
+
+VBN diode cascode in triode at the fast corner, 0.5 mA
+   VBN is only 0.31 V there, below the cascode's source plus its Vdsat, so the unit current reads 10 to 17%
+   high. Still open: the diode needs its own lower cascode bias.
+
+Switch drivers
+--------------
+
+Edges into MSB 512 too slow
+   Two PMOS in series and a weak output stage drove 0.55 pF of switch gates in about 240 ps. The enable and
+   data PMOS were widened, which gave 134 to 181 ps at tt.
+
+SP and SN could both be off on one edge
+   D and its inverse are skewed, so one of the two transitions broke before it made, which collapses the
+   switch common source. An interlock NMOS in the pull-down of SN (and SB), gated by SP (SA), makes both
+   transitions cross at 0.87 to 0.99 V.
+
+Calibration mirror and comparator
+---------------------------------
+
+Common-mode loop oscillation at 1 mA
+   An integrating common-mode feedback node in series with the saturating input loop made two integrators
+   and a 25 ns oscillation. The loop was replaced by a diode and a cross-coupled pair that take the common
+   mode directly.
+
+Every decision at 1 mA went one way
+   On release only one side of the output stage moved, and its gate-drain capacitance kicked one input by
+   about 1 mV, more than the signal. Both output nodes are now pulled up in reset, so the kick is common.
+
+Copy ratio drift of about 1%
+   The sense-bias sinks changed current with drain voltage. Longer sinks (2 um) leave -0.4 to -1% over
+   20 uA to 1.1 mA.
+
+Copy cascode regulation
+   A common-gate sense device held the copy drain 14 to 18 mV off the CALA level, with ratio errors up to
+   23%. A small two-stage amplifier per side now holds it within 1 mV.
+
+Reset switch too weak at the slow corner
+   A switch between INA and INB, near mid supply at 1.08 V and -40 C, left the inputs 0.2 V apart. The reset
+   now opens the ground of the cross-coupled pair instead.
+
+Decisions at 1 mA follow the previous one (open)
+   After a step of the routed currents the mirror's input loop has not settled when the strobe rises: the
+   two sides still differ by about 1 mV 14 ns after a 31 uA step, a few uA of error against a 0.1 uA signal.
+   The diode loads at 1 mA also turn 0.1 uA into only a few uV. Decisions are right at 31 uA of common mode
+   and wrong at 1 mA, at tt and at the slow corner. The fix we intend is to subtract the two currents at one
+   high-resistance node before any gain, followed by an auto-zeroed inverter chain, and to retune the
+   mirror's input loop for settling within 15 ns.
+
+Controller and co-simulation
+----------------------------
+
+Clock edges counted twice in Icarus
+   With different adc_bridge thresholds the bridge passes through an unknown level on every edge, and a
+   posedge from 0 to x and again from x to 1 counted each clock twice. The thresholds are now both VDD/2,
+   and the wrapper turns every input that is not a clean 1 into 0.
+
+Outputs one event late
+   Without the model's ``delay`` parameter, d_cosim read the outputs before the nonblocking assignments of
+   the same edge, so each output appeared at the next input event. The model now sets ``delay=10p``.
+
+Simulation hung at the first output change
+   The Icarus interface of d_cosim keeps each Verilog port in one 32-bit word, and a 33-bit port hangs. The
+   wrapper splits the 42 outputs into ports of 10 and 32 bits, in the same node order.
+
+Adder too slow
+   Four chained masked adds failed setup by 0.22 ns in a pre-layout timing check. The pair sums c0 + c1
+   and c2 + c3 are now registered, so the adder makes one three-input add.
+
+Moved strobe not caught
+   The first testbench comparator answered correctly at every clock, so a strobe one clock off passed. The
+   model now answers wrongly until 5 clocks after the strobe rose, and a decision-timing case was added.
+
+Simulation time
+---------------
+
+The whole circuit at first took about 3.6 s of CPU per simulated ns, so one dac run would have needed
+hours. Three causes were found. A 20 ps print step capped the time step between clock edges (the decks now
+use 1 ns and leave the edges to the truncation-error control). A relative tolerance of 1e-4 doubled the
+Newton iterations, while 1e-3 moved the averaged differential current of a static code by 18 nA, 0.01 LSB
+in the 2 mA range, so the default is used. The drivers held most of the transistors.

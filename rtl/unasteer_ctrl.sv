@@ -1,0 +1,357 @@
+`timescale 1ns / 1ps
+
+// Calibration controller and correction adder of the unasteer DAC.
+// After reset release or a RANGE change we let the comparator and mirrors settle, trim the dummy against
+// the LSB path with the SUBDAC, then measure every MSB against the dummy plus the MSBs below it, each with
+// a two-phase successive-approximation search of ten clocks per decision.
+// In conversion the stored corrections of the set MSBs are added to the LSB code, and the sum drives the
+// dummy, the LSB array and the CALDAC while the SUBDAC follows the dummy by its trim.
+module unasteer_ctrl #(
+  parameter int WAIT_CLOCKS = 64
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        range_sel,
+  input  logic        cal_bypass,
+  input  logic [9:0]  code,
+  input  logic        decide,
+  output logic        ready,
+  output logic        cal_err,
+  output logic        enable,
+  output logic        strobe,
+  output logic [18:0] sw_data,
+  output logic [18:0] sw_cal
+);
+
+  if (WAIT_CLOCKS < 1 || WAIT_CLOCKS > 512) begin : wait_clocks_check
+    $error("WAIT_CLOCKS must lie between 1 and 512");
+  end
+
+  // Group positions in sw_data and sw_cal
+  localparam int DM = 14;
+  localparam int KA = 5;
+  localparam int SU = 0;
+
+  localparam int DECISION_CLOCKS = 10;
+  localparam int STROBE_START    = 4;
+
+  localparam logic [2:0] STEP_SUB  = 3'd0;
+  localparam logic [2:0] STEP_MSB3 = 3'd4;
+  localparam logic [7:0] SUB_FIRST = 8'h08;
+  localparam logic [7:0] MSB_FIRST = 8'h80;
+
+  // Corrections are limited to +-16 LSB and their magnitudes to 32 LSB in all
+  localparam int CORRECTION_LIMIT = 64;
+  localparam int MAGNITUDE_LIMIT  = 128;
+
+  typedef enum logic [2:0] {
+    START,
+    SETTLE,
+    SEARCH,
+    STORE,
+    CHECK,
+    CONVERT
+  } state_t;
+
+  // Synchronisers
+  logic rst_sync_n;
+  logic range_sync;
+  logic bypass_sync;
+
+  unasteer_sync reset_sync (
+    .clk,
+    .rst_n,
+    .d(1'b1),
+    .q(rst_sync_n)
+  );
+
+  // The pin synchroniser is cleared by the raw reset, so it holds a valid RANGE by the time START samples it
+  unasteer_sync #(.WIDTH(2)) pin_sync (
+    .clk,
+    .rst_n,
+    .d({range_sel, cal_bypass}),
+    .q({range_sync, bypass_sync})
+  );
+
+  // Sequencer state
+  state_t     state, state_next;
+  logic [8:0] count, count_next;
+  logic [2:0] step, step_next;
+  logic       phase_b, phase_b_next;
+  logic [7:0] mask, mask_next;
+  logic [7:0] trial, trial_next;
+  logic [7:0] trial_a;
+  logic       range_used;
+
+  // Results
+  logic [3:0]       trim, trim_next;
+  logic signed [8:0] delta;
+  logic [3:0]       pending;
+  logic [3:0][7:0]  correction;
+
+  logic [9:0] code_q;
+
+  // Decision and restart
+  logic       restart;
+  logic       decision_end;
+  logic       phase_end;
+  logic [7:0] trial_kept;
+
+  assign restart      = (state != START) && (range_sync != range_used);
+  assign decision_end = (state == SEARCH) && (count == DECISION_CLOCKS - 1);
+  assign phase_end    = decision_end && mask[0];
+  assign trial_kept   = decide ? (trial & ~mask) : trial;
+
+  always_comb begin
+    state_next   = state;
+    count_next   = count;
+    step_next    = step;
+    phase_b_next = phase_b;
+    mask_next    = mask;
+    trial_next   = trial;
+
+    case (state)
+      START: begin
+        state_next = SETTLE;
+        count_next = '0;
+      end
+
+      SETTLE:
+        if (count == 9'(WAIT_CLOCKS - 1)) begin
+          state_next   = SEARCH;
+          count_next   = '0;
+          step_next    = STEP_SUB;
+          phase_b_next = 1'b0;
+          mask_next    = SUB_FIRST;
+          trial_next   = SUB_FIRST;
+        end else begin
+          count_next = count + 1'b1;
+        end
+
+      SEARCH:
+        if (!decision_end) begin
+          count_next = count + 1'b1;
+        end else begin
+          count_next = '0;
+          if (!mask[0]) begin
+            mask_next  = mask >> 1;
+            trial_next = trial_kept | (mask >> 1);
+          end else if (!phase_b) begin
+            phase_b_next = 1'b1;
+            mask_next    = (step == STEP_SUB) ? SUB_FIRST : MSB_FIRST;
+            trial_next   = mask_next;
+          end else if (step != STEP_MSB3) begin
+            step_next    = step + 1'b1;
+            phase_b_next = 1'b0;
+            mask_next    = MSB_FIRST;
+            trial_next   = MSB_FIRST;
+          end else begin
+            state_next = STORE;
+          end
+        end
+
+      STORE:   state_next = CHECK;
+      CHECK:   state_next = CONVERT;
+      CONVERT: ;
+      default: state_next = START;
+    endcase
+
+    if (restart)
+      state_next = START;
+  end
+
+  // Dummy trim from the SUB step
+  // s = round((16 - delta) / 2) is taken as (17 + t_a - t_b) / 2, which only overflows to 16 at t_a = 15, t_b = 0.
+  logic [5:0] trim_sum;
+  logic       sub_end;
+
+  assign trim_sum = 6'd17 + {2'b00, trial_a[3:0]} - {2'b00, trial_kept[3:0]};
+  assign sub_end  = phase_end && phase_b && (step == STEP_SUB);
+
+  always_comb begin
+    trim_next = trim;
+    if (state == START)
+      trim_next = 4'd8;
+    else if (sub_end)
+      trim_next = trim_sum[5] ? 4'd15 : trim_sum[4:1];
+  end
+
+  // Pair sums of the corrections
+  // They are registered to keep the adder short, and lag the corrections by one clock, which no user sees.
+  logic signed [8:0] correction_01;
+  logic signed [8:0] correction_23;
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      correction_01 <= '0;
+      correction_23 <= '0;
+    end else begin
+      correction_01 <= $signed(correction[0]) + $signed(correction[1]);
+      correction_23 <= $signed(correction[2]) + $signed(correction[3]);
+    end
+  end
+
+  // MSB correction, one clock after its search ends
+  // The corrections above the MSB under test are still zero, so the sum of all four is the sum of the lower ones.
+  logic signed [10:0] correction_raw;
+  logic signed [7:0]  correction_new;
+  logic               correction_at_limit;
+
+  assign correction_raw = correction_01 + correction_23 - delta;
+
+  always_comb begin
+    correction_at_limit = 1'b1;
+    if (correction_raw >= CORRECTION_LIMIT)
+      correction_new = 8'(CORRECTION_LIMIT);
+    else if (correction_raw <= -CORRECTION_LIMIT)
+      correction_new = 8'(-CORRECTION_LIMIT);
+    else begin
+      correction_new      = correction_raw[7:0];
+      correction_at_limit = 1'b0;
+    end
+  end
+
+  function automatic logic [6:0] magnitude(input logic [7:0] value);
+    magnitude = value[7] ? 7'(-value) : value[6:0];
+  endfunction
+
+  logic [8:0] magnitude_sum;
+
+  assign magnitude_sum = magnitude(correction[0]) + magnitude(correction[1])
+                       + magnitude(correction[2]) + magnitude(correction[3]);
+
+  // Sequencer and result registers
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      state      <= START;
+      count      <= '0;
+      step       <= STEP_SUB;
+      phase_b    <= 1'b0;
+      mask       <= '0;
+      trial      <= '0;
+      trial_a    <= '0;
+      range_used <= 1'b0;
+      trim       <= 4'd8;
+      delta      <= '0;
+      pending    <= '0;
+      correction <= '0;
+      cal_err    <= 1'b0;
+    end else begin
+      state   <= state_next;
+      count   <= count_next;
+      step    <= step_next;
+      phase_b <= phase_b_next;
+      mask    <= mask_next;
+      trial   <= trial_next;
+      trim    <= trim_next;
+
+      if (phase_end && !phase_b)
+        trial_a <= trial_kept;
+
+      pending <= '0;
+      if (phase_end && phase_b && step != STEP_SUB) begin
+        delta   <= $signed({1'b0, trial_kept}) - $signed({1'b0, trial_a});
+        pending <= 4'b0001 << (step - 3'd1);
+      end
+
+      for (int k = 0; k < 4; k++)
+        if (pending[k])
+          correction[k] <= correction_new;
+
+      if ((sub_end && trim_sum[5]) || (|pending && correction_at_limit)
+          || (state == CHECK && magnitude_sum > MAGNITUDE_LIMIT))
+        cal_err <= 1'b1;
+
+      // START clears the results last, so it wins over a store in the same clock
+      if (state == START) begin
+        range_used <= range_sync;
+        correction <= '0;
+        pending    <= '0;
+        cal_err    <= 1'b0;
+      end
+    end
+  end
+
+  // Input register
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      code_q <= '0;
+    else
+      code_q <= code;
+  end
+
+  // Correction adder and conversion routing
+  logic [18:0] convert_data;
+
+  unasteer_adder adder (
+    .code          (code_q),
+    .bypass        (bypass_sync),
+    .correction,
+    .correction_01,
+    .correction_23,
+    .trim,
+    .data          (convert_data)
+  );
+
+  // Calibration routing for the next clock
+  // Data 1 puts a source on CALA, so x_side is the data bit of the side that carries X in this phase.
+  logic [18:0] search_data;
+  logic [18:0] search_cal;
+  logic        x_side;
+  logic [1:0]  msb_index;
+
+  assign x_side    = !phase_b_next;
+  assign msb_index = 2'(step_next - 3'd1);
+
+  always_comb begin
+    search_data = '1;
+    search_cal  = '0;
+
+    if (step_next == STEP_SUB) begin
+      search_data[DM]   = x_side;
+      search_data[13:5] = {9{!x_side}};
+      search_data[4:1]  = trial_next[3:0];
+      search_data[SU]   = 1'b0;
+      search_cal[DM:0]  = '1;
+    end else begin
+      for (int k = 0; k < 4; k++) begin
+        if (k == msb_index) begin
+          search_data[15 + k] = x_side;
+          search_cal[15 + k]  = 1'b1;
+        end else if (k < msb_index) begin
+          search_data[15 + k] = !x_side;
+          search_cal[15 + k]  = 1'b1;
+        end
+      end
+      search_data[DM]   = !x_side;
+      search_data[13:6] = trial_next;
+      search_data[4:1]  = {4{x_side}} ^ trim_next;
+      search_data[SU]   = x_side;
+      search_cal[DM:0]  = '1;
+      search_cal[KA]    = 1'b0;
+    end
+  end
+
+  // Output registers
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      ready   <= 1'b0;
+      enable  <= 1'b0;
+      strobe  <= 1'b0;
+      sw_data <= '0;
+      sw_cal  <= '0;
+    end else begin
+      ready  <= (state_next == CONVERT);
+      enable <= (state_next != CONVERT);
+      strobe <= (state_next == SEARCH) && (count_next >= STROBE_START);
+      if (state_next == SEARCH) begin
+        sw_data <= search_data;
+        sw_cal  <= search_cal;
+      end else begin
+        sw_data <= convert_data;
+        sw_cal  <= '0;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,60 @@
+`timescale 1ns / 1ps
+
+// d_cosim wrapper of unasteer_ctrl for ngspice (simulation only)
+// The outputs are split at bit 32 because the Icarus shim of d_cosim holds each port in one 32-bit word,
+// and a wider port hangs the simulation at its first output change. ngspice joins the ports in order, so the
+// instance still takes one list of 42 nodes, ready first.
+module unasteer_ctrl_cosim (
+  input  [14:0]  in_vec,
+  output [41:32] out_high,
+  output [31:0]  out_low
+);
+
+  // Bridge levels that are not a clean 1 count as 0, so posedge clk is only 0 to 1
+  wire [14:0] level;
+
+  for (genvar i = 0; i < 15; i++) begin : clean
+    assign level[i] = (in_vec[i] === 1'b1);
+  end
+
+  wire        ready;
+  wire        cal_err;
+  wire        enable;
+  wire        strobe;
+  wire [18:0] sw_data;
+  wire [18:0] sw_cal;
+
+  unasteer_ctrl ctrl (
+    .clk        (level[14]),
+    .rst_n      (level[13]),
+    .range_sel  (level[12]),
+    .cal_bypass (level[11]),
+    .code       (level[10:1]),
+    .decide     (level[0]),
+    .ready,
+    .cal_err,
+    .enable,
+    .strobe,
+    .sw_data,
+    .sw_cal
+  );
+
+  // Each group as a data and cal pair, m3 first
+  wire [41:0] out_vec;
+
+  assign out_high = out_vec[41:32];
+  assign out_low  = out_vec[31:0];
+  assign out_vec[41:38] = {ready, cal_err, enable, strobe};
+
+  for (genvar i = 0; i < 19; i++) begin : groups
+    assign out_vec[2 * i + 1] = sw_data[i];
+    assign out_vec[2 * i]     = sw_cal[i];
+  end
+
+  // Stored corrections for the benches, in quarter LSB, each time a calibration ends
+  always @(posedge ready)
+    $display("unasteer_ctrl: corrections c1=%0d c2=%0d c3=%0d c4=%0d s=%0d err=%0d",
+             $signed(ctrl.correction[0]), $signed(ctrl.correction[1]), $signed(ctrl.correction[2]),
+             $signed(ctrl.correction[3]), ctrl.trim, cal_err);
+
+endmodule

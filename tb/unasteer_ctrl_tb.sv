@@ -1,0 +1,661 @@
+`timescale 1ns / 1ps
+
+// Self-checking testbench of unasteer_ctrl with a behavioural current array and comparator
+module unasteer_ctrl_tb;
+
+  localparam int  WAIT_CLOCKS     = 64;
+  localparam int  SEQUENCE_CLOCKS = 1 + WAIT_CLOCKS + 72 * 10 + 2;
+  localparam int  READY_AFTER_RESET = SEQUENCE_CLOCKS + 2;
+  localparam int  READY_AFTER_RANGE = SEQUENCE_CLOCKS + 3;
+  localparam int  TIMEOUT_CLOCKS  = 3000;
+  localparam real LSB_2MA_UA      = 1.953125;
+  localparam real LSB_05MA_UA     = 0.48828125;
+  localparam real TIE_BAND_UA     = 0.1;
+
+  // Group positions
+  localparam int DM = 14;
+  localparam int SU = 0;
+
+  logic        clk        = 1'b0;
+  logic        rst_n      = 1'b1;
+  logic        range_sel  = 1'b1;
+  logic        cal_bypass = 1'b0;
+  logic [9:0]  code       = '0;
+  logic        decide     = 1'b0;
+  logic        ready;
+  logic        cal_err;
+  logic        enable;
+  logic        strobe;
+  logic [18:0] sw_data;
+  logic [18:0] sw_cal;
+
+  unasteer_ctrl #(.WAIT_CLOCKS(WAIT_CLOCKS)) dut (
+    .clk,
+    .rst_n,
+    .range_sel,
+    .cal_bypass,
+    .code,
+    .decide,
+    .ready,
+    .cal_err,
+    .enable,
+    .strobe,
+    .sw_data,
+    .sw_cal
+  );
+
+  always #2.5 clk = !clk;
+
+  int failures              = 0;
+  int reset_unknown_outputs = 0;
+
+  // Array model
+  // Weights in LSB by group position: su s0 s1 s2 s3 ka k0 k1 l0..l5 dm m0..m3
+  real nominal [19] = '{0.25, 0.25, 0.5, 1.0, 2.0, 0.25, 0.25, 0.5,
+                        1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 64.0, 128.0, 256.0, 512.0};
+  real weight [19];
+  real mirror_error;
+  real offset_lsb;
+  bit  swap_inputs;
+  bit  random_ties;
+  int  tie_seed;
+
+  function automatic real lsb_ua();
+    return range_sel ? LSB_2MA_UA : LSB_05MA_UA;
+  endfunction
+
+  real errors [4];
+
+  task automatic set_errors(input real m0, input real m1, input real m2, input real m3);
+    errors[0] = m0;
+    errors[1] = m1;
+    errors[2] = m2;
+    errors[3] = m3;
+  endtask
+
+  // MSB errors come from errors[], the rest of the array is nominal
+  task automatic set_array(input real dummy_error, input real mirror, input real offset, input bit swap);
+    for (int i = 0; i < 19; i++)
+      weight[i] = nominal[i];
+    weight[DM] += dummy_error;
+    for (int k = 0; k < 4; k++)
+      weight[15 + k] += errors[k];
+    mirror_error = mirror;
+    offset_lsb   = offset;
+    swap_inputs  = swap;
+    random_ties  = 1'b0;
+  endtask
+
+  // Comparator with mirror ratio (1 + m) on the CALB side and offset o
+  // For the swapped order the comparator inputs are exchanged and its output inverted, so each mirror input
+  // carries X first in the other phase while DECIDE keeps its meaning.
+  function automatic bit comparator();
+    real cala = 0.0;
+    real calb = 0.0;
+    real difference;
+    for (int i = 0; i < 19; i++)
+      if (sw_cal[i]) begin
+        if (sw_data[i]) cala += weight[i];
+        else            calb += weight[i];
+      end
+    cala *= lsb_ua();
+    calb *= lsb_ua();
+    if (!swap_inputs)
+      difference = cala - ((1.0 + mirror_error) * calb + offset_lsb * lsb_ua());
+    else
+      difference = ((1.0 + mirror_error) * cala + offset_lsb * lsb_ua()) - calb;
+    if (random_ties && (difference < TIE_BAND_UA) && (difference > -TIE_BAND_UA))
+      return $urandom(tie_seed) & 1;
+    return swap_inputs ? (difference >= 0.0) : (difference > 0.0);
+  endfunction
+
+  // External capture flip-flop, clocked every edge like the kit flip-flop in the top
+  // The comparator is only trusted 5 clocks after STROBE rose. Before that it returns the wrong answer, so a
+  // decision read at any other edge than the start of the next decision shows up as a wrong result.
+  int strobe_clocks = 0;
+
+  always @(posedge clk) begin
+    strobe_clocks = strobe ? strobe_clocks + 1 : 0;
+    decide <= (strobe_clocks >= 5) ? comparator() : !comparator();
+  end
+
+  // Decision timing from the pins: strobe rises 4 clocks after the switches change, stays high for 6 clocks
+  // while they hold, and falls with the next change
+  bit          timing_watch;
+  int          timing_errors;
+  int          timed_decisions;
+  int          clocks_since_change;
+  int          strobe_high_clocks;
+  logic        last_strobe;
+  logic [37:0] last_switches;
+
+  always @(posedge clk) begin
+    bit changed;
+    #1;
+    changed = {sw_data, sw_cal} !== last_switches;
+    if (timing_watch) begin
+      clocks_since_change = changed ? 0 : clocks_since_change + 1;
+      if (strobe && !last_strobe && clocks_since_change != 4)
+        timing_errors++;
+      if (strobe && changed)
+        timing_errors++;
+      if (!strobe && last_strobe) begin
+        timed_decisions++;
+        if (strobe_high_clocks != 6 || !changed)
+          timing_errors++;
+      end
+    end
+    strobe_high_clocks = strobe ? strobe_high_clocks + 1 : 0;
+    last_strobe   = strobe;
+    last_switches = {sw_data, sw_cal};
+  end
+
+  function automatic real output_current();
+    real total = 0.0;
+    for (int i = 0; i < 19; i++)
+      if (!sw_cal[i] && sw_data[i])
+        total += weight[i];
+    return total;
+  endfunction
+
+  // Search tracking from the pins
+  // Decision j of a calibration: 0..7 SUB (4 per phase), then 16 per MSB step (8 per phase).
+  int decision_count;
+  int trial_a [5];
+  int trial_b [5];
+  int seen_sub_trial;
+  int seen_msb_trial;
+  bit seen_decide;
+
+  always @(posedge clk)
+    if (strobe) begin
+      seen_sub_trial = sw_data[4:1];
+      seen_msb_trial = sw_data[13:6];
+      seen_decide    = decide;
+    end
+
+  always @(negedge strobe) begin
+    int step, bit_in_phase, final_trial;
+    bit second;
+    if (decision_count < 8) begin
+      step         = 0;
+      second       = decision_count >= 4;
+      bit_in_phase = decision_count % 4;
+      final_trial  = seen_sub_trial - (seen_decide ? 1 : 0);
+    end else begin
+      step         = 1 + (decision_count - 8) / 16;
+      second       = ((decision_count - 8) % 16) >= 8;
+      bit_in_phase = (decision_count - 8) % 8;
+      final_trial  = seen_msb_trial - (seen_decide ? 1 : 0);
+    end
+    if (step <= 4 && bit_in_phase == (step == 0 ? 3 : 7)) begin
+      if (second) trial_b[step] = final_trial;
+      else        trial_a[step] = final_trial;
+    end
+    decision_count++;
+  end
+
+  // Bits are checked one at a time because Icarus 13 returned 1 from $isunknown on some known concatenations of nets
+  function automatic int count_unknown_outputs();
+    logic [41:0] outputs;
+    int unknown = 0;
+    outputs = {ready, cal_err, enable, strobe, sw_data, sw_cal};
+    for (int i = 0; i < 42; i++)
+      if ($isunknown(outputs[i]))
+        unknown++;
+    return unknown;
+  endfunction
+
+  // Unknown output check after every clock when armed
+  bit watch_unknown;
+  int unknown_clocks;
+
+  always @(posedge clk) begin
+    #1;
+    if (watch_unknown && (count_unknown_outputs() != 0 || $isunknown(dut.correction) || $isunknown(dut.trim)))
+      unknown_clocks++;
+  end
+
+  task automatic report(input string name, input bit pass, input string detail);
+    $display("%s %s: %s", pass ? "PASS" : "FAIL", name, detail);
+    if (!pass)
+      failures++;
+  endtask
+
+  // Counts rising edges until ready is high, from the edge after the call
+  task automatic wait_ready(output int edges);
+    edges = 0;
+    do begin
+      @(posedge clk);
+      #1;
+      edges++;
+    end while (ready !== 1'b1 && edges < TIMEOUT_CLOCKS);
+  endtask
+
+  // Reset, release at a falling edge and run a full calibration
+  task automatic calibrate(output int edges);
+    @(negedge clk);
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    decision_count = 0;
+    rst_n = 1'b1;
+    wait_ready(edges);
+  endtask
+
+  task automatic apply_code(input int value);
+    @(negedge clk);
+    code = 10'(value);
+    repeat (2) @(posedge clk);
+    #1;
+  endtask
+
+  // Corrections and trim read through conversion: code 64 << k gives v = 128 + c_k, below 256
+  int corrections [4];
+  int trim;
+
+  task automatic read_results();
+    for (int k = 0; k < 4; k++) begin
+      apply_code(64 << k);
+      corrections[k] = int'(sw_data[14:6]) - 128;
+    end
+    trim = int'(~sw_data[4:1]) & 15;
+  endtask
+
+  // Expected switch bits in conversion
+  // With bypass the corrections count as zero and the trim as 8, which is also the result of a perfect array
+  function automatic logic [18:0] expected_data(input int value, input bit bypass);
+    logic [18:0] data;
+    int msb, lsb, level, trim_used;
+    bit dummy;
+    msb   = value >> 6;
+    lsb   = value & 63;
+    level = 4 * lsb + 128;
+    for (int k = 0; k < 4; k++)
+      if (!bypass && msb[k])
+        level += corrections[k];
+    if (level < 0)   level = 0;
+    if (level > 511) level = 511;
+    trim_used = bypass ? 8 : trim;
+    dummy     = level[8];
+    data[18:15] = msb[3:0];
+    data[14:6]  = level[8:0];
+    data[5]     = 1'b1;
+    for (int i = 0; i < 4; i++)
+      data[1 + i] = trim_used[i] ? dummy : !dummy;
+    data[SU] = !dummy;
+    return data;
+  endfunction
+
+  // X minus trimmed R of a step in LSB, from the model weights and the trim read back
+  function automatic real step_truth(input int step, input int trim);
+    real x, r;
+    if (step == 0) begin
+      x = weight[DM];
+      r = 0.0;
+      for (int i = 5; i <= 13; i++)
+        r += weight[i];
+    end else begin
+      x = weight[15 + step - 1] + weight[SU];
+      r = weight[DM];
+      for (int k = 0; k < step - 1; k++)
+        r += weight[15 + k];
+      for (int i = 0; i < 4; i++)
+        if (trim[i]) r += weight[1 + i];
+        else         x += weight[1 + i];
+    end
+    return x - r;
+  endfunction
+
+  // Trimmed dummy error in quarter LSB
+  function automatic real trimmed_dummy_error(input int trim);
+    real error = 4.0 * (weight[DM] - 64.0 - weight[SU]);
+    for (int i = 0; i < 4; i++)
+      error += trim[i] ? 4.0 * weight[1 + i] : -4.0 * weight[1 + i];
+    return error;
+  endfunction
+
+  // Reference results of DR-9, index 4 r + k for RANGE r
+  int reference [8];
+  int reference_trim [2];
+
+  function automatic bit same_as_reference(input int r);
+    return corrections[0] == reference[4 * r] && corrections[1] == reference[4 * r + 1]
+           && corrections[2] == reference[4 * r + 2] && corrections[3] == reference[4 * r + 3]
+           && trim == reference_trim[r];
+  endfunction
+
+  function automatic string results_text();
+    return $sformatf("c = %0d %0d %0d %0d q, s = %0d", corrections[0], corrections[1], corrections[2],
+                     corrections[3], trim);
+  endfunction
+
+  // Test sequence
+  int  conversion_codes [6] = '{0, 63, 64, 511, 512, 1023};
+  int  carry_codes [4]      = '{64, 128, 256, 512};
+  int  edges;
+
+  initial begin
+    // Reset test
+    // Clocks run with the registers unknown, then reset is asserted.
+    set_errors(0.0, 0.0, 0.0, 0.0);
+    set_array(0.0, 0.0, 0.0, 1'b0);
+    repeat (3) @(posedge clk);
+    @(negedge clk);
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #1;
+    begin
+      int unknown_in_reset, unknown_after;
+      unknown_in_reset = count_unknown_outputs();
+      reset_unknown_outputs += unknown_in_reset;
+      repeat (3) @(negedge clk);
+      rst_n = 1'b1;
+      @(posedge clk);
+      #1;
+      unknown_after = count_unknown_outputs();
+      reset_unknown_outputs += unknown_after;
+      report("RESET", unknown_in_reset == 0 && unknown_after == 0 && ready === 1'b0 && enable === 1'b0,
+             $sformatf("%0d unknown outputs in reset, %0d after release, ready %b, enable %b",
+                       unknown_in_reset, unknown_after, ready, enable));
+    end
+
+    // DR-1: known MSB errors, offset, mirror ratio and both phase orders
+    for (int run = 0; run < 32; run++) begin
+      real error_lsb, offset, mirror, truth [5], worst, measured;
+      int  msb;
+      bit  swap, rail, pass;
+      error_lsb = (run % 4 == 0) ? 3.0 : (run % 4 == 1) ? -3.0 : (run % 4 == 2) ? 1.0 : -1.0;
+      offset    = ((run / 4) % 2) ? -0.5 : 0.5;
+      mirror    = ((run / 8) % 2) ? -0.01 : 0.01;
+      swap      = (run / 16) % 2;
+      msb       = (run + run / 4) % 4;
+      set_errors(0.0, 0.0, 0.0, 0.0);
+      errors[msb] = error_lsb;
+      set_array(0.0, mirror, offset, swap);
+      calibrate(edges);
+      read_results();
+      worst = 0.0;
+      rail  = 1'b0;
+      for (int step = 0; step < 5; step++) begin
+        int top;
+        top = (step == 0) ? 15 : 255;
+        truth[step] = step_truth(step, trim);
+        measured    = 0.25 * (trial_b[step] - trial_a[step]);
+        if ((measured - truth[step]) > worst)  worst = measured - truth[step];
+        if ((truth[step] - measured) > worst)  worst = truth[step] - measured;
+        if (trial_a[step] <= 0 || trial_a[step] >= top || trial_b[step] <= 0 || trial_b[step] >= top)
+          rail = 1'b1;
+      end
+      measured = 0.25 * (trial_b[msb + 1] - trial_a[msb + 1]);
+      pass = ready === 1'b1 && edges == READY_AFTER_RESET && worst <= 0.25 && !rail && cal_err === 1'b0;
+      report($sformatf("DR-1 m%0d %+.0f LSB, o %+.1f LSB, mirror %+.0f%%, order %s", msb, error_lsb, offset,
+                       100.0 * mirror, swap ? "BA" : "AB"), pass,
+             $sformatf("delta %+.2f LSB (truth %+.2f), worst step error %.2f LSB, t_a %0d t_b %0d, rail %b, cal_err %b",
+                       measured, truth[msb + 1], worst, trial_a[msb + 1], trial_b[msb + 1], rail, cal_err));
+    end
+
+    // DR-2: perfect array with a dummy error, corrections and major carries
+    timing_watch    = 1'b1;
+    timing_errors   = 0;
+    timed_decisions = 0;
+    for (int run = 0; run < 3; run++) begin
+      real dummy_error, dummy_trimmed, worst_correction, worst_carry, step_lsb, current [3];
+      bit  pass;
+      dummy_error = -1.5 + 1.5 * run;
+      set_errors(0.0, 0.0, 0.0, 0.0);
+      set_array(dummy_error, 0.0, 0.0, 1'b0);
+      calibrate(edges);
+      read_results();
+      dummy_trimmed    = trimmed_dummy_error(trim);
+      worst_correction = 0.0;
+      for (int k = 0; k < 4; k++) begin
+        real ideal, miss;
+        ideal = (2.0 ** k) * dummy_trimmed - 4.0 * (weight[15 + k] - 64.0 * (2.0 ** k));
+        miss  = 0.25 * (corrections[k] - ideal);
+        if (miss < 0.0) miss = -miss;
+        if (miss > worst_correction) worst_correction = miss;
+      end
+      worst_carry = 0.0;
+      for (int n = 0; n < 4; n++) begin
+        for (int j = 0; j < 3; j++) begin
+          apply_code(carry_codes[n] - 2 + j);
+          current[j] = output_current();
+        end
+        for (int j = 0; j < 2; j++) begin
+          step_lsb = current[j + 1] - current[j] - 1.0;
+          if (step_lsb < 0.0) step_lsb = -step_lsb;
+          if (step_lsb > worst_carry) worst_carry = step_lsb;
+        end
+        apply_code(carry_codes[n] + 1);
+        step_lsb = output_current() - current[2] - 1.0;
+        if (step_lsb < 0.0) step_lsb = -step_lsb;
+        if (step_lsb > worst_carry) worst_carry = step_lsb;
+      end
+      pass = ready === 1'b1 && worst_correction <= 0.25 && worst_carry <= 0.25 && cal_err === 1'b0;
+      report($sformatf("DR-2 dummy %+.1f LSB", dummy_error), pass,
+             $sformatf("%s, trimmed dummy %+.2f LSB, worst correction error %.2f LSB, worst carry step error %.2f LSB",
+                       results_text(), 0.25 * dummy_trimmed, worst_correction, worst_carry));
+    end
+
+    timing_watch = 1'b0;
+    report("DR-8 decision timing", timing_errors == 0 && timed_decisions == 3 * 72,
+           $sformatf("%0d decisions in 3 calibrations, %0d timing errors", timed_decisions, timing_errors));
+
+    // SUB step with a dummy error and an offset that together pass the SUBDAC span (second review, R2-1)
+    // A known miss of the present design: the search clips, so the dummy keeps about 1.25 LSB of error.
+    begin
+      real dummy_trimmed;
+      range_sel = 1'b0;
+      set_errors(0.0, 0.0, 0.0, 0.0);
+      set_array(3.0, 0.0, 3.0, 1'b0);
+      calibrate(edges);
+      read_results();
+      dummy_trimmed = trimmed_dummy_error(trim);
+      report("R2-1 SUB step, dummy +3 LSB, offset +3 LSB, 0.5 mA",
+             ready === 1'b1 && 0.25 * (dummy_trimmed < 0.0 ? -dummy_trimmed : dummy_trimmed) <= 0.25,
+             $sformatf("%s, trimmed dummy %+.2f LSB", results_text(), 0.25 * dummy_trimmed));
+      range_sel = 1'b1;
+    end
+
+    // DR-4: corrections at their limit and a magnitude sum past 32 LSB
+    for (int run = 0; run < 4; run++) begin
+      string name;
+      bit expect_error, pass;
+      case (run)
+        0: begin set_errors(0.0, 0.0, 0.0, 20.0);  expect_error = 1'b1; name = "m3 +20 LSB"; end
+        1: begin set_errors(0.0, 0.0, -18.0, 0.0); expect_error = 1'b1; name = "m2 -18 LSB"; end
+        2: begin set_errors(10.0, -10.0, 10.0, -10.0); expect_error = 1'b1; name = "m0..m3 +-10 LSB, sum 40 LSB"; end
+        default: begin set_errors(0.0, 0.0, -12.0, 12.0); expect_error = 1'b0; name = "m2 -12, m3 +12 LSB, sum 24 LSB"; end
+      endcase
+      set_array(0.0, 0.0, 0.0, 1'b0);
+      calibrate(edges);
+      read_results();
+      pass = ready === 1'b1 && cal_err === expect_error;
+      if (run == 0) pass &= corrections[3] == -64;
+      if (run == 1) pass &= corrections[2] == 64;
+      report($sformatf("DR-4 %s", name), pass,
+             $sformatf("cal_err %b (expected %b), %s", cal_err, expect_error, results_text()));
+      if (run == 2) begin
+        // Conversion with these corrections, and CAL_BYPASS
+        int mismatches;
+        mismatches = 0;
+        for (int bypass = 0; bypass < 2; bypass++) begin
+          @(negedge clk);
+          cal_bypass = bypass[0];
+          repeat (3) @(posedge clk);
+          for (int n = 0; n < 6; n++) begin
+            apply_code(conversion_codes[n]);
+            if (sw_data !== expected_data(conversion_codes[n], bypass[0]) || sw_cal !== '0)
+              mismatches++;
+          end
+        end
+        @(negedge clk);
+        cal_bypass = 1'b0;
+        report("CONV corrections and CAL_BYPASS", mismatches == 0,
+               $sformatf("%0d of 12 codes wrong (0 63 64 511 512 1023, bypass off and on)", mismatches));
+      end
+    end
+
+    // DR-6: random decisions on near ties
+    for (int run = 0; run < 2; run++) begin
+      bit pass;
+      set_errors(0.0, 0.0, 0.0, 0.0);
+      set_array(0.0, 0.0, 0.0, 1'b0);
+      random_ties = 1'b1;
+      tie_seed    = 20070601 + run;
+      range_sel   = run == 0;
+      unknown_clocks = 0;
+      watch_unknown  = 1'b1;
+      calibrate(edges);
+      read_results();
+      watch_unknown = 1'b0;
+      pass = ready === 1'b1 && edges == READY_AFTER_RESET && unknown_clocks == 0;
+      report($sformatf("DR-6 random ties, %s range", run == 0 ? "2 mA" : "0.5 mA"), pass,
+             $sformatf("%0d clocks with unknown outputs or corrections, ready after %0d clocks, %s",
+                       unknown_clocks, edges, results_text()));
+    end
+    random_ties = 1'b0;
+    range_sel   = 1'b1;
+
+    // DR-9: restarts
+    // The array has errors everywhere; results must equal an undisturbed calibration at the final range.
+    set_errors(1.25, -2.5, 3.0, -4.75);
+    for (int r = 0; r < 2; r++) begin
+      set_array(0.75, 0.005, 0.3, 1'b0);
+      range_sel = r[0];
+      calibrate(edges);
+      read_results();
+      for (int k = 0; k < 4; k++)
+        reference[4 * r + k] = corrections[k];
+      reference_trim[r] = trim;
+      $display("INFO DR-9 reference at %s: %s", r ? "2 mA" : "0.5 mA", results_text());
+    end
+
+    for (int run = 0; run < 9; run++) begin
+      string name;
+      int ready_low_after, expected_edges, final_range;
+      bit pass, in_conversion;
+      range_sel = 1'b1;
+      set_array(0.75, 0.005, 0.3, 1'b0);
+      in_conversion = run >= 7;
+
+      if (in_conversion) begin
+        calibrate(edges);
+      end else begin
+        @(negedge clk);
+        rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        decision_count = 0;
+        rst_n = 1'b1;
+      end
+
+      expected_edges  = READY_AFTER_RANGE;
+      ready_low_after = 0;
+      case (run)
+        0, 1, 2, 3, 4: begin
+          // Middle of SUB, then of each MSB step
+          if (run == 0) name = "RANGE edge in SUB";
+          else          name = $sformatf("RANGE edge in MSB%0d", run - 1);
+          wait (decision_count == (run == 0 ? 4 : 16 * run));
+          @(negedge clk);
+          range_sel = !range_sel;
+        end
+        5: begin
+          name = "two RANGE edges in the wait";
+          repeat (10) @(negedge clk);
+          range_sel = !range_sel;
+          repeat (30) @(negedge clk);
+          range_sel = !range_sel;
+        end
+        6: begin
+          name = "reset in MSB2";
+          wait (decision_count == 48);
+          repeat (3) @(negedge clk);
+          rst_n = 1'b0;
+          #1;
+          if (ready !== 1'b0) ready_low_after = 99;
+          @(posedge clk);
+          #1;
+          reset_unknown_outputs += count_unknown_outputs();
+          repeat (2) @(negedge clk);
+          decision_count = 0;
+          rst_n = 1'b1;
+          expected_edges = READY_AFTER_RESET;
+        end
+        7: begin
+          name = "RANGE edge in conversion";
+          repeat (5) @(negedge clk);
+          range_sel = !range_sel;
+        end
+        default: begin
+          name = "reset in conversion";
+          repeat (5) @(negedge clk);
+          rst_n = 1'b0;
+          #1;
+          if (ready !== 1'b0) ready_low_after = 99;
+          @(posedge clk);
+          #1;
+          reset_unknown_outputs += count_unknown_outputs();
+          repeat (2) @(negedge clk);
+          rst_n = 1'b1;
+          expected_edges = READY_AFTER_RESET;
+        end
+      endcase
+
+      // Rising edges until ready is low, then until ready is high again
+      if (ready_low_after == 0) begin
+        while (ready === 1'b1 && ready_low_after < 10) begin
+          @(posedge clk);
+          #1;
+          ready_low_after++;
+        end
+      end
+      wait_ready(edges);
+      edges += ready_low_after;
+      final_range = range_sel;
+      read_results();
+      pass = ready === 1'b1 && ready_low_after <= 3 && edges == expected_edges
+             && same_as_reference(final_range)
+             && cal_err === 1'b0;
+      report($sformatf("DR-9 %s", name), pass,
+             $sformatf("ready low after %0d clocks, ready again after %0d clocks (expected %0d), %s",
+                       ready_low_after, edges, expected_edges, results_text()));
+    end
+    range_sel = 1'b1;
+
+    // Conversion after a calibration with a perfect array
+    begin
+      int mismatches, latency_errors;
+      logic [18:0] previous;
+      mismatches     = 0;
+      latency_errors = 0;
+      set_errors(0.0, 0.0, 0.0, 0.0);
+      set_array(0.0, 0.0, 0.0, 1'b0);
+      calibrate(edges);
+      read_results();
+      for (int n = 0; n < 6; n++) begin
+        apply_code(conversion_codes[n]);
+        if (sw_data !== expected_data(conversion_codes[n], 1'b1) || sw_cal !== '0)
+          mismatches++;
+      end
+      // Code registered at one edge reaches the switch outputs at the next
+      @(negedge clk);
+      previous = sw_data;
+      code = 10'd512;
+      @(posedge clk);
+      #1;
+      if (sw_data !== previous) latency_errors++;
+      @(posedge clk);
+      #1;
+      if (sw_data !== expected_data(512, 1'b1)) latency_errors++;
+      report("CONV perfect array", mismatches == 0 && latency_errors == 0 && cal_err === 1'b0,
+             $sformatf("%0d of 6 codes wrong (0 63 64 511 512 1023), %0d latency errors, %s", mismatches,
+                       latency_errors, results_text()));
+    end
+
+    $display("failures = %0d", failures);
+    $display("reset_unknown_outputs = %0d", reset_unknown_outputs);
+    $finish;
+  end
+
+endmodule

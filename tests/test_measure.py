@@ -1,0 +1,168 @@
+import math
+
+import pytest
+
+from measure import (MeasureError, carry_dnl, decide_margin, endpoint_lsb, ratio_error, read_values, settle_time,
+                     wrong_codes)
+
+LSB = 1.953e-6
+
+
+def ideal(errors=None):
+    """Currents of an ideal DAC, with extra LSB added from the given codes upwards."""
+    currents = {code: code * LSB for code in range(1024)}
+    for start, extra in (errors or {}).items():
+        for code in range(start, 1024):
+            currents[code] += extra * LSB
+    return currents
+
+
+def test_read_values():
+    text = "junk\ndnl = 1.5e-01\n x_y = -2\nbad = nan\n"
+    values = read_values(text, ["dnl", "x_y"])
+    assert values["dnl"] == pytest.approx(0.15)
+    assert values["x_y"] == -2
+    with pytest.raises(MeasureError):
+        read_values(text, ["bad"])
+    with pytest.raises(MeasureError):
+        read_values(text, ["missing"])
+
+
+def test_ideal_dac_has_no_dnl():
+    steps, worst = carry_dnl(ideal())
+    assert worst == pytest.approx(0, abs=1e-9)
+    assert set(steps) == {64, 128, 256, 512}
+
+
+def test_carry_error_known_answer():
+    # A 0.3 LSB step added at 512 stretches the end points by 0.3 LSB too.
+    steps, worst = carry_dnl(ideal({512: 0.3}))
+    lsb = (1023 + 0.3) / 1023
+    assert steps[512] == pytest.approx((1.3 / lsb) - 1, rel=1e-6)
+    assert worst == pytest.approx(steps[512])
+    assert worst == pytest.approx(0.2997, abs=1e-3)
+
+
+def test_carry_error_sign():
+    steps, worst = carry_dnl(ideal({256: -0.4}))
+    assert steps[256] < -0.39
+    assert worst > 0.39
+
+
+def test_worst_of_two_in_both_orders():
+    one = carry_dnl(ideal({64: 0.2, 512: -0.45}))[1]
+    two = carry_dnl(ideal({64: -0.45, 512: 0.2}))[1]
+    assert one == pytest.approx(two, rel=1e-3)
+    assert one == pytest.approx(0.45, abs=0.01)
+
+
+def test_missing_and_garbled_codes_fail():
+    currents = ideal()
+    del currents[511]
+    with pytest.raises(MeasureError):
+        carry_dnl(currents)
+    currents = ideal()
+    currents[128] = math.nan
+    with pytest.raises(MeasureError):
+        carry_dnl(currents)
+
+
+def test_falling_output_fails():
+    currents = {code: -value for code, value in ideal().items()}
+    with pytest.raises(MeasureError):
+        endpoint_lsb(currents)
+
+
+def test_wrong_codes():
+    currents = ideal({300: 1.5})
+    samples = [(code, currents[code], True) for code in (0, 100, 299, 300, 700, 1023)]
+    # 1.5 LSB over 1023 codes tilts the line, so 300 and 700 are about 1.06 and 0.47 LSB off it.
+    assert wrong_codes(samples) == 1
+    clean = [(code, ideal()[code], True) for code in (0, 5, 1023)]
+    assert wrong_codes(clean) == 0
+    assert wrong_codes([(0, 0.0, True), (5, 5 * LSB, False), (1023, 1023 * LSB, True)]) == 1
+    with pytest.raises(MeasureError):
+        wrong_codes([(5, 5 * LSB, True), (1023, 1023 * LSB, True)])
+    with pytest.raises(MeasureError):
+        wrong_codes([(0, 0.0, True), (1023, math.nan, True)])
+
+
+def test_wrong_codes_catches_a_doubled_lsb():
+    samples = [(code, 2 * code * LSB if code not in (0, 1023) else code * LSB, True) for code in (0, 10, 1023)]
+    assert wrong_codes(samples) == 1
+
+
+def test_settle_time():
+    times = [i * 0.1 for i in range(101)]
+    values = [1.0 if t < 1.0 else (0.0 if t >= 3.0 else 0.5) for t in times]
+    assert settle_time(times, values, 1.0, 0.1) == pytest.approx(1.9, abs=1e-9)
+    assert settle_time(times, values, 1.0, 0.6) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        settle_time(times, values[:-1], 1.0, 0.1)
+    with pytest.raises(MeasureError):
+        settle_time(times, values, 1.0, 0.0)
+
+
+def test_decide_margin():
+    times = [i * 1e-9 for i in range(60)]
+    decide = [0.0] * 60
+    for i in range(10, 60):
+        decide[i] = 1.2
+    # settles at 10 ns, captured at 25 ns
+    assert decide_margin(times, decide, [0.0], [25e-9], 1.2) == pytest.approx(15e-9)
+    # a DECIDE that stays at mid-rail gives a negative margin
+    assert decide_margin(times, [0.6] * 60, [0.0], [25e-9], 1.2) < 0
+    # the worst of two decisions, in both orders
+    late = [0.0] * 60
+    for i in range(22, 60):
+        late[i] = 1.2
+    early = [0.0] * 30 + [1.2] * 30
+    first = decide_margin(times, late[:30] + early[30:], [0.0, 30e-9], [25e-9, 55e-9], 1.2)
+    second = decide_margin(times, [0.0] * 30 + late[:30], [0.0, 30e-9], [25e-9, 55e-9], 1.2)
+    assert first == pytest.approx(3e-9)
+    assert second == pytest.approx(3e-9)
+    with pytest.raises(MeasureError):
+        decide_margin(times, decide, [], [25e-9], 1.2)
+    with pytest.raises(MeasureError):
+        decide_margin(times, decide, [40e-9], [25e-9], 1.2)
+
+
+def test_ratio_error():
+    g = 0.01
+    assert ratio_error([-64 * g, -128 * g, -256 * g, -512 * g]) == pytest.approx(1.0)
+    assert ratio_error([64 * g, 128 * g, 256 * g, 512 * g]) == pytest.approx(-1.0)
+    with pytest.raises(MeasureError):
+        ratio_error([0.1, 0.2])
+
+
+def test_convert_count_from_a_log():
+    from convert_post import count
+    from make_benches import CONVERT_SEEDS
+    from stimulus import convert_codes
+
+    target = min(code for code in convert_codes(CONVERT_SEEDS[1]) if 100 < code < 900)
+    lines, index = ["supply = 1.2"], 0
+    for seed in CONVERT_SEEDS:
+        for code in convert_codes(seed):
+            current = code * LSB + (3 * LSB if seed == CONVERT_SEEDS[1] and code == target else 0)
+            lines += [f"ip_{index} = {current:.9e}", f"in_{index} = 0", f"rdy_{index} = 1.2"]
+            index += 1
+    text = "\n".join(lines)
+    high, low = count(text)
+    assert high == 0
+    assert low == 1
+    with pytest.raises(MeasureError):
+        count(text.replace("rdy_3 = 1.2", "rdy_3 = nan"))
+    with pytest.raises(MeasureError):
+        count(text.replace("supply = 1.2", ""))
+
+
+def test_committed_decks_are_current():
+    from pathlib import Path
+
+    import make_benches
+
+    root = Path(__file__).resolve().parents[1]
+    for name, lines in (("convert", make_benches.convert()), ("power", make_benches.power()),
+                        ("comparator", make_benches.comparator())):
+        assert (root / "benches" / f"{name}.sp").read_text() == "\n".join(lines) + "\n"
