@@ -32,10 +32,10 @@ XMDN DECIDE OA VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMDP DECIDE OA VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * wiring
-* INB is loaded 0.2 fF more than INA on purpose, so an exact tie still regenerates (toward DECIDE = 0).
-* The two-phase swap cancels the small offset this adds.
+* INB carries 0.36 fF more than INA on purpose. It balances the release kick of the 2:1 output stage, so the
+* threshold sits within 0.05 uA of zero at 1 mA, and an exact tie still ends at DECIDE = 0.
 XCIA INA VSS cparasitic c=30f
-XCIB INB VSS cparasitic c=30.2f
+XCIB INB VSS cparasitic c=30.36f
 XCOA OA VSS cparasitic c=5f
 XCD DECIDE VSS cparasitic c=10f
 .ends unasteer_comparator

@@ -59,13 +59,28 @@ Reset switch too weak at the slow corner
    A switch between INA and INB, near mid supply at 1.08 V and -40 C, left the inputs 0.2 V apart. The reset
    now opens the ground of the cross-coupled pair instead.
 
-Decisions at 1 mA follow the previous one (open)
-   After a step of the routed currents the mirror's input loop has not settled when the strobe rises: the
-   two sides still differ by about 1 mV 14 ns after a 31 uA step, a few uA of error against a 0.1 uA signal.
-   The diode loads at 1 mA also turn 0.1 uA into only a few uV. Decisions are right at 31 uA of common mode
-   and wrong at 1 mA, at tt and at the slow corner. The fix we intend is to subtract the two currents at one
-   high-resistance node before any gain, followed by an auto-zeroed inverter chain, and to retune the
-   mirror's input loop for settling within 15 ns.
+Decisions at 1 mA followed the previous one
+   After a step of the routed currents the first mirror's input loop had not settled when the strobe rose:
+   the two sides still differed by about 1 mV 14 ns after a 31 uA step, a few uA of error against a 0.1 uA
+   signal. The mirror now runs its sense devices at 100 uA, its input and copy devices near saturation
+   (200u/0.3u), and plain cascodes on the copies, biased from their own reference. Before each strobe the
+   two copies then differ with the sign of the input at 1 mA of common mode.
+
+Mirror ratio error above the 1% aim (open)
+   A DC hand run of the present mirror with INA and INB held at 0.5 V gives a copy ratio error of -1.6% at
+   1.06 mA and -5.7% at 31 uA (tt; slow and fast within 0.3% of these), about 1.6% plus a constant 1.3 uA.
+   Both sides carry the same error, so the two-phase swap removes it from delta, but with mismatch the
+   difference between the sides becomes the offset o of the SUB step (second review, R2-1). CALA and CALB
+   sit 110 to 137 mV below VDD over the same currents and corners.
+
+Comparator threshold off zero at 1 mA
+   With the settled mirror the decisions became consistent, but the threshold sat below zero at 1 mA,
+   because the 2:1 output stage kicks INA and INB unequally on release. A small extra load on INB balances
+   it. Hand runs that swept the input difference at 1 mA put the threshold between -0.3 and -1 uA with no
+   extra load, between -0.1 and -0.3 uA with 0.2 fF, and above +0.1 uA at the fast corner with 0.4 fF. With 0.36 fF the comparator bench resolves +-0.1 uA at every corner and temperature, at 1 mA
+   and at 31 uA (signoff sim of the comparator bench). At 0.05 uA one sign is still wrong at the slow and fast
+   corners, so the design target of 0.05 uA is not met. The offset that is left is cancelled by the
+   two-phase swap in calibration, and with mismatch the comparator's real offset will be set by the devices.
 
 Controller and co-simulation
 ----------------------------

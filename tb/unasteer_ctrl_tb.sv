@@ -216,6 +216,17 @@ module unasteer_ctrl_tb;
       unknown_clocks++;
   end
 
+  // Reset asserted mid-run: READY must drop at once, and no output may be unknown in reset
+  task automatic assert_reset(inout int ready_low_after);
+    rst_n = 1'b0;
+    #1;
+    if (ready !== 1'b0) ready_low_after = 99;
+    @(posedge clk);
+    #1;
+    reset_unknown_outputs += count_unknown_outputs();
+    repeat (2) @(negedge clk);
+  endtask
+
   task automatic report(input string name, input bit pass, input string detail);
     $display("%s %s: %s", pass ? "PASS" : "FAIL", name, detail);
     if (!pass)
@@ -571,13 +582,7 @@ module unasteer_ctrl_tb;
           name = "reset in MSB2";
           wait (decision_count == 48);
           repeat (3) @(negedge clk);
-          rst_n = 1'b0;
-          #1;
-          if (ready !== 1'b0) ready_low_after = 99;
-          @(posedge clk);
-          #1;
-          reset_unknown_outputs += count_unknown_outputs();
-          repeat (2) @(negedge clk);
+          assert_reset(ready_low_after);
           decision_count = 0;
           rst_n = 1'b1;
           expected_edges = READY_AFTER_RESET;
@@ -590,13 +595,7 @@ module unasteer_ctrl_tb;
         default: begin
           name = "reset in conversion";
           repeat (5) @(negedge clk);
-          rst_n = 1'b0;
-          #1;
-          if (ready !== 1'b0) ready_low_after = 99;
-          @(posedge clk);
-          #1;
-          reset_unknown_outputs += count_unknown_outputs();
-          repeat (2) @(negedge clk);
+          assert_reset(ready_low_after);
           rst_n = 1'b1;
           expected_edges = READY_AFTER_RESET;
         end
