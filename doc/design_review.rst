@@ -21,14 +21,14 @@ repository now. Nothing in the first review was simulated by the reviewers.
      - high
      - The trial code always goes to CALA and the rest to CALB, only X and R swap, and
        delta = t_B - t_A, so the offset and the mirror ratio drop out. c_k = sum of lower c_i - delta_k.
-     - Controller testbench, cases ``dr1_*`` (exists). dac bench at tt (exists).
+     - Controller testbench, cases ``DR-1`` (exists). dac bench at tt (exists).
    * - DR-2
      - SUBDAC clear bits went to the outputs in MSB steps. With a perfect array the SUB step set
        s = 2 LSB and 511 to 512 ended 6 LSB off.
      - high
      - SUBDAC clear bits always go opposite the dummy, so the trim moves the dummy in 0.5 LSB steps and
        its residual cancels at the major carries.
-     - Controller testbench, cases ``dr2_*`` (exists). dac bench at tt without mismatch (exists).
+     - Controller testbench, cases ``DR-2`` (exists). dac bench at tt without mismatch (exists).
        Model with a perfect array (not built).
    * - DR-3
      - The LSB array's own 31-to-32 carry lies inside every major carry and every search. Drawn at the MSB
@@ -42,7 +42,7 @@ repository now. Nothing in the first review was simulated by the reviewers.
      - high
      - Corrections of +-16 LSB, ratio budget of +-1%, CAL_ERR for a correction at its limit, and a
        saturating adder.
-     - dac bench prints c_1 to c_4 and ``g_pct`` (exists). Controller testbench case ``dr4_*`` (exists).
+     - dac bench prints c_1 to c_4 and ``g_pct`` (exists). Controller testbench case ``DR-4`` (exists).
        Model with g = +-2% (not built).
    * - DR-5
      - The longest run was estimated at 20 to 35 minutes, which put CI past its aim.
@@ -56,7 +56,7 @@ repository now. Nothing in the first review was simulated by the reviewers.
      - Regenerative latch reset before each decision, DECIDE captured by a kit flip-flop, bridge
        thresholds equal at VDD/2.
      - comparator bench at 0 and +-10 nA (exists). convert at tt without mismatch (exists). Controller
-       testbench case ``dr6_*`` (exists).
+       testbench case ``DR-6`` (exists).
    * - DR-7
      - The DNL split added quantisation and comparator error linearly and left out silicon noise.
      - medium
@@ -72,8 +72,8 @@ repository now. Nothing in the first review was simulated by the reviewers.
      - Reset release and RANGE changes started calibration early or left stale corrections.
      - medium
      - One start sequence with a wait, a reset synchroniser, READY low within 2 clocks.
-     - Controller testbench cases ``dr9_*`` (exists). startup bench (not built). convert releases RST_N at
-       the end of the supply ramp (exists).
+     - Controller testbench, cases ``DR-9`` (exists). startup bench, from the supply ramp and from EN (exists).
+       convert releases RST_N at the end of the supply ramp (exists).
    * - DR-10
      - The binding headroom node is the switch common source, not the output.
      - medium
@@ -108,7 +108,7 @@ first circuit as described below.
      - high
      - Still open. The fix we intend is a selectable offset current in the comparator, held through both
        phases, with the SUB step repeated while a search ends at a rail, and CAL_ERR when no setting works.
-     - Controller testbench case ``r2_sub_clip`` (exists, listed as a miss).
+     - Controller testbench case ``R2-1`` (exists, a listed miss).
    * - R2-2
      - Calibration noise at the MSB 512 step in the 0.5 mA range (about 0.15 LSB rms) is not in the DNL
        budget. With it, the 3-sigma DNL reaches 0.56 LSB. Transient runs are noiseless, so no row sees it.
