@@ -113,4 +113,6 @@ The whole circuit at first took about 3.6 s of CPU per simulated ns, so one dac 
 hours. Three causes were found. A 20 ps print step capped the time step between clock edges (the decks now
 use 1 ns and leave the edges to the truncation-error control). A relative tolerance of 1e-4 doubled the
 Newton iterations, while 1e-3 moved the averaged differential current of a static code by 18 nA, 0.01 LSB
-in the 2 mA range, so the default is used. The drivers held most of the transistors.
+in the 2 mA range, so the default is used. The drivers held most of the transistors, so the driver was
+redrawn with 26 transistors instead of 38, sized for its group, which cut the load time of the settle
+bench by about a third. A dac run still needs more than an hour of CPU (README).

@@ -48,11 +48,34 @@ Every figure is from the schematic (estimated wire loads, kit junction areas), w
 d_cosim where the bench needs it. "Session" runs were made with `signoff sim` on 2026-12-19 from the
 netlists of this commit; CI figures come from `signoff run` in CI.
 
-RESULTS_TABLE
+| figure | limit | value | corners | run |
+|---|---|---|---|---|
+| settle_ns, 511 to 512 in the 2 mA range | 4 ns at slow | 0.94 to 2.82 ns (worst at slow, -40 C) | tt, slow, fast at -40 and 85 C | session, settle bench |
+| resolve_ns, comparator at +-0.1 uA, 31 uA and 1 mA common mode | 25 ns at slow | 4.6 to 6.5 ns | tt, slow, fast at -40 and 85 C | session, comparator bench |
+| resolve_05_ns, the same at +-0.05 uA (design target) | none | met at tt; one sign wrong at slow and fast | tt, slow, fast at -40 and 85 C | session, comparator bench |
+| DECIDE at a rail for 0 and +-10 nA | at a rail | 0.54 to 0.66 V from mid-rail | tt, slow, fast at -40 and 85 C | session, comparator bench |
+| startup settle_ns, supply ramp and EN | 2000 ns | 424 to 565 ns (EN alone 103 to 157 ns) | tt, slow, fast | session, startup bench |
+| logic failures, controller testbench | 0 | 1 of 55 cases (R2-1, a listed miss) | Icarus | session and CI, logic bench |
+| logic reset_unknown_outputs | 0 | 0 | Icarus | session and CI, logic bench |
+| dnl_cal_lsb, dnl_raw_lsb (dac bench, both ranges) | 0.5 LSB calibrated | not measured yet, see below | tt | session, dac bench |
+| wrong_codes (convert bench) | 0 | not measured yet, see below | tt | session, convert bench |
+| power_mw (power bench, 2 mA) | 8 mW | not measured yet, see below | tt | session, power bench |
 
 ## Simulation cost
 
-SIM_COST
+The whole circuit holds about 1,040 PSP transistors (270 of them in 60 kit cells) and the controller in
+d_cosim. Most of the CPU time goes into evaluating the transistors, and every clock edge costs tens of
+time points, because both clock edges move the logic and the drivers. A 36 ns run of the whole circuit
+around the release of reset, with the first driver design (38 transistors a driver), took 0.89 s of CPU
+per simulated ns. The present driver (26 transistors) cut the load time of the settle bench by about a
+third. The first whole dac runs at tt (4.7 us of transient each) had used more than an hour of CPU each
+when this page was written, so a dac run costs above 750 s per simulated us, against the 40 to 260 s that
+the plan assumed. The convert run (9 us) costs about twice a dac run.
+
+CI cannot afford that. The sign-off configuration runs the dac, convert and power benches at every corner
+and sample that the locked rows ask for (18, 3 and 1 runs), so CI gives each run 4 minutes and lists the
+rows as open. `make` and `make long` run the same benches from a copy of the configuration with 40 times
+the time-out.
 
 ## Using it
 
@@ -100,4 +123,21 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 
 ## Status
 
-STATUS
+The verdict of `signoff run` is `SIGNOFF OPEN`. Met on the schematic at every corner: settle,
+comparator_resolve and startup; met in Icarus: logic_reset. Open, each with its reason in
+`signoff/pending`:
+
+- dnl_cal_2ma, dnl_cal_05ma, function_tt, function and power: their whole-circuit runs need an hour or more
+  of CPU each and stop at CI's time-out; nothing is drawn, so the extracted MSB array is missing too.
+- model_agreement, inl_cal and sfdr: the real-number model is not built.
+- stability: the loop-breaking bench is not built.
+- logic_bench: the controller testbench holds one listed miss, case R2-1 of the second review (the SUB step
+  clips when dummy error and offset together pass the SUBDAC span).
+- flow_routing, flow_slack_slow and flow_slack_fast: the flow script for the controller is not built.
+- The drawn MSB array, the real-number model, the noise budget, the SUB-step offset trim, the full
+  1024-code sweep and the four planted faults are not built yet.
+
+The design review of the plan, with the test that covers each finding, is in doc/design_review.rst, and the
+failures met on the way are in doc/design_notes.rst. The controller waits 64 clocks (320 ns) after EN
+before the SUB step, which covers twice the longest EN start-up of the startup bench (157 ns at the fast
+corner).
