@@ -99,11 +99,13 @@ def settle_time(times, values, start, band):
     return last_out - start
 
 
-def decide_margin(times, decide, strobe_rises, captures, vdd):
-    """Least time between DECIDE settling at a rail and the capture edge that follows each strobe.
+def decide_margin(times, decide, strobe_rises, clock_rises, vdd, capture_edge=5):
+    """Least time between DECIDE settling at a rail and its capture, over every strobe.
 
-    DECIDE counts as settled once it stays within 10% of vdd from the rail that it holds at capture.
-    A capture at which DECIDE is not at a rail gives a negative margin.
+    DECIDE is captured on the capture_edge-th rising clock edge after the strobe rises (the strobe rises just
+    after the edge that starts clock 4 of a decision, and the capture is at the start of clock 9). It counts
+    as settled once it stays within 10% of vdd from the rail that it holds at capture. A capture at which
+    DECIDE is not at a rail gives a negative margin.
     """
     if not strobe_rises:
         raise MeasureError("no strobe edge was found")
@@ -111,7 +113,8 @@ def decide_margin(times, decide, strobe_rises, captures, vdd):
         raise MeasureError("times and DECIDE differ in length")
     margins = []
     for rise in strobe_rises:
-        capture = next((edge for edge in captures if edge > rise), None)
+        following = [edge for edge in clock_rises if edge > rise]
+        capture = following[capture_edge - 1] if len(following) >= capture_edge else None
         if capture is None:
             raise MeasureError(f"no capture edge follows the strobe at {rise:.4g}")
         window = [(t, v) for t, v in zip(times, decide) if rise <= t <= capture]

@@ -104,27 +104,26 @@ def test_settle_time():
 
 
 def test_decide_margin():
-    times = [i * 1e-9 for i in range(60)]
-    decide = [0.0] * 60
-    for i in range(10, 60):
-        decide[i] = 1.2
-    # settles at 10 ns, captured at 25 ns
-    assert decide_margin(times, decide, [0.0], [25e-9], 1.2) == pytest.approx(15e-9)
+    times = [i * 1e-9 for i in range(120)]
+    clock = [2e-9 + 5e-9 * k for k in range(24)]
+    decide = [0.0] * 10 + [1.2] * 110
+    # strobe at 0: the fifth clock edge after it is at 22 ns; DECIDE settles at 10 ns
+    assert decide_margin(times, decide, [0.0], clock, 1.2) == pytest.approx(12e-9)
+    # the first edge after the strobe is not the capture
+    assert decide_margin(times, decide, [0.0], clock, 1.2) != pytest.approx(-2e-9)
     # a DECIDE that stays at mid-rail gives a negative margin
-    assert decide_margin(times, [0.6] * 60, [0.0], [25e-9], 1.2) < 0
+    assert decide_margin(times, [0.6] * 120, [0.0], clock, 1.2) < 0
     # the worst of two decisions, in both orders
-    late = [0.0] * 60
-    for i in range(22, 60):
-        late[i] = 1.2
-    early = [0.0] * 30 + [1.2] * 30
-    first = decide_margin(times, late[:30] + early[30:], [0.0, 30e-9], [25e-9, 55e-9], 1.2)
-    second = decide_margin(times, [0.0] * 30 + late[:30], [0.0, 30e-9], [25e-9, 55e-9], 1.2)
-    assert first == pytest.approx(3e-9)
-    assert second == pytest.approx(3e-9)
+    late = [0.0] * 20 + [1.2] * 10
+    early = [1.2] * 30
+    first = decide_margin(times, late + early + [1.2] * 60, [0.0, 30e-9], clock, 1.2)
+    second = decide_margin(times, early + late + [1.2] * 60, [0.0, 30e-9], clock, 1.2)
+    assert first == pytest.approx(2e-9)
+    assert second == pytest.approx(2e-9)
     with pytest.raises(MeasureError):
-        decide_margin(times, decide, [], [25e-9], 1.2)
+        decide_margin(times, decide, [], clock, 1.2)
     with pytest.raises(MeasureError):
-        decide_margin(times, decide, [40e-9], [25e-9], 1.2)
+        decide_margin(times, decide, [100e-9], clock, 1.2)
 
 
 def test_ratio_error():

@@ -45,16 +45,17 @@ edge, half a cycle after the controller's registered outputs change.
 ## Results
 
 Every figure is from the schematic (estimated wire loads, kit junction areas), with the controller in
-d_cosim where the bench needs it. "Session" runs were made with `signoff sim` on 2026-12-19 from the
-netlists of this commit; CI figures come from `signoff run` in CI.
+d_cosim where the bench needs it. "Session" runs were made with `signoff sim` on 2026-12-19 from these
+netlists; "CI" figures come from `signoff run` in a run of `.ci/run` on a fresh clone of this repository,
+made on the same day on this machine.
 
 | figure | limit | value | corners | run |
 |---|---|---|---|---|
-| settle_ns, 511 to 512 in the 2 mA range | 4 ns at slow | 0.94 to 2.82 ns (worst at slow, -40 C) | tt, slow, fast at -40 and 85 C | session, settle bench |
-| resolve_ns, comparator at +-0.1 uA, 31 uA and 1 mA common mode | 25 ns at slow | 4.6 to 6.5 ns | tt, slow, fast at -40 and 85 C | session, comparator bench |
+| settle_ns, 511 to 512 in the 2 mA range | 4 ns at slow | 0.94 to 2.82 ns (worst at slow, -40 C) | tt, slow, fast at -40 and 85 C | session and CI, settle bench |
+| resolve_ns, comparator at +-0.1 uA, 31 uA and 1 mA common mode | 25 ns at slow | 4.6 to 6.5 ns | tt, slow, fast at -40 and 85 C | session and CI, comparator bench |
 | resolve_05_ns, the same at +-0.05 uA (design target) | none | met at tt; one sign wrong at slow and fast | tt, slow, fast at -40 and 85 C | session, comparator bench |
 | DECIDE at a rail for 0 and +-10 nA | at a rail | 0.54 to 0.66 V from mid-rail | tt, slow, fast at -40 and 85 C | session, comparator bench |
-| startup settle_ns, supply ramp and EN | 2000 ns | 424 to 565 ns (EN alone 103 to 157 ns) | tt, slow, fast | session, startup bench |
+| startup settle_ns, supply ramp and EN | 2000 ns | 424 to 565 ns (EN alone 103 to 157 ns) | tt, slow, fast | session and CI, startup bench |
 | logic failures, controller testbench | 0 | 1 of 55 cases (R2-1, a listed miss) | Icarus | session and CI, logic bench |
 | logic reset_unknown_outputs | 0 | 0 | Icarus | session and CI, logic bench |
 | dnl_cal_lsb, dnl_raw_lsb (dac bench, both ranges) | 0.5 LSB calibrated | not measured yet, see below | tt | session, dac bench |
@@ -72,7 +73,9 @@ third. The first whole dac runs at tt (4.7 us of transient each) had used more t
 when this page was written, so a dac run costs above 750 s per simulated us, against the 40 to 260 s that
 the plan assumed. The convert run (9 us) costs about twice a dac run.
 
-CI cannot afford that. The sign-off configuration runs the dac, convert and power benches at every corner
+CI cannot afford that. The run of `.ci/run` on a fresh clone took 1026 s (17 minutes) of wall time on 8
+cores, while seven long runs shared the machine, and most of it went into the 22 whole-circuit runs that
+stop at their time-out. The sign-off configuration runs the dac, convert and power benches at every corner
 and sample that the locked rows ask for (18, 3 and 1 runs), so CI gives each run 4 minutes and lists the
 rows as open. `make` and `make long` run the same benches from a copy of the configuration with 40 times
 the time-out.
