@@ -82,6 +82,12 @@ Comparator threshold off zero at 1 mA
    corners, so the design target of 0.05 uA is not met. The offset that is left is cancelled by the
    two-phase swap in calibration, and with mismatch the comparator's real offset will be set by the devices.
 
+CALA dips past its budget in the 2 mA range (open)
+   In the whole-circuit dac runs the lowest sample of CALA during the MSB 512 step lies 0.27 to 0.29 V
+   below the OUTN level at full scale (CALB 0.20 to 0.21 V, 0.17 V in the 0.5 mA range), against 0.2 V in
+   the budget. The DC level is about 0.13 V down, so the dips come from the trial steps, while the input
+   loop catches up. Calibration still converged in those runs.
+
 Controller and co-simulation
 ----------------------------
 
@@ -105,6 +111,12 @@ Adder too slow
 Moved strobe not caught
    The first testbench comparator answered correctly at every clock, so a strobe one clock off passed. The
    model now answers wrongly until 5 clocks after the strobe rose, and a decision-timing case was added.
+
+DECIDE margin measured at the wrong edge
+   The first dac runs printed negative margins between DECIDE settling and its capture, because the
+   measure took the first clock edge after the strobe as the capture edge. The capture is the fifth edge
+   after the strobe rises. The measure and its test were corrected, and the margins of those runs were
+   computed again from their DECIDE records (18.8 to 21.2 ns at tt).
 
 Simulation time
 ---------------

@@ -58,9 +58,24 @@ made on the same day on this machine.
 | startup settle_ns, supply ramp and EN | 2000 ns | 424 to 565 ns (EN alone 103 to 157 ns) | tt, slow, fast | session and CI, startup bench |
 | logic failures, controller testbench | 0 | 1 of 55 cases (R2-1, a listed miss) | Icarus | session and CI, logic bench |
 | logic reset_unknown_outputs | 0 | 0 | Icarus | session and CI, logic bench |
-| dnl_cal_lsb, dnl_raw_lsb (dac bench, both ranges) | 0.5 LSB calibrated | not measured yet, see below | tt | session, dac bench |
-| wrong_codes (convert bench) | 0 | not measured yet, see below | tt | session, convert bench |
-| power_mw (power bench, 2 mA) | 8 mW | not measured yet, see below | tt | session, power bench |
+| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.149 to 0.162 LSB (raw 0.574 to 0.821 LSB) | tt, 3 mismatch samples | session, dac bench |
+| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.018 LSB (raw 0.005 LSB) | tt, no mismatch | session, dac bench |
+| c_1 to c_4, 0.5 mA | +-16 LSB | -1.5, -3, -6, -12 LSB (dummy trim s = 5) | tt, no mismatch | session, dac bench |
+| c_1 to c_4, 2 mA | +-16 LSB | within -3.75 to +3.75 LSB | tt, 3 mismatch samples | session, dac bench |
+| g, MSB unit to LSB array | +-1% | +2.34% at 0.5 mA (no mismatch); -0.73 to +0.78% at 2 mA (mismatch) | tt | session, dac bench |
+| LSB array 32 carry | 0.1 LSB sigma at 0.5 mA | 0.018 LSB at 0.5 mA (no mismatch); -0.015 to 0.089 LSB at 2 mA (mismatch) | tt | session, dac bench |
+| source and cascode margin above Vdsat, full scale | 50 mV at slow | 118 to 122 and 134 to 135 mV at 2 mA; 104 and 327 mV at 0.5 mA | tt | session, dac bench |
+| CALA and CALB below the OUTN level in the MSB 512 step (lowest sample) | 0.2 V | 0.27 to 0.29 V and 0.20 to 0.21 V at 2 mA; 0.17 V at 0.5 mA | tt | session, dac bench |
+| DECIDE settled before its capture | positive | 20.6 to 21.2 ns at 2 mA; 18.8 ns at 0.5 mA | tt | session, dac bench (see below) |
+| power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.95 mW | tt | session, power bench |
+| wrong_codes (convert bench) | 0 | not measured: the run had passed its first calibration but not ended when this page was written | tt | session, convert bench |
+
+The DECIDE margins above were computed again from each run's DECIDE record after a fault in the measure was
+found and fixed (it had taken the first clock edge after the strobe as the capture edge). The raw DNL at the
+major carries stays small without mismatch, because the dummy that completes the LSB path is an MSB unit
+itself, so a common ratio error between MSB units and the LSB array shows only where v crosses 64. The 2 mA
+run without mismatch had not ended when this page was written; the power run in the same range stored
+corrections of zero, which is consistent with g near zero there.
 
 ## Simulation cost
 
@@ -69,11 +84,13 @@ d_cosim. Most of the CPU time goes into evaluating the transistors, and every cl
 time points, because both clock edges move the logic and the drivers. A 36 ns run of the whole circuit
 around the release of reset, with the first driver design (38 transistors a driver), took 0.89 s of CPU
 per simulated ns. The present driver (26 transistors) cut the load time of the settle bench by about a
-third. The first whole dac runs at tt (4.7 us of transient each) had used more than an hour of CPU each
-when this page was written, so a dac run costs above 750 s per simulated us, against the 40 to 260 s that
-the plan assumed. The convert run (9 us) costs about twice a dac run.
+third. The first whole dac runs at tt (4.7 us of transient each) took 5,352 s of CPU
+(0.5 mA, no mismatch) and 5,684 to 5,955 s (2 mA, three mismatch samples), which is 1,159 to 1,290 s per
+simulated us, against the 40 to 260 s that the plan assumed. The power run (4.4 us) took 6,523 s. The
+convert run (9 us) costs about twice a dac run.
 
-CI cannot afford that. The run of `.ci/run` on a fresh clone took 1026 s (17 minutes) of wall time on 8
+CI cannot afford that. A run of `.ci/run` on a fresh clone of this repository (before the whole-circuit
+figures above were added) took 1026 s (17 minutes) of wall time on 8
 cores, while seven long runs shared the machine, and most of it went into the 22 whole-circuit runs that
 stop at their time-out. The sign-off configuration runs the dac, convert and power benches at every corner
 and sample that the locked rows ask for (18, 3 and 1 runs), so CI gives each run 4 minutes and lists the
@@ -130,8 +147,10 @@ The verdict of `signoff run` is `SIGNOFF OPEN`. Met on the schematic at every co
 comparator_resolve and startup; met in Icarus: logic_reset. Open, each with its reason in
 `signoff/pending`:
 
-- dnl_cal_2ma, dnl_cal_05ma, function_tt, function and power: their whole-circuit runs need an hour or more
-  of CPU each and stop at CI's time-out; nothing is drawn, so the extracted MSB array is missing too.
+- dnl_cal_2ma, dnl_cal_05ma, function_tt, function and power: their whole-circuit runs need 90 minutes to
+  several hours of CPU each and stop at CI's time-out. The session runs at tt met dnl_cal in both ranges
+  and power; slow, fast, most mismatch samples and the convert run are not done, and nothing is drawn, so
+  the extracted MSB array is missing too.
 - model_agreement, inl_cal and sfdr: the real-number model is not built.
 - stability: the loop-breaking bench is not built.
 - logic_bench: the controller testbench holds one listed miss, case R2-1 of the second review (the SUB step
@@ -141,6 +160,8 @@ comparator_resolve and startup; met in Icarus: logic_reset. Open, each with its 
   1024-code sweep and the four planted faults are not built yet.
 
 The design review of the plan, with the test that covers each finding, is in doc/design_review.rst, and the
-failures met on the way are in doc/design_notes.rst. The controller waits 64 clocks (320 ns) after EN
+failures met on the way are in doc/design_notes.rst. Two budgets of the plan are missed on the schematic:
+the ratio error g is 2.3% in the 0.5 mA range (budget 1%), and CALA dips 0.27 to 0.29 V below the OUTN
+level during the MSB 512 step in the 2 mA range (budget 0.2 V). The controller waits 64 clocks (320 ns) after EN
 before the SUB step, which covers twice the longest EN start-up of the startup bench (157 ns at the fast
 corner).
