@@ -58,24 +58,24 @@ made on the same day on this machine.
 | startup settle_ns, supply ramp and EN | 2000 ns | 424 to 565 ns (EN alone 103 to 157 ns) | tt, slow, fast | session and CI, startup bench |
 | logic failures, controller testbench | 0 | 1 of 55 cases (R2-1, a listed miss) | Icarus | session and CI, logic bench |
 | logic reset_unknown_outputs | 0 | 0 | Icarus | session and CI, logic bench |
-| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.149 to 0.162 LSB (raw 0.574 to 0.821 LSB) | tt, 3 mismatch samples | session, dac bench |
+| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.149 to 0.162 LSB (raw 0.574 to 0.821 LSB) with mismatch; 0.009 LSB (raw 0.007 LSB) without | tt, 3 mismatch samples and nominal | session, dac bench |
 | dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.018 LSB (raw 0.005 LSB) | tt, no mismatch | session, dac bench |
 | c_1 to c_4, 0.5 mA | +-16 LSB | -1.5, -3, -6, -12 LSB (dummy trim s = 5) | tt, no mismatch | session, dac bench |
-| c_1 to c_4, 2 mA | +-16 LSB | within -3.75 to +3.75 LSB | tt, 3 mismatch samples | session, dac bench |
-| g, MSB unit to LSB array | +-1% | +2.34% at 0.5 mA (no mismatch); -0.73 to +0.78% at 2 mA (mismatch) | tt | session, dac bench |
-| LSB array 32 carry | 0.1 LSB sigma at 0.5 mA | 0.018 LSB at 0.5 mA (no mismatch); -0.015 to 0.089 LSB at 2 mA (mismatch) | tt | session, dac bench |
+| c_1 to c_4, 2 mA | +-16 LSB | within -3.75 to +3.75 LSB with mismatch; all 0 without (s = 8) | tt, 3 mismatch samples and nominal | session, dac bench |
+| g, MSB unit to LSB array | +-1% | +2.34% at 0.5 mA (no mismatch); 0 at 2 mA (no mismatch), -0.73 to +0.78% with mismatch | tt | session, dac bench |
+| LSB array 32 carry | 0.1 LSB sigma at 0.5 mA | 0.018 LSB at both ranges (no mismatch); -0.015 to 0.089 LSB at 2 mA (mismatch) | tt | session, dac bench |
 | source and cascode margin above Vdsat, full scale | 50 mV at slow | 118 to 122 and 134 to 135 mV at 2 mA; 104 and 327 mV at 0.5 mA | tt | session, dac bench |
-| CALA and CALB below the OUTN level in the MSB 512 step (lowest sample) | 0.2 V | 0.27 to 0.29 V and 0.20 to 0.21 V at 2 mA; 0.17 V at 0.5 mA | tt | session, dac bench |
-| DECIDE settled before its capture | positive | 20.6 to 21.2 ns at 2 mA; 18.8 ns at 0.5 mA | tt | session, dac bench (see below) |
+| CALA and CALB below the OUTN level in the MSB 512 step (lowest sample) | 0.2 V | 0.27 to 0.29 V and 0.20 to 0.22 V at 2 mA; 0.17 V at 0.5 mA | tt | session, dac bench |
+| DECIDE settled before its capture | positive | 19.5 to 21.2 ns at 2 mA; 18.8 ns at 0.5 mA | tt | session, dac bench (see below) |
 | power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.95 mW | tt | session, power bench |
 | wrong_codes (convert bench) | 0 | not measured: the run had passed its first calibration but not ended when this page was written | tt | session, convert bench |
 
 The DECIDE margins above were computed again from each run's DECIDE record after a fault in the measure was
 found and fixed (it had taken the first clock edge after the strobe as the capture edge). The raw DNL at the
 major carries stays small without mismatch, because the dummy that completes the LSB path is an MSB unit
-itself, so a common ratio error between MSB units and the LSB array shows only where v crosses 64. The 2 mA
-run without mismatch had not ended when this page was written; the power run in the same range stored
-corrections of zero, which is consistent with g near zero there.
+itself, so a common ratio error between MSB units and the LSB array shows only where v crosses 64. In the
+2 mA range without mismatch every correction came out zero, in the dac run and in the power run alike, so
+the systematic ratio error there is below a quarter LSB at MSB 512.
 
 ## Simulation cost
 
@@ -85,8 +85,8 @@ time points, because both clock edges move the logic and the drivers. A 36 ns ru
 around the release of reset, with the first driver design (38 transistors a driver), took 0.89 s of CPU
 per simulated ns. The present driver (26 transistors) cut the load time of the settle bench by about a
 third. The first whole dac runs at tt (4.7 us of transient each) took 5,352 s of CPU
-(0.5 mA, no mismatch) and 5,684 to 5,955 s (2 mA, three mismatch samples), which is 1,159 to 1,290 s per
-simulated us, against the 40 to 260 s that the plan assumed. The power run (4.4 us) took 6,523 s. The
+(0.5 mA, no mismatch), 6,283 s (2 mA, no mismatch) and 5,684 to 5,955 s (2 mA, three mismatch samples),
+which is 1,159 to 1,361 s per simulated us, against the 40 to 260 s that the plan assumed. The power run (4.4 us) took 6,523 s. The
 convert run (9 us) costs about twice a dac run.
 
 CI cannot afford that. A run of `.ci/run` on a fresh clone of this repository (before the whole-circuit
