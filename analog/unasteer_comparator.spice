@@ -33,7 +33,7 @@ XMDP DECIDE OA VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * wiring
 * INB carries 0.36 fF more than INA on purpose. It balances the release kick of the 2:1 output stage, so the
-* threshold sits within 0.05 uA of zero at 1 mA, and an exact tie still ends at DECIDE = 0.
+* threshold sits within 0.1 uA of zero at 1 mA at every corner, and an exact tie still ends at DECIDE = 0.
 XCIA INA VSS cparasitic c=30f
 XCIB INB VSS cparasitic c=30.36f
 XCOA OA VSS cparasitic c=5f

@@ -14,14 +14,14 @@ RLO lo_s lo 1k
 VHI hi_s 0 pwl(0 0 100n {vdd})
 RHI hi_s hi 1k
 
-* routing as in the SUB step: the dummy on CALA, the LSB path on CALB, the rest on OUTN
-
 * line terminations
 RLP vdd outp 25
 CLP outp 0 1p
 RLN vdd outn 25
 CLN outn 0 1p
 CDEC decide 0 5f
+
+* routing as in the SUB step: the dummy on CALA, the LSB path on CALB, the rest on OUTN
 XDUT vdd 0 iref range lo en lo decide outp outn
 + lo lo lo lo lo lo lo lo hi hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo lo lo lo lo
 + lo lo lo lo lo unasteer_core

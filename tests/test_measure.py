@@ -107,10 +107,8 @@ def test_decide_margin():
     times = [i * 1e-9 for i in range(120)]
     clock = [2e-9 + 5e-9 * k for k in range(24)]
     decide = [0.0] * 10 + [1.2] * 110
-    # strobe at 0: the fifth clock edge after it is at 22 ns; DECIDE settles at 10 ns
+    # strobe at 0: the capture is the fifth clock edge after it (22 ns), not the first (2 ns); DECIDE settles at 10 ns
     assert decide_margin(times, decide, [0.0], clock, 1.2) == pytest.approx(12e-9)
-    # the first edge after the strobe is not the capture
-    assert decide_margin(times, decide, [0.0], clock, 1.2) != pytest.approx(-2e-9)
     # a DECIDE that stays at mid-rail gives a negative margin
     assert decide_margin(times, [0.6] * 120, [0.0], clock, 1.2) < 0
     # the worst of two decisions, in both orders
