@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/unasteer.toml
-RTL := rtl/unasteer_sync.sv rtl/unasteer_adder.sv rtl/unasteer_ctrl.sv
+RTL := rtl/unasteer_sync.sv rtl/unasteer_clock_gate.sv rtl/unasteer_adder.sv rtl/unasteer_ctrl.sv
 COSIM := rtl/unasteer_ctrl_cosim.sv
 
 # The whole-circuit benches run for an hour or more each, past the time-out that CI gives them.

@@ -6,8 +6,11 @@
 // a two-phase successive-approximation search of ten clocks per decision.
 // In conversion the stored corrections of the set MSBs are added to the LSB code, and the sum drives the
 // dummy, the LSB array and the CALDAC while the SUBDAC follows the dummy by its trim.
+// The drivers' retiming clock and the DECIDE capture clock leave here gated, so that in calibration the
+// analog core sees one retiming pulse and one capture pulse per decision and nothing else at the clock rate.
 module unasteer_ctrl #(
-  parameter int WAIT_CLOCKS = 64
+  parameter int WAIT_CLOCKS     = 64,
+  parameter int MSB_SEARCH_BITS = 7
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -20,11 +23,17 @@ module unasteer_ctrl #(
   output logic        enable,
   output logic        strobe,
   output logic [18:0] sw_data,
-  output logic [18:0] sw_cal
+  output logic [18:0] sw_cal,
+  output logic        drive_clk,
+  output logic        capture_clk
 );
 
   if (WAIT_CLOCKS < 1 || WAIT_CLOCKS > 512) begin : wait_clocks_check
     $error("WAIT_CLOCKS must lie between 1 and 512");
+  end
+
+  if (MSB_SEARCH_BITS < 6 || MSB_SEARCH_BITS > 8) begin : msb_search_bits_check
+    $error("MSB_SEARCH_BITS must lie between 6 and 8");
   end
 
   // Group positions in sw_data and sw_cal
@@ -38,7 +47,11 @@ module unasteer_ctrl #(
   localparam logic [2:0] STEP_SUB  = 3'd0;
   localparam logic [2:0] STEP_MSB3 = 3'd4;
   localparam logic [7:0] SUB_FIRST = 8'h08;
-  localparam logic [7:0] MSB_FIRST = 8'h80;
+
+  // A shorter MSB search covers the middle of the trial range, t = MSB_BASE + u, with u found bit by bit.
+  // delta = t_B - t_A does not see the base.
+  localparam logic [7:0] MSB_FIRST = 8'(1 << (MSB_SEARCH_BITS - 1));
+  localparam logic [7:0] MSB_BASE  = 8'((256 - (1 << MSB_SEARCH_BITS)) / 2);
 
   // Corrections are limited to +-16 LSB and their magnitudes to 32 LSB in all
   localparam int CORRECTION_LIMIT = 64;
@@ -324,7 +337,7 @@ module unasteer_ctrl #(
         end
       end
       search_data[DM]   = !x_side;
-      search_data[13:6] = trial_next;
+      search_data[13:6] = trial_next + MSB_BASE;
       search_data[4:1]  = {4{x_side}} ^ trim_next;
       search_data[SU]   = x_side;
       search_cal[DM:0]  = '1;
@@ -353,5 +366,28 @@ module unasteer_ctrl #(
       end
     end
   end
+
+  // Clock gates
+  // drive_enable names the edges that apply a trial code (leaving the wait, and a decision end that starts
+  // another decision) and every edge from READY on. capture_enable names the edge two clocks before a
+  // decision ends, where the kit flip-flop takes DECIDE for the controller to read one clock later.
+  logic drive_enable;
+  logic capture_enable;
+
+  assign drive_enable   = (state_next == CONVERT)
+                        || ((state_next == SEARCH) && (state != SEARCH || decision_end));
+  assign capture_enable = (state == SEARCH) && (count == DECISION_CLOCKS - 2) && !restart;
+
+  unasteer_clock_gate drive_gate (
+    .clk,
+    .enable (drive_enable),
+    .gated  (drive_clk)
+  );
+
+  unasteer_clock_gate capture_gate (
+    .clk,
+    .enable (capture_enable),
+    .gated  (capture_clk)
+  );
 
 endmodule

@@ -3,10 +3,10 @@
 // d_cosim wrapper of unasteer_ctrl for ngspice (simulation only)
 // The outputs are split at bit 32 because the Icarus shim of d_cosim holds each port in one 32-bit word,
 // and a wider port hangs the simulation at its first output change. ngspice joins the ports in order, so the
-// instance still takes one list of 42 nodes, ready first.
+// instance still takes one list of 44 nodes, ready first.
 module unasteer_ctrl_cosim (
   input  [14:0]  in_vec,
-  output [41:32] out_high,
+  output [43:32] out_high,
   output [31:0]  out_low
 );
 
@@ -23,6 +23,8 @@ module unasteer_ctrl_cosim (
   wire        strobe;
   wire [18:0] sw_data;
   wire [18:0] sw_cal;
+  wire        drive_clk;
+  wire        capture_clk;
 
   unasteer_ctrl ctrl (
     .clk        (level[14]),
@@ -36,15 +38,17 @@ module unasteer_ctrl_cosim (
     .enable,
     .strobe,
     .sw_data,
-    .sw_cal
+    .sw_cal,
+    .drive_clk,
+    .capture_clk
   );
 
   // Each group as a data and cal pair, m3 first
-  wire [41:0] out_vec;
+  wire [43:0] out_vec;
 
-  assign out_high = out_vec[41:32];
+  assign out_high = out_vec[43:32];
   assign out_low  = out_vec[31:0];
-  assign out_vec[41:38] = {ready, cal_err, enable, strobe};
+  assign out_vec[43:38] = {ready, cal_err, enable, strobe, drive_clk, capture_clk};
 
   for (genvar i = 0; i < 19; i++) begin : groups
     assign out_vec[2 * i + 1] = sw_data[i];
@@ -56,5 +60,11 @@ module unasteer_ctrl_cosim (
     $display("unasteer_ctrl: corrections c1=%0d c2=%0d c3=%0d c4=%0d s=%0d err=%0d",
              $signed(ctrl.correction[0]), $signed(ctrl.correction[1]), $signed(ctrl.correction[2]),
              $signed(ctrl.correction[3]), ctrl.trim, cal_err);
+
+  // Result of every search phase, for the benches: a search that ends at either end of its range has clipped
+  always @(posedge level[14])
+    if (ctrl.phase_end)
+      $display("unasteer_ctrl: search step=%0d phase=%s result=%0d", ctrl.step, ctrl.phase_b ? "b" : "a",
+               ctrl.trial_kept);
 
 endmodule
