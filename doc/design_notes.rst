@@ -118,6 +118,14 @@ DECIDE margin measured at the wrong edge
    after the strobe rises. The measure and its test were corrected, and the margins of those runs were
    computed again from their DECIDE records (18.8 to 21.2 ns at tt).
 
+Testbench out of step with the 7-bit MSB searches
+   With MSB_SEARCH_BITS = 7 a calibration makes 64 decisions, but the testbench counted 72 and tracked
+   8-bit searches, so 45 cases failed on the sequence length or on the search results they read from the
+   pins. The decision counts, the MSB search window and the restart points are now derived from the
+   controller's parameters, and the testbench also builds with ``-P unasteer_ctrl_tb.MSB_SEARCH_BITS=8``.
+   The capture flip-flop of the testbench, which had been clocked on every edge, now runs on capture_clk as
+   the kit flip-flop does, so a capture pulse on the wrong edge gives wrong decisions.
+
 Simulation time
 ---------------
 

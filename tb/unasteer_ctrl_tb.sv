@@ -1,10 +1,23 @@
 `timescale 1ns / 1ps
 
 // Self-checking testbench of unasteer_ctrl with a behavioural current array and comparator
-module unasteer_ctrl_tb;
+module unasteer_ctrl_tb #(
+  parameter int MSB_SEARCH_BITS = 7
+);
 
   localparam int  WAIT_CLOCKS     = 64;
-  localparam int  SEQUENCE_CLOCKS = 1 + WAIT_CLOCKS + 72 * 10 + 2;
+  localparam real CLOCK_HIGH_NS   = 2.5;
+
+  // Search lengths as the controller sets them
+  localparam int  DECISION_CLOCKS    = 10;
+  localparam int  STROBE_START       = 4;
+  localparam int  SUB_SEARCH_BITS    = 4;
+  localparam int  SUB_DECISIONS      = 2 * SUB_SEARCH_BITS;
+  localparam int  MSB_STEP_DECISIONS = 2 * MSB_SEARCH_BITS;
+  localparam int  DECISIONS          = SUB_DECISIONS + 4 * MSB_STEP_DECISIONS;
+  localparam int  MSB_BASE           = (256 - (1 << MSB_SEARCH_BITS)) / 2;
+
+  localparam int  SEQUENCE_CLOCKS = 1 + WAIT_CLOCKS + DECISIONS * DECISION_CLOCKS + 2;
   localparam int  READY_AFTER_RESET = SEQUENCE_CLOCKS + 2;
   localparam int  READY_AFTER_RANGE = SEQUENCE_CLOCKS + 3;
   localparam int  TIMEOUT_CLOCKS  = 3000;
@@ -28,8 +41,13 @@ module unasteer_ctrl_tb;
   logic        strobe;
   logic [18:0] sw_data;
   logic [18:0] sw_cal;
+  logic        drive_clk;
+  logic        capture_clk;
 
-  unasteer_ctrl #(.WAIT_CLOCKS(WAIT_CLOCKS)) dut (
+  unasteer_ctrl #(
+    .WAIT_CLOCKS     (WAIT_CLOCKS),
+    .MSB_SEARCH_BITS (MSB_SEARCH_BITS)
+  ) dut (
     .clk,
     .rst_n,
     .range_sel,
@@ -41,10 +59,12 @@ module unasteer_ctrl_tb;
     .enable,
     .strobe,
     .sw_data,
-    .sw_cal
+    .sw_cal,
+    .drive_clk,
+    .capture_clk
   );
 
-  always #2.5 clk = !clk;
+  always #(CLOCK_HIGH_NS) clk = !clk;
 
   int failures              = 0;
   int reset_unknown_outputs = 0;
@@ -109,15 +129,17 @@ module unasteer_ctrl_tb;
     return swap_inputs ? (difference >= 0.0) : (difference > 0.0);
   endfunction
 
-  // External capture flip-flop, clocked every edge like the kit flip-flop in the top
+  // External capture flip-flop on capture_clk, like the kit flip-flop in the top
   // The comparator is only trusted 5 clocks after STROBE rose. Before that it returns the wrong answer, so a
-  // decision read at any other edge than the start of the next decision shows up as a wrong result.
+  // capture at an earlier edge, or none, shows up as a wrong result. STROBE is counted at the falling edge to
+  // keep the count out of the race with the gated clock.
   int strobe_clocks = 0;
 
-  always @(posedge clk) begin
+  always @(negedge clk)
     strobe_clocks = strobe ? strobe_clocks + 1 : 0;
+
+  always @(posedge capture_clk)
     decide <= (strobe_clocks >= 5) ? comparator() : !comparator();
-  end
 
   // Decision timing from the pins: strobe rises 4 clocks after the switches change, stays high for 6 clocks
   // while they hold, and falls with the next change
@@ -159,7 +181,7 @@ module unasteer_ctrl_tb;
   endfunction
 
   // Search tracking from the pins
-  // Decision j of a calibration: 0..7 SUB (4 per phase), then 16 per MSB step (8 per phase).
+  // A calibration makes the SUB decisions (one phase, then the other), then those of each MSB step.
   int decision_count;
   int trial_a [5];
   int trial_b [5];
@@ -177,18 +199,18 @@ module unasteer_ctrl_tb;
   always @(negedge strobe) begin
     int step, bit_in_phase, final_trial;
     bit second;
-    if (decision_count < 8) begin
+    if (decision_count < SUB_DECISIONS) begin
       step         = 0;
-      second       = decision_count >= 4;
-      bit_in_phase = decision_count % 4;
+      second       = decision_count >= SUB_SEARCH_BITS;
+      bit_in_phase = decision_count % SUB_SEARCH_BITS;
       final_trial  = seen_sub_trial - (seen_decide ? 1 : 0);
     end else begin
-      step         = 1 + (decision_count - 8) / 16;
-      second       = ((decision_count - 8) % 16) >= 8;
-      bit_in_phase = (decision_count - 8) % 8;
+      step         = 1 + (decision_count - SUB_DECISIONS) / MSB_STEP_DECISIONS;
+      second       = ((decision_count - SUB_DECISIONS) % MSB_STEP_DECISIONS) >= MSB_SEARCH_BITS;
+      bit_in_phase = (decision_count - SUB_DECISIONS) % MSB_SEARCH_BITS;
       final_trial  = seen_msb_trial - (seen_decide ? 1 : 0);
     end
-    if (step <= 4 && bit_in_phase == (step == 0 ? 3 : 7)) begin
+    if (step <= 4 && bit_in_phase == (step == 0 ? SUB_SEARCH_BITS : MSB_SEARCH_BITS) - 1) begin
       if (second) trial_b[step] = final_trial;
       else        trial_a[step] = final_trial;
     end
@@ -197,10 +219,10 @@ module unasteer_ctrl_tb;
 
   // Bits are checked one at a time because Icarus 13 returned 1 from $isunknown on some known concatenations of nets
   function automatic int count_unknown_outputs();
-    logic [41:0] outputs;
+    logic [43:0] outputs;
     int unknown = 0;
-    outputs = {ready, cal_err, enable, strobe, sw_data, sw_cal};
-    for (int i = 0; i < 42; i++)
+    outputs = {ready, cal_err, enable, strobe, drive_clk, capture_clk, sw_data, sw_cal};
+    for (int i = 0; i < 44; i++)
       if ($isunknown(outputs[i]))
         unknown++;
     return unknown;
@@ -216,6 +238,155 @@ module unasteer_ctrl_tb;
       unknown_clocks++;
   end
 
+  // Gated clock checks
+  // The expected pulses follow from the pins. drive_clk pulses on the edge where the calibration switches
+  // first appear (leaving the wait), on a decision's last edge that keeps them (the next trial code) and on
+  // every edge with READY high. capture_clk pulses on the last edge of STROBE high before the decision ends.
+  // Every failed check counts as a failure of its own.
+  localparam int STROBE_EDGES = DECISION_CLOCKS - STROBE_START;
+  localparam int GATE_REPORTS = 20;
+
+  bit      gate_watch;
+  int      gate_errors;
+  int      restart_edges = 1 << 20;
+  int      strobe_edges;
+  bit      gate_strobe;
+  bit      gate_searching;
+  bit      gate_ready;
+  bit      in_calibration;
+  int      decision_drive_pulses;
+  int      decision_capture_pulses;
+  int      calibration_drive_pulses;
+  int      calibration_capture_pulses;
+  int      calibration_decisions;
+  int      checked_calibrations;
+  int      ready_rises;
+  int      drive_pulses;
+  int      capture_pulses;
+  realtime drive_rise;
+  realtime capture_rise;
+
+  // Icarus pads the shorter string of a conditional, so the words are picked here
+  function automatic string pulse_text(input bit pulse);
+    if (pulse) return "a pulse";
+    return "none";
+  endfunction
+
+  task automatic gate_fail(input string detail);
+    gate_errors++;
+    failures++;
+    if (gate_errors <= GATE_REPORTS)
+      $display("FAIL gate check at %.1f ns: %s", $realtime, detail);
+    else if (gate_errors == GATE_REPORTS + 1)
+      $display("FAIL gate check: further gate failures counted but not printed");
+  endtask
+
+  // A RANGE or reset edge starts a restart, and the gates must stay closed from its third clock through the wait
+  always @(range_sel or rst_n)
+    restart_edges = 0;
+
+  always @(posedge clk) begin
+    bit drive_pulse, capture_pulse, searching, first_trial, decision_end, normal_end;
+    bit drive_expected, capture_expected;
+    #1;
+    drive_pulse   = drive_clk === 1'b1;
+    capture_pulse = capture_clk === 1'b1;
+    searching     = sw_cal !== '0;
+    first_trial   = searching && !gate_searching;
+    decision_end  = gate_strobe && strobe !== 1'b1;
+    normal_end    = decision_end && strobe_edges == STROBE_EDGES;
+    strobe_edges  = (strobe === 1'b1) ? strobe_edges + 1 : 0;
+    restart_edges++;
+
+    drive_expected   = ready === 1'b1 || (searching && (first_trial || decision_end));
+    capture_expected = strobe_edges == STROBE_EDGES;
+
+    if (gate_watch) begin
+      if (drive_pulse != drive_expected)
+        gate_fail($sformatf("drive_clk gave %s, expected %s (ready %b, strobe %b, first trial %b, decision end %b)",
+                            pulse_text(drive_pulse), pulse_text(drive_expected), ready, strobe, first_trial,
+                            decision_end));
+      if (capture_pulse != capture_expected)
+        gate_fail($sformatf("capture_clk gave %s, expected %s (STROBE high for %0d edges)",
+                            pulse_text(capture_pulse), pulse_text(capture_expected), strobe_edges));
+      if ((drive_pulse || capture_pulse) && restart_edges >= 3 && restart_edges <= WAIT_CLOCKS + 2)
+        gate_fail($sformatf("gate open %0d edges after a restart", restart_edges));
+
+      // Per decision, from the edge that applies its trial code up to its last edge
+      if (normal_end && in_calibration) begin
+        if (decision_drive_pulses != 1 || decision_capture_pulses != 1)
+          gate_fail($sformatf("decision %0d had %0d drive and %0d capture pulses", calibration_decisions,
+                              decision_drive_pulses, decision_capture_pulses));
+        calibration_decisions++;
+      end
+      if (normal_end || first_trial) begin
+        decision_drive_pulses   = 0;
+        decision_capture_pulses = 0;
+      end
+
+      // Per calibration, from the first trial code to READY
+      if (first_trial) begin
+        in_calibration             = 1'b1;
+        calibration_drive_pulses   = 0;
+        calibration_capture_pulses = 0;
+        calibration_decisions      = 0;
+      end
+      if (ready === 1'b1 && !gate_ready) begin
+        ready_rises++;
+        if (in_calibration) begin
+          checked_calibrations++;
+          if (calibration_decisions != DECISIONS || calibration_drive_pulses != DECISIONS
+              || calibration_capture_pulses != DECISIONS)
+            gate_fail($sformatf("calibration of %0d decisions had %0d drive and %0d capture pulses (expected %0d)",
+                                calibration_decisions, calibration_drive_pulses, calibration_capture_pulses,
+                                DECISIONS));
+        end
+        in_calibration = 1'b0;
+      end
+
+      decision_drive_pulses      += drive_pulse;
+      decision_capture_pulses    += capture_pulse;
+      calibration_drive_pulses   += drive_pulse && in_calibration;
+      calibration_capture_pulses += capture_pulse && in_calibration;
+      drive_pulses               += drive_pulse;
+      capture_pulses             += capture_pulse;
+    end
+
+    gate_searching = searching;
+    gate_strobe    = strobe === 1'b1;
+    gate_ready     = ready === 1'b1;
+  end
+
+  // Pulse shape: each pulse rises with clk and lasts its whole high phase
+  always @(drive_clk)
+    if (gate_watch) begin
+      if (drive_clk === 1'b1) begin
+        drive_rise = $realtime;
+        if (clk !== 1'b1)
+          gate_fail("drive_clk rose while clk was low");
+      end else if (drive_clk === 1'b0) begin
+        if ($realtime - drive_rise < CLOCK_HIGH_NS - 0.001 || $realtime - drive_rise > CLOCK_HIGH_NS + 0.001)
+          gate_fail($sformatf("drive_clk pulse of %.3f ns", $realtime - drive_rise));
+      end else begin
+        gate_fail("drive_clk unknown");
+      end
+    end
+
+  always @(capture_clk)
+    if (gate_watch) begin
+      if (capture_clk === 1'b1) begin
+        capture_rise = $realtime;
+        if (clk !== 1'b1)
+          gate_fail("capture_clk rose while clk was low");
+      end else if (capture_clk === 1'b0) begin
+        if ($realtime - capture_rise < CLOCK_HIGH_NS - 0.001
+            || $realtime - capture_rise > CLOCK_HIGH_NS + 0.001)
+          gate_fail($sformatf("capture_clk pulse of %.3f ns", $realtime - capture_rise));
+      end else begin
+        gate_fail("capture_clk unknown");
+      end
+    end
+
   // Reset asserted mid-run: READY must drop at once, and no output may be unknown in reset
   task automatic assert_reset(inout int ready_low_after);
     rst_n = 1'b0;
@@ -225,6 +396,20 @@ module unasteer_ctrl_tb;
     #1;
     reset_unknown_outputs += count_unknown_outputs();
     repeat (2) @(negedge clk);
+  endtask
+
+  // Restart 1 ns into the next pulse of a gated clock, by reset or a RANGE edge, and return that pulse's width
+  task automatic restart_in_pulse(input bit capture, input bit by_range, output real width);
+    realtime rise;
+    if (capture) @(posedge capture_clk);
+    else         @(posedge drive_clk);
+    rise = $realtime;
+    #1;
+    if (by_range) range_sel = !range_sel;
+    else          rst_n = 1'b0;
+    if (capture) @(negedge capture_clk);
+    else         @(negedge drive_clk);
+    width = $realtime - rise;
   endtask
 
   task automatic report(input string name, input bit pass, input string detail);
@@ -360,6 +545,7 @@ module unasteer_ctrl_tb;
       unknown_in_reset = count_unknown_outputs();
       reset_unknown_outputs += unknown_in_reset;
       repeat (3) @(negedge clk);
+      gate_watch = 1'b1;
       rst_n = 1'b1;
       @(posedge clk);
       #1;
@@ -388,13 +574,14 @@ module unasteer_ctrl_tb;
       worst = 0.0;
       rail  = 1'b0;
       for (int step = 0; step < 5; step++) begin
-        int top;
-        top = (step == 0) ? 15 : 255;
+        int bottom, top;
+        bottom = (step == 0) ? 0 : MSB_BASE;
+        top    = (step == 0) ? 15 : MSB_BASE + (1 << MSB_SEARCH_BITS) - 1;
         truth[step] = step_truth(step, trim);
         measured    = 0.25 * (trial_b[step] - trial_a[step]);
         if ((measured - truth[step]) > worst)  worst = measured - truth[step];
         if ((truth[step] - measured) > worst)  worst = truth[step] - measured;
-        if (trial_a[step] <= 0 || trial_a[step] >= top || trial_b[step] <= 0 || trial_b[step] >= top)
+        if (trial_a[step] <= bottom || trial_a[step] >= top || trial_b[step] <= bottom || trial_b[step] >= top)
           rail = 1'b1;
       end
       measured = 0.25 * (trial_b[msb + 1] - trial_a[msb + 1]);
@@ -449,7 +636,7 @@ module unasteer_ctrl_tb;
     end
 
     timing_watch = 1'b0;
-    report("DR-8 decision timing", timing_errors == 0 && timed_decisions == 3 * 72,
+    report("DR-8 decision timing", timing_errors == 0 && timed_decisions == 3 * DECISIONS,
            $sformatf("%0d decisions in 3 calibrations, %0d timing errors", timed_decisions, timing_errors));
 
     // SUB step with a dummy error and an offset that together pass the SUBDAC span (second review, R2-1)
@@ -567,7 +754,8 @@ module unasteer_ctrl_tb;
           // Middle of SUB, then of each MSB step
           if (run == 0) name = "RANGE edge in SUB";
           else          name = $sformatf("RANGE edge in MSB%0d", run - 1);
-          wait (decision_count == (run == 0 ? 4 : 16 * run));
+          wait (decision_count == (run == 0 ? SUB_DECISIONS / 2
+                                   : SUB_DECISIONS + MSB_STEP_DECISIONS * (run - 1) + MSB_STEP_DECISIONS / 2));
           @(negedge clk);
           range_sel = !range_sel;
         end
@@ -580,7 +768,7 @@ module unasteer_ctrl_tb;
         end
         6: begin
           name = "reset in MSB2";
-          wait (decision_count == 48);
+          wait (decision_count == SUB_DECISIONS + 2 * MSB_STEP_DECISIONS + MSB_STEP_DECISIONS / 2);
           repeat (3) @(negedge clk);
           assert_reset(ready_low_after);
           decision_count = 0;
@@ -622,6 +810,104 @@ module unasteer_ctrl_tb;
     end
     range_sel = 1'b1;
 
+    // CR-11: restarts inside gated pulses and on the gated edges
+    // A pulse that has begun must last its whole high phase, and the calibration after it must match the
+    // undisturbed one.
+    for (int run = 0; run < 6; run++) begin
+      string name, pulse;
+      int ready_low_after, expected_edges;
+      real width;
+      bit pass, in_conversion, by_range, in_pulse;
+      range_sel = 1'b1;
+      set_array(0.75, 0.005, 0.3, 1'b0);
+      in_conversion = run >= 4;
+      by_range      = run == 2 || run == 3 || run == 5;
+      in_pulse      = run != 2 && run != 3;
+
+      if (in_conversion) begin
+        calibrate(edges);
+        repeat (5) @(negedge clk);
+      end else begin
+        @(negedge clk);
+        rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        decision_count = 0;
+        rst_n = 1'b1;
+        wait (decision_count == SUB_DECISIONS + MSB_STEP_DECISIONS + MSB_STEP_DECISIONS / 2);
+      end
+
+      ready_low_after = 0;
+      expected_edges  = READY_AFTER_RESET;
+      if (by_range) expected_edges = READY_AFTER_RANGE;
+      width = CLOCK_HIGH_NS;
+      case (run)
+        0: name = "reset in a drive pulse in MSB1";
+        1: name = "reset in a capture pulse in MSB1";
+        2, 3: begin
+          // The synchroniser delays the restart by 2 clocks, so it takes effect at count 8 or 9 of the decision
+          if (run == 2) name = "RANGE edge on a capture edge in MSB1";
+          else          name = "RANGE edge on a decision's last edge in MSB1";
+          repeat (run == 2 ? 7 : 8) @(negedge clk);
+          range_sel = !range_sel;
+        end
+        4: name = "reset in a drive pulse in conversion";
+        default: name = "RANGE edge in a drive pulse in conversion";
+      endcase
+
+      if (in_pulse)
+        restart_in_pulse(run == 1, by_range, width);
+      if (!by_range) begin
+        if (ready !== 1'b0) ready_low_after = 99;
+        @(posedge clk);
+        #1;
+        reset_unknown_outputs += count_unknown_outputs();
+        repeat (2) @(negedge clk);
+        decision_count = 0;
+        rst_n = 1'b1;
+      end else begin
+        while (ready === 1'b1 && ready_low_after < 10) begin
+          @(posedge clk);
+          #1;
+          ready_low_after++;
+        end
+      end
+
+      wait_ready(edges);
+      edges += ready_low_after;
+      read_results();
+      pass = ready === 1'b1 && ready_low_after <= 3 && edges == expected_edges && same_as_reference(range_sel)
+             && cal_err === 1'b0 && width > CLOCK_HIGH_NS - 0.001 && width < CLOCK_HIGH_NS + 0.001;
+      pulse = "";
+      if (in_pulse)
+        pulse = $sformatf("pulse %.3f ns, ", width);
+      report($sformatf("CR-11 %s", name), pass,
+             $sformatf("%sready low after %0d clocks, ready again after %0d clocks (expected %0d), %s", pulse,
+                       ready_low_after, edges, expected_edges, results_text()));
+    end
+    range_sel = 1'b1;
+
+    // CR-11: the first code after READY, registered on the next edge, reaches the switches one edge later
+    // on a drive_clk pulse
+    begin
+      logic [18:0] previous;
+      bit held, applied;
+      set_errors(0.0, 0.0, 0.0, 0.0);
+      set_array(0.0, 0.0, 0.0, 1'b0);
+      code = 10'd0;
+      calibrate(edges);
+      previous = sw_data;
+      code = 10'd700;
+      @(posedge clk);
+      #1;
+      held = sw_data === previous && previous === expected_data(0, 1'b1) && drive_clk === 1'b1;
+      @(posedge clk);
+      #1;
+      applied = sw_data === expected_data(700, 1'b1) && drive_clk === 1'b1;
+      report("CR-11 first code after READY", ready === 1'b1 && held && applied,
+             $sformatf("code 0 held at the first edge %b, code 700 on the second edge with a drive pulse %b",
+                       held, applied));
+    end
+
     // Conversion after a calibration with a perfect array
     begin
       int mismatches, latency_errors;
@@ -651,6 +937,13 @@ module unasteer_ctrl_tb;
              $sformatf("%0d of 6 codes wrong (0 63 64 511 512 1023), %0d latency errors, %s", mismatches,
                        latency_errors, results_text()));
     end
+
+    // Gated clock checks over the whole run
+    // A gate failure has already been counted on its own, so this line adds one more.
+    report("CR-11 gated clocks in every calibration", gate_errors == 0 && checked_calibrations == ready_rises
+           && checked_calibrations > 0,
+           $sformatf("%0d gate failures, %0d calibrations checked of %0d READY rises, %0d drive and %0d capture pulses",
+                     gate_errors, checked_calibrations, ready_rises, drive_pulses, capture_pulses));
 
     $display("failures = %0d", failures);
     $display("reset_unknown_outputs = %0d", reset_unknown_outputs);
