@@ -1,28 +1,25 @@
 * unasteer sources: bias and both arrays at full scale, group currents, ratio error g and headroom
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../analog/unasteer_bias.spice
 .include ../analog/unasteer_msb_array.spice
 .include ../analog/unasteer_lsb_array.spice
-.option method=gear reltol=1e-4
-.temp 27
+.option reltol=1e-4
 
 * supply, reference and range (rangeset 1 = 2 mA, 0 = 0.5 mA)
-.param supply=1.2 rangeset=1
-VDD vdd 0 {supply}
-VDDB vddb 0 {supply}
+.param rangeset=1
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1Meg
-VRANGE rangein 0 {supply*rangeset}
+VRANGE rangein 0 {vdd*rangeset}
 RRANGE rangein range 1k
 
-* output loads, calibration lines held near the output level
+* output loads, and the mirror inputs on the calibration lines, which carry no current here
 RLOADP vdd outp 25
 CLOADP outp 0 1p
 RLOADN vdd outn 25
 CLOADN outn 0 1p
-VCALA cala 0 {supply-0.03}
-VCALB calb 0 {supply-0.03}
+RCALA vdd cala 120
+RCALB vdd calb 120
 
 * every group steered to OUTP
 X1 iref range vbn vbc vbp vddb 0 unasteer_bias
@@ -96,6 +93,10 @@ print m0 m1 m2 m3 dm units
 print i_l0 i_l1 i_l2 i_l3 i_l4 i_l5 i_k0 i_k1 i_ka i_s0 i_s1 i_s2 i_s3 i_su
 print lsbpath g_percent gmean_percent dummy_error unit_error_percent
 print msb_source_margin msb_cascode_margin lsb_source_margin lsb_cascode_margin
-print v(outp) v(vbn) v(vbc) v(vbp) vbp_current_ua bias_power_mw
+let out_v = v(outp)
+let vbn_v = v(vbn)
+let vbc_v = v(vbc)
+let vbp_v = v(vbp)
+print out_v vbn_v vbc_v vbp_v vbp_current_ua bias_power_mw
 .endc
 .end

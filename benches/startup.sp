@@ -30,25 +30,63 @@ XDUT vdd 0 iref range lo en lo decide outp outn
 .save v(vdd) v(xdut.vbn) v(xdut.vbc) v(xdut.vbp) v(xdut.cala) v(xdut.calb) v(xdut.xmir.ya) v(xdut.xmir.yb) v(xdut.xmir.vc) v(xdut.ina) v(xdut.inb)
 .control
 run
+
 * each node is settled once it stays within 1% of its value at the end of its phase
+* A failed meas keeps its old value, so each result starts at -1 and is checked. A node that
+* fails a measure counts as settled at 10 us, longer than the run.
 let bias_end = 999n
 let en_start = 1u
 let en_end = 2.499u
+let failed_measures = 0
+
+* bias from the supply ramp
 let bias_ns = 0
 foreach node vbn vbc vbp
+  let final = -1
+  let worst = -1
+  let settled = -1
   meas tran final find v(xdut.$node) at=$&bias_end
-  let error = abs(v(xdut.$node) - final) / abs(final)
-  meas tran settled when error=0.01 cross=last from=0 to=$&bias_end
+  if final > 0
+    let error = abs(v(xdut.$node) - final) / final
+    meas tran worst max error from=0 to=$&bias_end
+  end
+  if worst > 0.01
+    meas tran settled when error=0.01 cross=last from=0 to=$&bias_end
+  end
+  if (worst ge 0) and (worst le 0.01)
+    let settled = 0
+  end
+  if settled < 0
+    let failed_measures = failed_measures + 1
+    let settled = 10u
+  end
   let bias_ns = max(bias_ns, settled * 1e9)
 end
+
+* mirror and comparator from EN
 let enable_ns = 0
 foreach node cala calb xmir.ya xmir.yb xmir.vc ina inb
+  let final = -1
+  let worst = -1
+  let settled = -1
   meas tran final find v(xdut.$node) at=$&en_end
-  let error = abs(v(xdut.$node) - final) / abs(final)
-  meas tran settled when error=0.01 cross=last from=$&en_start to=$&en_end
+  if final > 0
+    let error = abs(v(xdut.$node) - final) / final
+    meas tran worst max error from=$&en_start to=$&en_end
+  end
+  if worst > 0.01
+    meas tran settled when error=0.01 cross=last from=$&en_start to=$&en_end
+  end
+  if (worst ge 0) and (worst le 0.01)
+    let settled = en_start
+  end
+  if settled < 0
+    let failed_measures = failed_measures + 1
+    let settled = 10u
+  end
   let enable_ns = max(enable_ns, (settled - en_start) * 1e9)
 end
 let settle_ns = max(bias_ns, enable_ns)
-print bias_ns enable_ns settle_ns
+print bias_ns enable_ns settle_ns failed_measures
 .endc
 .end

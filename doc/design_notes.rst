@@ -35,6 +35,16 @@ SP and SN could both be off on one edge
    switch common source. An interlock NMOS in the pull-down of SN (and SB), gated by SP (SA), makes both
    transitions cross at 0.87 to 0.99 V.
 
+Master node held by charge in calibration
+   With the gated clock a driver's CLK stays high for 45 ns between decisions, and the master's output
+   (DMB) is then held by charge alone, so it was checked before adding a keeper. The driver hold bench
+   writes the MSB 512 driver and a size 0.1 driver with one pulse and holds them for 145 ns, loaded by
+   their switch quads. The held node of the MSB 512 driver is kicked 0.15 to 0.18 V toward the other rail
+   at the retiming edge, because the slave's inner node (DS1 or DS2) follows DQ and couples into it through
+   the wide slave gate. After the kick, leakage moves it by at most 5 mV at fast, 85 C (22 mV at slow,
+   where the kick is still settling), and SP, SN, SA and SB stay within 8 mV of their rails at every
+   corner (signoff sim of driver_hold at tt, slow and fast, schematic). No keeper was added.
+
 Calibration mirror and comparator
 ---------------------------------
 
@@ -117,6 +127,24 @@ DECIDE margin measured at the wrong edge
    measure took the first clock edge after the strobe as the capture edge. The capture is the fifth edge
    after the strobe rises. The measure and its test were corrected, and the margins of those runs were
    computed again from their DECIDE records (18.8 to 21.2 ns at tt).
+
+Testbenches
+-----------
+
+Startup figure could come from an earlier node
+   The startup bench measured every node with the same ``meas`` names inside its loops, and a failed
+   measure keeps its old value, so a node that was never measured would have passed with the previous
+   node's settling time. Every result now starts at -1 and is checked. A node that is already settled
+   over the whole window counts as settled at the window's start, and a failed measure counts the node as
+   settled at 10 us and raises ``failed_measures``, which fails the startup row. The figures did not move
+   (settle_ns 491 ns at tt, signoff sim of startup, schematic).
+
+Sources bench tied to one kit install
+   The sources deck loaded the models from a fixed kit path and set its own corner, temperature and
+   supply, so it could only run at tt and 27 C. It is now a plain deck that takes models, temperature and
+   VDD from signoff and prints its figures by name. The calibration lines were held by ideal sources,
+   which are now resistors to VDD (no current flows there with every group on OUTP). At tt it gives
+   g_percent 0.81 and unit_error_percent 4.6 in the 2 mA range (signoff sim of sources, schematic).
 
 Simulation time
 ---------------
