@@ -6,11 +6,7 @@ CONFIG := signoff/unasteer.toml
 RTL := rtl/unasteer_sync.sv rtl/unasteer_clock_gate.sv rtl/unasteer_adder.sv rtl/unasteer_ctrl.sv
 COSIM := rtl/unasteer_ctrl_cosim.sv
 
-# The whole-circuit benches run for an hour or more each, past the time-out that CI gives them.
-# These targets run them from a copy of the configuration whose time-outs are 40 times longer.
-LONG := build/long/unasteer.toml
-
-.PHONY: all ctrl decks convert dac dac-05 power long logic test pytest signoff clean
+.PHONY: all ctrl stimulus convert dac dac-05 power long logic test pytest signoff clean
 
 all: ctrl convert dac
 
@@ -21,26 +17,22 @@ build/ctrl/unasteer_ctrl.vvp: $(RTL) $(COSIM)
 	mkdir -p build/ctrl
 	iverilog -g2012 -s unasteer_ctrl_cosim -o $@ $(RTL) $(COSIM)
 
-$(LONG): $(CONFIG)
-	mkdir -p build/long
-	{ echo "patience = 40"; cat $(CONFIG); } > $@
-
-# generated decks
-decks:
+# generated stimulus of the convert and power benches
+stimulus:
 	$(PYTHON) scripts/make_benches.py
 
-# typical-corner conversion and the major-carry figures
-convert: ctrl $(LONG)
-	$(SIGNOFF) sim $(LONG) convert --corner tt
+# typical-corner conversion and the major-carry figures, without mismatch
+convert: ctrl
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
-dac: ctrl $(LONG)
-	$(SIGNOFF) sim $(LONG) dac --corner tt --at full_scale_ma=2 --samples 0
+dac: ctrl
+	$(SIGNOFF) sim $(CONFIG) dac --corner tt --at full_scale_ma=2 --samples 0
 
-dac-05: ctrl $(LONG)
-	$(SIGNOFF) sim $(LONG) dac --corner tt --at full_scale_ma=0.5 --samples 0
+dac-05: ctrl
+	$(SIGNOFF) sim $(CONFIG) dac --corner tt --at full_scale_ma=0.5 --samples 0
 
-power: ctrl $(LONG)
-	$(SIGNOFF) sim $(LONG) power --corner tt
+power: ctrl
+	$(SIGNOFF) sim $(CONFIG) power --corner tt
 
 long: convert dac dac-05 power
 

@@ -43,7 +43,7 @@ XBC_S0 bc_s0 C_S0 VDD VSS sg13g2_buf_1
 XBD_SU bd_su D_SU VDD VSS sg13g2_buf_1
 XBC_SU bc_su C_SU VDD VSS sg13g2_buf_1
 
-* driver clock, inverted so that the drivers retime mid-cycle
+* gated driver clock, inverted so that the drivers retime mid-cycle
 XCKINV clkb_a CLK VDD VSS sg13g2_inv_4
 XCKBUF clkb clkb_a VDD VSS sg13g2_buf_8
 XCWCK clkb VSS cparasitic c=60f

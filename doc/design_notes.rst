@@ -157,10 +157,105 @@ Sources bench tied to one kit install
 Simulation time
 ---------------
 
-The whole circuit at first took about 3.6 s of CPU per simulated ns, so one dac run would have needed
-hours. Three causes were found. A 20 ps print step capped the time step between clock edges (the decks now
-use 1 ns and leave the edges to the truncation-error control). A relative tolerance of 1e-4 doubled the
-Newton iterations, while 1e-3 moved the averaged differential current of a static code by 18 nA, 0.01 LSB
-in the 2 mA range, so the default is used. The drivers held most of the transistors, so the driver was
-redrawn with 26 transistors instead of 38, sized for its group, which cut the load time of the settle
-bench by about a third. A dac run still needs more than an hour of CPU (README).
+The whole circuit at first took about 3.6 s of CPU per simulated ns. A 20 ps print step capped the time
+step between clock edges, so the decks now use 1 ns and leave the edges to the truncation-error control.
+A relative tolerance of 1e-4 doubled the Newton iterations, while 1e-3 moved the averaged differential
+current of a static code by 18 nA (0.01 LSB in the 2 mA range), so the default is used. The driver was
+redrawn with 26 transistors instead of 38. Even so a dac run needed 95 to 105 minutes of CPU, because
+every driver was retimed at 200 MHz.
+
+Quiet calibration
+   ngspice evaluates every device at every time point, and the time points follow the edges, so CLK now
+   goes straight into the controller and the controller gates the drivers' clock and the DECIDE capture
+   clock. In calibration the analog netlist sees one retiming pulse, one strobe and one capture pulse per
+   decision. A decision then costs about 120 accepted time points at tt with the settings below: about 35
+   on the rising and 30 on the falling edge of the retiming pulse, 20 to 25 each on the strobe and the
+   capture, and one a nanosecond in between, where the 1 ns print step sets the pace.
+
+Bench clock
+   A pulse clock puts four breakpoints into every cycle, and ngspice restarts its step after each. The
+   benches now drive CLK from a 200 MHz sine through 50 ohm, which the controller's bridge reads at VDD/2
+   like any other edge. In the wait of 64 clocks this costs 1.1 time points a nanosecond (dac deck at tt).
+   The print step of 1 ns is kept, because the bridge sees the sine only at time points, and a longer step
+   would make the gated pulses jitter by up to the step.
+
+Simulator settings
+   Each setting was measured on the first 560 ns of the dac deck (reset, the wait and four decisions, 2 mA,
+   no mismatch), with hand runs of ngspice on the deck that signoff sim wrote for each corner. The table
+   gives transient Newton iterations and accepted and rejected time points, which set the CPU time (about
+   14 ms an iteration) and, unlike seconds, do not depend on what else the machine was running.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - setting (all with KLU)
+        - tt
+        - slow
+        - fast
+      * - gear
+        - 7,797 (1,617 + 383)
+        - 7,773 (1,622 + 380)
+        - 8,025 (1,661 + 408)
+      * - trap
+        - 6,383 (1,350 + 265)
+        - 6,852 (1,349 + 272)
+        - 6,702 (1,375 + 275)
+      * - trap, chgtol=1e-12
+        - 4,485 (854 + 20)
+        - 4,319 (841 + 24)
+        - 4,537 (856 + 15)
+      * - gear, chgtol=1e-12
+        - 4,533 (894 + 42)
+        - 4,649 (876 + 29)
+        - 4,594 (896 + 34)
+
+   KLU left the iterations as they were and cut the factor time of a 700 ns window at tt from 17.4 to
+   5.4 s. A charge tolerance of 1e-12 C, against the default 1e-14 C, took away most of the rejected time
+   points. The operating point was measured alone:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - operating point
+        - tt
+        - slow
+        - fast
+      * - default
+        - 3,241 iterations, 43.5 s
+        - 3,718 iterations, 102.2 s
+        - 3,265 iterations, 55.2 s
+      * - gminsteps=0
+        - 313 iterations, 5.7 s
+        - 1,017 iterations, 43.6 s
+        - 186 iterations, 3.1 s
+
+   Gmin stepping fails on this circuit (dynamic and true gmin stepping both), after which source stepping
+   finds the operating point anyway, so ``gminsteps=0`` goes to source stepping at once. The solution is
+   the same to 1 nV on the bias nodes and 1 pA on the supply current at tt. The whole-circuit benches run
+   with ``method=gear klu gminsteps=0 chgtol=1e-12`` (scripts/whole_circuit.py). KLU breaks .noise, so it
+   is kept out of the configuration's own options.
+
+Trapezoidal integration gave wrong decisions
+   With trap, a whole dac run at tt, 2 mA, without mismatch stored corrections of -0.5, -1, -2 and -2.5 LSB
+   and a dummy trim of 7, where every correction should be near zero, and the calibrated DNL at 512 came
+   out 1.47 LSB. The INA to INB difference before each strobe showed why: in the MSB 512 step a difference
+   of +0.056 mV was decided low after a run of high decisions, and -0.057 mV high after a run of low ones,
+   so every decision leaned about 0.3 LSB against the one before. The comparator bench alone, with the
+   same settings and a 20 ps step, resolved 0.05 uA at 1 mA, and the same deck with a pulse clock (whose
+   breakpoints keep the step small through each regeneration) calibrated to within 0.25 LSB. The weakly
+   damped trapezoidal rule carries error from one long step into the next regeneration. With gear at the
+   same charge tolerance the run stored corrections of 0 and a trim of 8, at about the same cost, so gear
+   stays. Hand runs of the dac deck to READY at tt, 2 mA: trap 514 s of CPU, gear 535 s.
+
+Decision length and count
+   The decision stays at 10 clocks. Its quiet clocks cost one time point a nanosecond, so 8 clocks would
+   save under a tenth of a decision. The MSB searches were cut from 8 to 7 bits over the middle of the
+   trial range, which leaves 64 decisions instead of 72 and needs the offset and the source error of every
+   step under 32 LSB together. The controller prints every search result, and the dac bench counts the
+   searches that end at either end of their range (``search_limits``).
+
+Static windows after READY
+   The dac bench slows its clock to 50 MHz from the first trough after READY. Each code is retimed once
+   and held for 20 ns, and its current is averaged from 8 to 18 ns after the retiming edge. Only the codes
+   that a figure uses are converted (0, 1023 and both codes of every major carry, with and without
+   CAL_BYPASS), 20 windows instead of 36.

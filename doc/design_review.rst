@@ -117,3 +117,95 @@ first circuit as described below.
        must average enough repeated searches per phase to keep the 3-sigma total under 0.5 LSB, and the
        model must report major-carry DNL with that noise.
      - Model and noise estimate (not built, on the pending list).
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as a design review: its netlists, benches, design notes and hand-run
+figures. Single-block operating points and AC runs of the arrays, the mirror and the comparator were made at
+the three corners and at both ends of the temperature range, the whole-circuit cost was profiled on the dac
+deck, and the controller RTL was run against a behavioural array with random source errors, offsets and
+mirror ratios. A second reading covered the change of the clocking and its CPU budget (CR-9 to CR-11).
+
+.. list-table:: Review of the first circuit
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Status and fix
+     - Covered by
+   * - CR-1
+     - A whole-circuit run cost 1,160 to 1,600 s of CPU per simulated us, because every driver was retimed
+       at 200 MHz and ngspice evaluates every device at every time point. CI stopped every dac, convert and
+       power run at its time-out, so no calibrated row was judged.
+     - high
+     - Fixed. The controller gates the drivers' clock and the DECIDE capture clock, so in calibration the
+       analog netlist sees one retiming pulse and one capture pulse per decision. The dac bench slows its
+       clock after READY. Simulator settings and the operating-point start were chosen by measurement
+       (design notes, "Simulation time").
+     - Every whole-circuit bench prints ``cpu_s`` (exists). Controller testbench case ``CR-11`` checks every
+       gated pulse (exists). driver_hold bench (exists).
+   * - CR-2
+     - The mirror copy left saturation above about 300 uA, with a copy gain of 0.15 at 1.06 mA, so the
+       comparator load's offset referred to the input reached 73 to 87 uA sigma.
+     - high
+     - See the mirror entries in the design notes.
+     - mirror bench over 31 uA to 1.1 mA (exists). offset bench over 3 mismatch samples (exists). dac runs
+       print ``search_limits`` (exists).
+   * - CR-3
+     - In the SUB step the comparator's input-referred offset (5.0 uA sigma at 31 uA, slow) rails the SUB
+       search in most samples at 0.5 mA. The error shows where v crosses 64, which the DNL rows do not see.
+     - high
+     - Open, on the pending list (``sub_offset_trim``).
+     - Controller testbench case ``R2-1`` (exists, a listed miss). Model INL (not built).
+   * - CR-4
+     - The ratio error g is 1.6 to 3.5% in the 0.5 mA range, and at fast, 85 C, 0.5 mA the MSB 512
+       correction passes its limit. The VBN diode's cascode is in triode there.
+     - high
+     - Open, on the pending list with its figures.
+     - dac bench prints ``g_pct`` and c_1 to c_4 at every corner (exists). sources bench (exists).
+   * - CR-5
+     - At slow, 85 C, 2 mA the cascodes leave saturation (margins -44 and -50 mV).
+     - medium
+     - Open, on the pending list.
+     - dac prints both margins (exists).
+   * - CR-6
+     - The comparator threshold is set by 0.36 fF of extra load on INB, tuned at tt.
+     - medium
+     - Open, on the pending list.
+     - comparator bench at every corner and temperature (exists); with mismatch (not built).
+   * - CR-7
+     - The comparator has no common-mode feedback, and no loop's stability is shown.
+     - medium
+     - Open, on the pending list (``stability``).
+     - stability bench (not built).
+   * - CR-8
+     - The startup bench reused ``meas`` results in a loop, the sources deck named a fixed kit path, and the
+       README named hand runs otherwise.
+     - low
+     - Fixed. Every measure in the startup loops is checked, the sources deck runs through signoff, and
+       the README says "hand runs (signoff sim)".
+     - startup and sources benches (exist).
+   * - CR-9
+     - The first CPU budget of 4 core-hours with a 450 s dac run could not be met.
+     - high
+     - Budget restated as 90 minutes of CI on 8 cores, aiming at 60. Fewer decisions (7-bit MSB searches,
+       64 decisions) and cheaper edges were taken.
+     - Each whole-circuit bench prints ``cpu_s``, and the README gives the CI wall time (exists).
+   * - CR-10
+     - A hold rule over the longest gated interval can't be met, because reset and the wait hold the gate
+       closed for an unbounded time.
+     - low
+     - The rule covers one decision at fast, 85 C, with the data unchanged. The driver holds without a
+       keeper.
+     - driver_hold bench and row at the fast corner (exists).
+   * - CR-11
+     - A gate enabled from a decision's last edge gives no pulse on the edge that leaves the wait, and a
+       gate that opens late after READY was hidden by benches that apply their first code 20 clocks late.
+     - medium
+     - Fixed. The gate passes the edge that leaves the wait, each edge that applies a trial code, and every
+       edge from READY on.
+     - Controller testbench case ``CR-11`` (exists). convert applies its first code on the first edge
+       after READY (exists).

@@ -1,24 +1,29 @@
 #!/usr/bin/env python3
 """dac bench: calibrate the whole DAC in one range, then convert the major carries with and without corrections."""
 
-import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, carry_dnl, decide_margin, ratio_error, read_values  # noqa: E402
-from stimulus import CLOCK, EDGE, calibration_time, carry_codes, pwl_bits, pwl_lines  # noqa: E402
+from measure import MeasureError, carry_dnl, decide_margin, ratio_error, read_values, search_limits  # noqa: E402
+from stimulus import (CARRIES, CLOCK, DECISION_CLOCKS, EDGE, MSB_SEARCH_BITS, falling_edge_after,  # noqa: E402
+                      pwl_bits, pwl_lines, ready_edge, sine_clock)
+from whole_circuit import main, preamble, run, top_text  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-HOLD = 3 * CLOCK
-RESET_RELEASE = 20e-9
-MSB512_STEP = 16 * 10 * CLOCK
+RESET_RELEASE = falling_edge_after(20e-9)
+MSB512_STEP = 2 * MSB_SEARCH_BITS * DECISION_CLOCKS * CLOCK
+
+# After READY the clock slows down, because static DNL is a DC figure: each code is retimed once and held
+# for one slow period, and its current is averaged over the last part of that period.
+SLOW_PERIOD = 20e-9
+SETTLE = 8e-9
+WINDOW = 10e-9
+
+# End points for the LSB, and both codes of every major carry
+CODES = [0, 1023] + [carry + step for carry in CARRIES for step in (-1, 0)]
 
 # Devices probed inside the arrays: a unit of MSB 512, and the bottom device of each LSB-array source.
 UNIT = "xdut.xcore.xmsb.xu7"
@@ -29,46 +34,42 @@ def device(path, quantity):
     return f"@n.{path}.nsg13_lv_nmos[{quantity}]"
 
 
-def top_text(vvp_link):
-    text = "\n".join((ROOT / "analog" / name).read_text() for name in ("unasteer_core.spice", "unasteer.spice"))
-    return text.replace("$ROOT/build/ctrl/unasteer_ctrl.vvp", vvp_link)
+def schedule(slow_from):
+    """(time the code is presented, code, bypass, time its output is retimed) for every window, calibrated first.
 
-
-def schedule(start):
-    """(time, code, bypass) for every code window, calibrated codes first.
-
-    CAL_BYPASS passes a synchroniser, so it changes two windows ahead of the first raw code.
+    A code presented at a falling edge is registered at the next rising edge, reaches the switch data one clock
+    later and is retimed by the drivers half a clock after that. CAL_BYPASS passes a two-clock synchroniser,
+    so it changes two periods ahead of the first raw code.
     """
     windows = []
-    time = start
+    period = 0
     for bypass in (0, 1):
         if bypass:
-            bypass_at = time
-            time += 2 * HOLD
-        for code in carry_codes():
-            windows.append((time, code, bypass))
-            time += HOLD
-    return windows, bypass_at, time
+            bypass_at = slow_from + 0.75 * SLOW_PERIOD + period * SLOW_PERIOD
+            period += 2
+        for code in CODES:
+            presented = slow_from + 0.75 * SLOW_PERIOD + period * SLOW_PERIOD
+            windows.append((presented, code, bypass, presented + 2 * SLOW_PERIOD))
+            period += 1
+    return windows, bypass_at
 
 
-def deck(full_scale_ma, vdd, header, netlist):
-    ready_by = RESET_RELEASE + calibration_time()
-    start = (math.ceil((ready_by - CLOCK / 2) / CLOCK) + 0.5) * CLOCK
-    windows, bypass_at, end = schedule(start)
-    stop = end + 2 * CLOCK + 5e-9
+def deck(full_scale_ma, vdd):
+    ready_at = ready_edge(RESET_RELEASE)
+    slow_from = ready_at + 0.75 * CLOCK
+    windows, bypass_at = schedule(slow_from)
+    stop = windows[-1][3] + SETTLE + WINDOW + 1e-9
 
-    lines = [f"* dac bench, {full_scale_ma} mA range",
-             f'.include "{header}"', f'.include "{netlist}"', f'.include "{os.environ["PDK_ROOT"]}/{STDCELLS}"',
-             top_text("./ctrl.vvp"), ""]
+    lines = preamble(f"* dac bench, {full_scale_ma} mA range") + [top_text(), ""]
 
     # supply, reference, clock and pins
     lines += ["VSUP VDD 0 {vdd}",
               "IREF VDD iref 50u", "RREF VDD iref 10meg",
-              f"VCLK clk_s 0 pulse(0 {{vdd}} 0 {EDGE} {EDGE} {CLOCK / 2 - EDGE:.6g} {CLOCK:.6g})", "RCLK clk_s clk 50",
+              sine_clock("clk", slow_from=slow_from, slow_period=SLOW_PERIOD), "RCLK clk_s clk 50",
               f"VRST rst_s 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + EDGE:.6g} {{vdd}})", "RRST rst_s rst_n 1k",
               f"VRANGE range_s 0 {{vdd}}" if full_scale_ma >= 1 else "VRANGE range_s 0 0", "RRANGE range_s range 1k",
               f"VBYP byp_s 0 pwl(0 0 {bypass_at:.6g} 0 {bypass_at + EDGE:.6g} {{vdd}})", "RBYP byp_s bypass 1k"]
-    for bit, words in enumerate(pwl_bits([(time, code) for time, code, _ in windows])):
+    for bit, words in enumerate(pwl_bits([(time, code) for time, code, _, _ in windows])):
         lines += pwl_lines(f"D{bit}", f"d{bit}", words)
 
     # line terminations
@@ -78,28 +79,28 @@ def deck(full_scale_ma, vdd, header, netlist):
     lines += ["XDUT VDD 0 iref clk rst_n range bypass d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready cal_err outp outn unasteer", ""]
 
     probes = [device(f"{UNIT}.xsrc", "vsat"), device(f"{UNIT}.xcas", "vsat")] + [device(path, "ids") for path in LSB_SOURCES.values()]
-    lines += [".save i(vmp) i(vmn) v(ready) v(outp) v(outn) v(clk) v(xdut.decide) v(xdut.strobe)",
+    lines += [".save i(vmp) i(vmn) v(ready) v(outp) v(outn) v(xdut.decide) v(xdut.strobe) v(xdut.capture_clk)",
               ".save v(xdut.xcore.cala) v(xdut.xcore.calb) " + " ".join(probes),
-              f".tran 1n {stop:.6g}", ".control", "run"]
+              f".tran 1n {stop:.6g}", ".control", "run", "rusage all"]
 
-    # one average a code window, over its last two clocks
-    for index, (time, code, bypass) in enumerate(windows):
-        low, high = time + HOLD + 0.2e-9, time + HOLD + 2 * CLOCK - 0.5e-9
+    # one average a code window, once its output has settled
+    for index, (_, code, bypass, retimed) in enumerate(windows):
+        low, high = retimed + SETTLE, retimed + SETTLE + WINDOW
         for side in ("p", "n"):
             lines.append(f"meas tran i{side}_{index} avg i(vm{side}) from={low:.6g} to={high:.6g}")
     lines.append(f"meas tran t_ready when v(ready)={vdd / 2:.6g} rise=1")
     lines.append("let t_from = t_ready - " + f"{MSB512_STEP:.6g}")
     for node in ("cala", "calb"):
         lines.append(f"meas tran {node}_min min v(xdut.xcore.{node}) from=$&t_from to=$&t_ready")
-    full = next(index for index, (_, code, bypass) in enumerate(windows) if code == 1023 and not bypass)
-    low, high = windows[full][0] + HOLD + 0.2e-9, windows[full][0] + HOLD + 2 * CLOCK - 0.5e-9
+    full = next(index for index, (_, code, bypass, _) in enumerate(windows) if code == 1023 and not bypass)
+    low, high = windows[full][3] + SETTLE, windows[full][3] + SETTLE + WINDOW
     lines += [f"meas tran out_level avg v(outn) from={low:.6g} to={high:.6g}",
               f"meas tran source_margin min {probes[0]} from={low:.6g} to={high:.6g}",
               f"meas tran cascode_margin min {probes[1]} from={low:.6g} to={high:.6g}"]
     for name, probe in zip(LSB_SOURCES, probes[2:]):
         lines.append(f"meas tran ids_{name} avg {probe} from={low:.6g} to={high:.6g}")
-    lines += ["wrdata decide.txt v(xdut.decide) v(xdut.strobe) v(clk)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", windows
+    lines += ["wrdata decide.txt v(xdut.decide) v(xdut.strobe) v(xdut.capture_clk)", ".endc", ".end"]
+    return lines, windows, ready_at
 
 
 def crossings(times, values, level):
@@ -129,32 +130,19 @@ def corrections(text):
     return [int(value) / 4 for value in match.groups()[:4]], int(match[5])
 
 
-def main():
+def figures():
     folder = Path(os.environ["SIGNOFF_DIR"])
     full_scale_ma = float(os.environ["SIGNOFF_FULL_SCALE_MA"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vvp = ROOT / "build" / "ctrl" / "unasteer_ctrl.vvp"
-    if not vvp.exists():
-        sys.exit(f"dac bench: {vvp} is missing; run make first")
-    link = folder / "ctrl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(vvp)
-
-    text, windows = deck(full_scale_ma, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    (folder / "dac.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "dac.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "dac.log").write_text(log)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    if run.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log):
-        sys.exit(f"dac bench: ngspice failed, see {folder / 'dac.log'}")
+    lines, windows, ready_at = deck(full_scale_ma, vdd)
+    log, cpu = run("dac", lines)
 
     names = [f"i{side}_{index}" for index in range(len(windows)) for side in ("p", "n")]
     names += ["t_ready", "cala_min", "calb_min", "out_level", "source_margin", "cascode_margin"]
     names += [f"ids_{name}" for name in LSB_SOURCES]
     values = read_values(log, names)
     calibrated, raw = {}, {}
-    for index, (_, code, bypass) in enumerate(windows):
+    for index, (_, code, bypass, _) in enumerate(windows):
         (raw if bypass else calibrated)[code] = values[f"ip_{index}"] - values[f"in_{index}"]
     cal_steps, dnl_cal = carry_dnl(calibrated)
     raw_steps, dnl_raw = carry_dnl(raw)
@@ -164,32 +152,36 @@ def main():
     lower = sum(values[f"ids_{name}"] for name in ("l0", "l1", "l2", "l3", "l4", "k0", "k1"))
     carry32 = (values["ids_l5"] - lower) / lsb - 0.25
 
-    correction, trim = corrections(log)
-    times, decide, strobe, clock = read_wrdata(folder / "decide.txt")
-    margin = decide_margin(times, decide, crossings(times, strobe, vdd / 2), crossings(times, clock, vdd / 2), vdd)
+    # READY must rise on the edge that the schedule expects, or the code windows miss their codes
+    if abs(values["t_ready"] - ready_at) > CLOCK / 2:
+        raise MeasureError(f"READY rose at {values['t_ready'] * 1e9:.2f} ns, not on the edge at {ready_at * 1e9:.2f} ns")
 
-    print(f"dnl_cal_lsb = {dnl_cal:.4f}")
-    print(f"dnl_raw_lsb = {dnl_raw:.4f}")
+    correction, trim = corrections(log)
+    limits = search_limits(log, MSB_SEARCH_BITS)
+    times, decide, strobe, capture = read_wrdata(folder / "decide.txt")
+    margin = decide_margin(times, decide, crossings(times, strobe, vdd / 2), crossings(times, capture, vdd / 2), vdd,
+                           capture_edge=1)
+
+    yield "dnl_cal_lsb", f"{dnl_cal:.4f}"
+    yield "dnl_raw_lsb", f"{dnl_raw:.4f}"
     for carry in cal_steps:
-        print(f"dnl_cal_{carry} = {cal_steps[carry]:.4f}")
-        print(f"dnl_raw_{carry} = {raw_steps[carry]:.4f}")
+        yield f"dnl_cal_{carry}", f"{cal_steps[carry]:.4f}"
+        yield f"dnl_raw_{carry}", f"{raw_steps[carry]:.4f}"
     for index, value in enumerate(correction, 1):
-        print(f"c_{index} = {value:.2f}")
-    print(f"dummy_trim = {trim}")
-    print(f"g_pct = {ratio_error(correction):.3f}")
-    print(f"carry32_lsb = {carry32:.4f}")
-    print(f"source_margin_v = {values['source_margin']:.4f}")
-    print(f"cascode_margin_v = {values['cascode_margin']:.4f}")
-    print(f"cala_drop_v = {values['out_level'] - values['cala_min']:.4f}")
-    print(f"calb_drop_v = {values['out_level'] - values['calb_min']:.4f}")
-    print(f"decide_margin_ns = {margin * 1e9:.3f}")
-    print(f"ready_us = {values['t_ready'] * 1e6:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_per_us = {cpu / (windows[-1][0] * 1e6):.1f}")
+        yield f"c_{index}", f"{value:.2f}"
+    yield "dummy_trim", trim
+    yield "g_pct", f"{ratio_error(correction):.3f}"
+    yield "search_limits", limits
+    yield "carry32_lsb", f"{carry32:.4f}"
+    yield "source_margin_v", f"{values['source_margin']:.4f}"
+    yield "cascode_margin_v", f"{values['cascode_margin']:.4f}"
+    yield "cala_drop_v", f"{values['out_level'] - values['cala_min']:.4f}"
+    yield "calb_drop_v", f"{values['out_level'] - values['calb_min']:.4f}"
+    yield "decide_margin_ns", f"{margin * 1e9:.3f}"
+    yield "ready_us", f"{values['t_ready'] * 1e6:.4f}"
+    yield "cpu_s", f"{cpu:.1f}"
+    yield "cpu_per_us", f"{cpu / (windows[-1][3] * 1e6):.1f}"
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"dac bench: {error}")
+    main("dac", figures)

@@ -145,3 +145,27 @@ def ratio_error(corrections_lsb):
         raise MeasureError("four corrections are needed")
     fit = sum(c * w for c, w in zip(corrections_lsb, weights)) / sum(w * w for w in weights)
     return -100 * fit
+
+
+_SEARCH = re.compile(r"unasteer_ctrl: search step=(\d+) phase=([ab]) result=(\d+)")
+SUB_SEARCH_BITS = 4
+PHASES_PER_CALIBRATION = 10
+
+
+def search_limits(text, msb_bits):
+    """Search phases that ended at either end of their range, from the controller's lines in a log.
+
+    The SUB step searches 4 bits and the MSB steps msb_bits each. Every calibration prints ten phases, so a
+    log with none, or with a calibration cut short, fails.
+    """
+    results = [(int(step), int(result)) for step, _, result in _SEARCH.findall(text)]
+    if not results or len(results) % PHASES_PER_CALIBRATION:
+        raise MeasureError(f"the log holds {len(results)} search results, not whole calibrations of ten")
+    count = 0
+    for step, result in results:
+        top = (1 << (SUB_SEARCH_BITS if step == 0 else msb_bits)) - 1
+        if result > top:
+            raise MeasureError(f"search result {result} of step {step} is out of range")
+        if result in (0, top):
+            count += 1
+    return count

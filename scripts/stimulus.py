@@ -1,23 +1,53 @@
-"""Code sequences and source lines shared by the unasteer benches."""
+"""Code sequences, clock and source lines shared by the unasteer benches."""
 
 import math
 
 CLOCK = 5e-9            # 200 MS/s
 EDGE = 100e-12          # logic edges from the bench
 WAIT_CLOCKS = 64        # the controller's WAIT_CLOCKS
+MSB_SEARCH_BITS = 7     # the controller's MSB_SEARCH_BITS
 DECISION_CLOCKS = 10
-DECISIONS = 72
-SYNC_CLOCKS = 4         # reset synchroniser and the start of the sequence, with a clock to spare
+DECISIONS = 2 * 4 + 4 * 2 * MSB_SEARCH_BITS
 CARRIES = (64, 128, 256, 512)
 
-# Code presented at a falling edge, registered at the next rising edge, through the adder in the next cycle,
-# retimed by the drivers one more half cycle later.
-LATENCY = 2 * CLOCK
+# READY rises on this rising edge after a release of reset that falls between two edges: two synchroniser
+# clocks, START, the wait, the decisions, STORE, CHECK and the output register.
+READY_EDGES = WAIT_CLOCKS + DECISION_CLOCKS * DECISIONS + 5
+
+# A RANGE edge passes the pin synchroniser (two clocks) and restarts the sequence one clock later.
+RANGE_READY_EDGES = READY_EDGES + 1
 
 
-def calibration_time():
-    """Time from the release of reset, or a RANGE edge, to READY, with a margin of 20 clocks."""
-    return (SYNC_CLOCKS + WAIT_CLOCKS + DECISIONS * DECISION_CLOCKS + 20) * CLOCK
+def sine_clock(node, vdd="{vdd}", slow_from=None, slow_period=None):
+    """B-source of the bench clock: a 200 MHz sine from 0 to vdd, rising through vdd/2 at CLOCK/4 + k CLOCK.
+
+    From slow_from on (a trough of the fast sine) the clock continues as a slower sine of slow_period, whose
+    rising crossings lie at slow_from + slow_period/4 + k slow_period. A sine gives the bridge a clean edge
+    without the breakpoints of a pulse source, which would each restart the time step.
+    """
+    fast = f"0.5*{vdd}*(1-cos(2*pi*time/{CLOCK:.6g}))"
+    if slow_from is None:
+        expression = fast
+    else:
+        slow = f"0.5*{vdd}*(1-cos(2*pi*(time-{slow_from:.6g})/{slow_period:.6g}))"
+        expression = f"time < {slow_from:.6g} ? {fast} : {slow}"
+    return f"BCLK {node}_s 0 V = {expression}"
+
+
+def rising_edge(index):
+    """Time of the index-th rising crossing of the fast bench clock, counted from 0."""
+    return CLOCK / 4 + index * CLOCK
+
+
+def falling_edge_after(time):
+    """The first falling crossing of the fast clock at or after time."""
+    return (math.ceil((time - 0.75 * CLOCK) / CLOCK - 1e-9) + 0.75) * CLOCK
+
+
+def ready_edge(release, edges=READY_EDGES):
+    """Rising edge on which READY rises, for a release of reset (or a RANGE edge) between two edges."""
+    first = math.ceil((release - CLOCK / 4) / CLOCK + 1e-9)
+    return rising_edge(first + edges - 1)
 
 
 def carry_codes():

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from measure import (MeasureError, carry_dnl, decide_margin, endpoint_lsb, ratio_error, read_values, settle_time,
-                     wrong_codes)
+from measure import (MeasureError, carry_dnl, decide_margin, endpoint_lsb, ratio_error, read_values, search_limits,
+                     settle_time, wrong_codes)
 
 LSB = 1.953e-6
 
@@ -133,7 +133,7 @@ def test_ratio_error():
 
 
 def test_convert_count_from_a_log():
-    from convert_post import count
+    from convert_bench import count
     from make_benches import CONVERT_SEEDS
     from stimulus import convert_codes
 
@@ -154,12 +154,57 @@ def test_convert_count_from_a_log():
         count(text.replace("supply = 1.2", ""))
 
 
-def test_committed_decks_are_current():
+def test_committed_stimulus_is_current():
     from pathlib import Path
 
     import make_benches
 
     root = Path(__file__).resolve().parents[1]
-    for name, lines in (("convert", make_benches.convert()), ("power", make_benches.power()),
-                        ("comparator", make_benches.comparator())):
-        assert (root / "benches" / f"{name}.sp").read_text() == "\n".join(lines) + "\n"
+    for name, lines in (("convert", make_benches.convert()), ("power", make_benches.power())):
+        assert (root / "benches" / f"{name}_stimulus.inc").read_text() == "\n".join(lines) + "\n"
+
+
+def search_log(results):
+    return "\n".join(f"unasteer_ctrl: search step={step} phase={phase} result={result}"
+                     for step, phase, result in results)
+
+
+def test_search_limits():
+    inside = [(0, "a", 7), (0, "b", 9)] + [(step, phase, 60) for step in (1, 2, 3, 4) for phase in "ab"]
+    assert search_limits(search_log(inside), 7) == 0
+    railed = [(0, "a", 15), (0, "b", 0)] + [(step, phase, 127 if step == 4 else 1) for step in (1, 2, 3, 4)
+                                           for phase in "ab"]
+    assert search_limits(search_log(railed), 7) == 4
+    # 127 is the top of a 7-bit search but not of an 8-bit one
+    assert search_limits(search_log(railed), 8) == 2
+
+
+def test_search_limits_fail_on_bad_logs():
+    with pytest.raises(MeasureError):
+        search_limits("no searches here", 7)
+    with pytest.raises(MeasureError):
+        search_limits(search_log([(0, "a", 7)]), 7)
+    with pytest.raises(MeasureError):
+        search_limits(search_log([(0, "a", 16), (0, "b", 9)] + [(1, "a", 60)] * 8), 7)
+
+
+def test_ready_edge_matches_the_controller():
+    from stimulus import CLOCK, READY_EDGES, ready_edge, rising_edge
+
+    # the controller testbench sees READY 709 edges after a release between two edges
+    assert READY_EDGES == 709
+    release = rising_edge(3) + CLOCK / 2
+    assert ready_edge(release) == pytest.approx(rising_edge(3 + 709))
+    assert ready_edge(release + CLOCK) == pytest.approx(rising_edge(4 + 709))
+
+
+def test_power_from_a_log():
+    from power_bench import power_mw
+
+    assert power_mw("isup = -2.5e-3\nready_level = 1.2", 1.2) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        power_mw("isup = -2.5e-3\nready_level = 0.1", 1.2)
+    with pytest.raises(MeasureError):
+        power_mw("isup = 2.5e-3\nready_level = 1.2", 1.2)
+    with pytest.raises(MeasureError):
+        power_mw("ready_level = 1.2", 1.2)

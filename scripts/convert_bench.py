@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
-"""convert bench: count the codes off the end-point line in each range."""
+"""convert bench: reset, calibrate and convert in both ranges, and count the codes off the end-point line."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from make_benches import CONVERT_SEEDS  # noqa: E402
-from measure import MeasureError, read_values, wrong_codes  # noqa: E402
+from measure import read_values, wrong_codes  # noqa: E402
 from stimulus import convert_codes  # noqa: E402
+from whole_circuit import ROOT, expand, main, run  # noqa: E402
 
 
 def count(text):
@@ -30,16 +30,14 @@ def count(text):
     return counts
 
 
-def main():
-    log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    high, low = count(log.read_text())
-    print(f"wrong_codes = {high + low}")
-    print(f"wrong_codes_2ma = {high}")
-    print(f"wrong_codes_05ma = {low}")
+def figures():
+    log, cpu = run("convert", expand(ROOT / "benches" / "convert.sp"))
+    high, low = count(log)
+    yield "wrong_codes", high + low
+    yield "wrong_codes_2ma", high
+    yield "wrong_codes_05ma", low
+    yield "cpu_s", f"{cpu:.1f}"
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        sys.exit(f"convert bench: {error}")
+    main("convert", figures)

@@ -1,0 +1,83 @@
+"""Running the whole circuit in ngspice from a signoff command bench."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+VVP = ROOT / "build" / "ctrl" / "unasteer_ctrl.vvp"
+TOP_FILES = ("unasteer_core.spice", "unasteer.spice")
+FAILED = re.compile(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|time reversal")
+INCLUDE = re.compile(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$')
+
+# Simulator settings of every whole-circuit run, chosen by measurement at the three corners. Gmin stepping
+# fails on this circuit, so the operating point goes straight to source stepping.
+OPTIONS = ".option method=gear klu gminsteps=0 chgtol=1e-12"
+
+
+class BenchError(RuntimeError):
+    """A whole-circuit run that failed or could not start."""
+
+
+def top_text():
+    """The core and top subcircuits, with the controller loaded from the run folder."""
+    text = "\n".join((ROOT / "analog" / name).read_text() for name in TOP_FILES)
+    return text.replace("$ROOT/build/ctrl/unasteer_ctrl.vvp", "./ctrl.vvp")
+
+
+def preamble(title):
+    """Title, signoff's header and cell netlist, and the kit's standard cells."""
+    return [title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+            f'.include "{os.environ["PDK_ROOT"]}/{STDCELLS}"', OPTIONS]
+
+
+def expand(deck):
+    """A hand-written bench deck made runnable in the run folder.
+
+    Its includes of the core and top are replaced by their text, because the controller's path must be the
+    run folder's, and its other includes are made absolute. The title line goes to the preamble.
+    """
+    lines = deck.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match and Path(match[1]).name in TOP_FILES:
+            if Path(match[1]).name == TOP_FILES[0]:
+                body.append(top_text())
+        elif match:
+            body.append(f'.include "{(deck.parent / match[1]).resolve()}"')
+        else:
+            body.append(line)
+    return preamble(lines[0]) + body
+
+
+def run(name, lines):
+    """Write NAME.sp in the run folder, run it, and return (log, CPU seconds of ngspice)."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if not VVP.exists():
+        raise BenchError(f"{VVP} is missing; run make first")
+    link = folder / "ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(VVP)
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or FAILED.search(log):
+        raise BenchError(f"ngspice failed, see {folder / f'{name}.log'}")
+    return log, cpu
+
+
+def main(bench, figures):
+    """Run a bench's figures function and turn every failure into a non-zero exit."""
+    try:
+        for name, value in figures():
+            print(f"{name} = {value}")
+    except (BenchError, ValueError, OSError) as error:
+        sys.exit(f"{bench} bench: {error}")
