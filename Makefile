@@ -28,6 +28,7 @@ $(LONG): $(CONFIG)
 # generated decks
 decks:
 	$(PYTHON) scripts/make_benches.py
+	$(PYTHON) scripts/comparator_stimulus.py
 
 # typical-corner conversion and the major-carry figures
 convert: ctrl $(LONG)

@@ -1,4 +1,4 @@
-* Calibration mirror pair: regulated inputs, cascoded saturated copies
+* Calibration mirror pair: regulated inputs, cascoded copies servoed to the input level
 .subckt unasteer_mirror CALA CALB INA INB EN VBP VDD VSS
 
 * enable
@@ -12,37 +12,43 @@ XMBN NB NB VSS VSS sg13_lv_nmos w=2u l=2u  $ 10 uA diode, long for flat sinks
 XMBO NB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ holds the sinks off
 
 * input level reference, VB sits one sense VSG below the target level
-XMRT LVL VSS VDD VDD sg13_lv_pmos w=1u l=1.3u  $ sets the drop of CALA and CALB below VDD
+XMRT LVL VSS VDD VDD sg13_lv_pmos w=1u l=1.7u  $ CALA and CALB about 0.16 V below VDD, enough for XM1A to saturate
 XMRD VB VB LVL VDD sg13_lv_pmos w=2u l=0.5u  $ replica of the sense device at 1/10 of its current
 XMRS VB NB VSS VSS sg13_lv_nmos w=2u l=2u  $ 10 uA
 
-* copy cascode bias
-XMCT LVC VSS VDD VDD sg13_lv_pmos w=1u l=1.3u  $ same drop as XMRT, so DA sits near the CALA level
-XMCD VC VC LVC VDD sg13_lv_pmos w=3u l=0.3u  $ one cascode VSG below that level
-XMCS VC NB VSS VSS sg13_lv_nmos w=2u l=2u  $ 10 uA
-XCVC VC VSS cap_cmim w=10u l=10u  $ holds VC against the comparator swing on INA and INB
-
 * side A input
-XM1A CALA YA VDD VDD sg13_lv_pmos w=200u l=0.3u ng=20  $ 1.1 mA near saturation with CALA 0.12 V below VDD
+XM1A CALA YA VDD VDD sg13_lv_pmos w=800u l=0.3u ng=80  $ wide, so 1.2 mA saturates within the CALA drop
 XMFA YA VB CALA VDD sg13_lv_pmos w=20u l=0.5u  $ common-gate sense, 10x XMRD
 XMSA YA NB VSS VSS sg13_lv_nmos w=2u l=2u m=10  $ sense bias
 XMOA YA EN VDD VDD sg13_lv_pmos w=1u l=0.13u  $ off: gate line to VDD
 XCYA YA VSS cparasitic c=20f
 
-* side A copy
-XM2A DA YA VDD VDD sg13_lv_pmos w=200u l=0.3u ng=20  $ copy of XM1A
-XMCA INA VC DA VDD sg13_lv_pmos w=60u l=0.3u ng=6  $ cascode keeps the comparator swing off DA and the gate line
+* side A copy, its cascode servoed so that DA sits at the CALA level
+XM2A DA YA VDD VDD sg13_lv_pmos w=800u l=0.3u ng=80  $ copy of XM1A
+XMCA INA ZA DA VDD sg13_lv_pmos w=160u l=0.2u ng=16  $ wide, so INA keeps headroom at 1.1 mA
+XMGA GA VB DA VDD sg13_lv_pmos w=20u l=0.5u  $ as XMFA, carries its 100 uA only with DA at the CALA level
+XMNA GA GA VSS VSS sg13_lv_nmos w=4u l=1u
+XMMA ZA GA VSS VSS sg13_lv_nmos w=4u l=1u
+XMHA ZA VBP VDD VDD sg13_lv_pmos w=2u l=1u m=10  $ ten VBP units, 100 uA as XMSA
+XMZA ZA EN VDD VDD sg13_lv_pmos w=1u l=0.13u  $ off: cascode gate to VDD
+XCZA ZA VSS cap_cmim w=20u l=20u  $ dominant pole of the servo
 
 * side B input
-XM1B CALB YB VDD VDD sg13_lv_pmos w=200u l=0.3u ng=20  $ as side A
+XM1B CALB YB VDD VDD sg13_lv_pmos w=800u l=0.3u ng=80  $ as side A
 XMFB YB VB CALB VDD sg13_lv_pmos w=20u l=0.5u
 XMSB YB NB VSS VSS sg13_lv_nmos w=2u l=2u m=10
 XMOB YB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XCYB YB VSS cparasitic c=20f
 
 * side B copy
-XM2B DB YB VDD VDD sg13_lv_pmos w=200u l=0.3u ng=20  $ copy of XM1B
-XMCB INB VC DB VDD sg13_lv_pmos w=60u l=0.3u ng=6  $ as XMCA
+XM2B DB YB VDD VDD sg13_lv_pmos w=800u l=0.3u ng=80  $ copy of XM1B
+XMCB INB ZB DB VDD sg13_lv_pmos w=160u l=0.2u ng=16  $ as XMCA
+XMGB GB VB DB VDD sg13_lv_pmos w=20u l=0.5u
+XMNB GB GB VSS VSS sg13_lv_nmos w=4u l=1u
+XMMB ZB GB VSS VSS sg13_lv_nmos w=4u l=1u
+XMHB ZB VBP VDD VDD sg13_lv_pmos w=2u l=1u m=10
+XMZB ZB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XCZB ZB VSS cap_cmim w=20u l=20u
 
 * wiring
 XCCA CALA VSS cparasitic c=30f

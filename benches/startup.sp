@@ -27,7 +27,7 @@ XDUT vdd 0 iref range lo en lo decide outp outn
 + lo lo lo lo lo unasteer_core
 
 .tran 1n 2.5u
-.save v(vdd) v(xdut.vbn) v(xdut.vbc) v(xdut.vbp) v(xdut.cala) v(xdut.calb) v(xdut.xmir.ya) v(xdut.xmir.yb) v(xdut.xmir.vc) v(xdut.ina) v(xdut.inb)
+.save v(vdd) v(xdut.vbn) v(xdut.vbc) v(xdut.vbp) v(xdut.cala) v(xdut.calb) v(xdut.xmir.ya) v(xdut.xmir.yb) v(xdut.xmir.za) v(xdut.xmir.zb) v(xdut.ina) v(xdut.inb)
 .control
 run
 * each node is settled once it stays within 1% of its value at the end of its phase
@@ -42,7 +42,7 @@ foreach node vbn vbc vbp
   let bias_ns = max(bias_ns, settled * 1e9)
 end
 let enable_ns = 0
-foreach node cala calb xmir.ya xmir.yb xmir.vc ina inb
+foreach node cala calb xmir.ya xmir.yb xmir.za xmir.zb ina inb
   meas tran final find v(xdut.$node) at=$&en_end
   let error = abs(v(xdut.$node) - final) / abs(final)
   meas tran settled when error=0.01 cross=last from=$&en_start to=$&en_end

@@ -88,6 +88,70 @@ CALA dips past its budget in the 2 mA range (open)
    the budget. The DC level is about 0.13 V down, so the dips come from the trial steps, while the input
    loop catches up. Calibration still converged in those runs.
 
+Copies out of saturation above about 300 uA
+   The copy cascode gate came from a 10 uA replica at a sixth of the copy's current density, so at 1.06 mA
+   the copy drain sat above CALA and the copy device had 50 to 60 mV across it. The copy ratio fell to
+   0.54 to 0.58 and the small-signal copy gain to 0.15 (design review of the first circuit, CR-2). A replica
+   at the copy's own density at 1.1 mA was tried first. It keeps the copies saturated, but at 31 uA it
+   leaves the copy drain about 0.4 V below CALA, and the short copy device then gives 80% more current
+   (mirror bench, tt). The cascode gate is now servoed per side. A device equal to the sense device (XMGA,
+   gate on VB) takes 100 uA from the copy drain only when that drain sits at the CALA level, and an NMOS
+   mirror against a 100 uA PMOS source drives the cascode gate, with a 0.6 pF MIM capacitor as the
+   dominant pole.
+
+The copy carried the sense current
+   The input device feeds the 100 uA of the sense device as well as the routed current, and its copy passed
+   all of it to the comparator, so the copy ratio was 4.7 at 31 uA (mirror bench, tt). In the servo the
+   sense replica XMGA now takes the same 100 uA back from the copy drain.
+
+Servo reference 40% low
+   The 100 uA source of the servo first sat behind an enable switch (4u/0.13u) that dropped 38 mV, and a
+   single 20u/1u device does not give ten times the 2u/1u VBP unit. The copy drain then settled 40 to 60 mV
+   below CALA. The source is now ten VBP units (m=10) straight from VDD, and the cascode gate is held at
+   VDD by XMZA when EN is low, so the source carries no current then.
+
+Input device in triode at 1.2 mA
+   With the copy drain at the CALA level both devices see the CALA drop, about 0.12 V, while a 200u/0.3u
+   device needs 0.23 to 0.26 V to saturate at 1.2 mA. The input and copy devices are now 800u/0.3u, and
+   XMRT is longer (1.7 um), which sets CALA 0.13 to 0.19 V below VDD. A longer sense device (1 um) was
+   tried to cut its drain-voltage error and moved CALA to 50 to 85 mV below VDD, so it was put back.
+
+Mirror figures after the repair (saturation at slow, 85 C and CALA at tt, 85 C open)
+   Hand runs of the mirror bench (signoff sim, schematic, 31 uA to 1.1 mA, comparator in reset) give:
+
+   ============  ===========  =========  =====================  ===================
+   corner        ratio error  copy gain  copy saturation (mV)   CALA drop (mV)
+   ============  ===========  =========  =====================  ===================
+   tt, -40 C     28.3%        0.98       +12                    133 to 138
+   tt, 85 C      32.6%        0.98       +40                    164 to 206
+   slow, -40 C   14.5%        0.95       +14                    155 to 160
+   slow, 85 C    6.6%         0.87       -25                    170 to 192
+   fast, -40 C   65.9%        1.00       +14                    120 to 127
+   fast, 85 C    69.8%        1.01       +33                    128 to 177
+   ============  ===========  =========  =====================  ===================
+
+   The ratio error is a near-constant 10 to 20 uA at 31 uA, from the 100 uA servo reference against the
+   sense sink, and both sides share it. At slow, 85 C the copy drain rises about 40 mV above CALA at 1.1 mA,
+   because the sense device XMFA sees a falling drain while XMGA's drain is fixed. At tt, 85 C CALA sits
+   206 mV below VDD at 1.1 mA, past the 0.2 V budget.
+
+Input-referred offset over 3 mismatch samples (open)
+   The offset bench gives at most 14.5 uA at tt, 6.5 uA at slow and 21.7 uA at fast at 1.1 mA (7.4, 3.3 and
+   11.1 LSB of the 2 mA range), and 1.5 to 2.6 uA at 31 uA (3 to 5 LSB of the 0.5 mA range), hand runs
+   with 3 samples on the schematic. Longer comparator loads (40u/0.5u, 80u/0.5u and 80u/1u) did not lower
+   it in the same three samples at tt, so the load is no longer the main term, and XMDA and XMDB keep their
+   size. The servo references (XMHA, XMNA, XMMA, XMGA) are the next suspects.
+
+Comparator misses 0.1 uA at 31 uA at slow, -40 C (open)
+   With the servoed mirror the comparator bench decides +0.1 uA at 31 uA wrongly at slow, -40 C, and needs
+   23 ns at slow, 85 C (1 mA cases 1.0 to 3.0 ns). The INB trim capacitor was set for the old cascode, and
+   the servo may still be settling 15 ns after the 1 mA to 31 uA step. Neither was checked yet.
+
+EN start-up past 160 ns at slow, -40 C (open)
+   The startup bench at slow gives 204 ns from EN to the last mirror or comparator node within 1%, against
+   160 ns, which the controller's 64-clock wait needs with its 2x margin. The node was not identified yet.
+   The servo capacitors (0.6 pF charged by 100 uA) are the likely cause. The bias still settles in 424 ns.
+
 Controller and co-simulation
 ----------------------------
 
