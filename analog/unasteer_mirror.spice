@@ -12,7 +12,7 @@ XMBN NB NB VSS VSS sg13_lv_nmos w=2u l=2u  $ 10 uA diode, long for flat sinks
 XMBO NB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ holds the sinks off
 
 * input level reference, VB sits one sense VSG below the target level
-XMRT LVL VSS VDD VDD sg13_lv_pmos w=1u l=1.7u  $ CALA and CALB about 0.16 V below VDD, enough for XM1A to saturate
+XMRT LVL VSS VDD VDD sg13_lv_pmos w=1u l=1.6u  $ CALA and CALB 0.11 to 0.19 V below VDD
 XMRD VB VB LVL VDD sg13_lv_pmos w=2u l=0.5u  $ replica of the sense device at 1/10 of its current
 XMRS VB NB VSS VSS sg13_lv_nmos w=2u l=2u  $ 10 uA
 
@@ -23,15 +23,17 @@ XMSA YA NB VSS VSS sg13_lv_nmos w=2u l=2u m=10  $ sense bias
 XMOA YA EN VDD VDD sg13_lv_pmos w=1u l=0.13u  $ off: gate line to VDD
 XCYA YA VSS cparasitic c=20f
 
-* side A copy, its cascode servoed so that DA sits at the CALA level
+* side A copy, its cascode servoed so that DA sits a little below the CALA level
+* XMGA is wider than the sense device on purpose. At equal size the sense device's falling drain put DA up
+* to 46 mV above CALA at 1.1 mA (slow, 85 C) and the copy left saturation.
 XM2A DA YA VDD VDD sg13_lv_pmos w=800u l=0.3u ng=80  $ copy of XM1A
 XMCA INA ZA DA VDD sg13_lv_pmos w=160u l=0.2u ng=16  $ wide, so INA keeps headroom at 1.1 mA
-XMGA GA VB DA VDD sg13_lv_pmos w=20u l=0.5u  $ as XMFA, carries its 100 uA only with DA at the CALA level
+XMGA GA VB DA VDD sg13_lv_pmos w=60u l=0.5u ng=3  $ 3x XMFA, so DA settles 15 to 160 mV below CALA
 XMNA GA GA VSS VSS sg13_lv_nmos w=4u l=1u
 XMMA ZA GA VSS VSS sg13_lv_nmos w=4u l=1u
 XMHA ZA VBP VDD VDD sg13_lv_pmos w=2u l=1u m=10  $ ten VBP units, 100 uA as XMSA
 XMZA ZA EN VDD VDD sg13_lv_pmos w=1u l=0.13u  $ off: cascode gate to VDD
-XCZA ZA VSS cap_cmim w=20u l=20u  $ dominant pole of the servo
+XCZA ZA VSS cap_cmim w=20u l=20u  $ dominant pole of the servo, the only large capacitance on ZA so that the loop bandwidth is set here
 
 * side B input
 XM1B CALB YB VDD VDD sg13_lv_pmos w=800u l=0.3u ng=80  $ as side A
@@ -43,7 +45,7 @@ XCYB YB VSS cparasitic c=20f
 * side B copy
 XM2B DB YB VDD VDD sg13_lv_pmos w=800u l=0.3u ng=80  $ copy of XM1B
 XMCB INB ZB DB VDD sg13_lv_pmos w=160u l=0.2u ng=16  $ as XMCA
-XMGB GB VB DB VDD sg13_lv_pmos w=20u l=0.5u
+XMGB GB VB DB VDD sg13_lv_pmos w=60u l=0.5u ng=3
 XMNB GB GB VSS VSS sg13_lv_nmos w=4u l=1u
 XMMB ZB GB VSS VSS sg13_lv_nmos w=4u l=1u
 XMHB ZB VBP VDD VDD sg13_lv_pmos w=2u l=1u m=10

@@ -9,9 +9,12 @@ Ibp vbp 0 10u
 XMBD vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
 
 * routed currents, equal on both sides, swept in mA by v(set)
+* v(step) and v(skew) stay zero in the sweep and make the trial step of the transient
 Vset set 0 0.031
-Bcala cala 0 I = 1e-3*v(set)
-Bcalb calb 0 I = 1e-3*v(set)
+Vstep step 0 PWL(0 0 20n 0 20.5n 1.069 70n 1.069 70.5n 0)
+Vskew skew 0 PWL(0 0 1n 0 1.5n 1)
+Bcala cala 0 I = 1e-3*(v(set) + v(step)) + 0.5e-6*v(skew)
+Bcalb calb 0 I = 1e-3*(v(set) + v(step)) - 0.5e-6*v(skew)
 Ccala cala 0 0.5p
 Ccalb calb 0 0.5p
 
@@ -50,5 +53,20 @@ let input_sat_margin_mv = 1000*min(vecmin(@n.xmirror.xm1a.nsg13_lv_pmos[vsat]), 
 let cal_drop_max_mv = 1000*max(vecmax(v(vdd) - v(cala)), vecmax(v(vdd) - v(calb)))
 let cal_drop_min_mv = 1000*min(vecmin(v(vdd) - v(cala)), vecmin(v(vdd) - v(calb)))
 print copy_ratio_error_pct copy_gain copy_sat_margin_mv input_sat_margin_mv cal_drop_max_mv cal_drop_min_mv
+
+* trial step 31 uA to 1.1 mA and back with 1 uA between the sides, settled once the copies' difference
+* stays within 0.1 uA of its final value (the comparator is strobed 15 ns after the step)
+tran 20p 120n
+let split = i(vina) - i(vinb)
+meas tran split_up find split at=69n
+meas tran split_down find split at=119n
+let error_up = abs(split - split_up)
+let error_down = abs(split - split_down)
+meas tran up_at when error_up=0.1e-6 cross=last from=20n to=69n
+meas tran down_at when error_down=0.1e-6 cross=last from=70n to=119n
+let step_up_ns = (up_at - 20n)*1e9
+let step_down_ns = (down_at - 70n)*1e9
+let step_settle_ns = max(step_up_ns, step_down_ns)
+print step_up_ns step_down_ns step_settle_ns
 .endc
 .end

@@ -116,41 +116,81 @@ Input device in triode at 1.2 mA
    XMRT is longer (1.7 um), which sets CALA 0.13 to 0.19 V below VDD. A longer sense device (1 um) was
    tried to cut its drain-voltage error and moved CALA to 50 to 85 mV below VDD, so it was put back.
 
-Mirror figures after the repair (saturation at slow, 85 C and CALA at tt, 85 C open)
-   Hand runs of the mirror bench (signoff sim, schematic, 31 uA to 1.1 mA, comparator in reset) give:
+Copy out of saturation at slow, 85 C
+   With XMGA equal to the sense device, DA rose up to 46 mV above CALA at 1.1 mA at slow, 85 C (copy
+   margin -25 mV), because the sense device XMFA sees a falling drain while XMGA's drain is fixed, and
+   CALA sat 206 mV below VDD at tt, 85 C. XMGA and XMGB are now three times as wide as the sense device,
+   which puts DA 15 to 160 mV below CALA, and XMRT is 1.6 um long.
 
-   ============  ===========  =========  =====================  ===================
-   corner        ratio error  copy gain  copy saturation (mV)   CALA drop (mV)
-   ============  ===========  =========  =====================  ===================
-   tt, -40 C     28.3%        0.98       +12                    133 to 138
-   tt, 85 C      32.6%        0.98       +40                    164 to 206
-   slow, -40 C   14.5%        0.95       +14                    155 to 160
-   slow, 85 C    6.6%         0.87       -25                    170 to 192
-   fast, -40 C   65.9%        1.00       +14                    120 to 127
-   fast, 85 C    69.8%        1.01       +33                    128 to 177
-   ============  ===========  =========  =====================  ===================
+Servo phase margin at low current (open)
+   The 0.6 pF on ZA is meant to be the servo's dominant pole. At 31 uA, though, the cascode carries little
+   current while DA carries the drains of XM2A and XMGA, so the DA pole may come close to the servo's
+   crossover. The stability bench must include the servo at 31 uA as well as at 1.1 mA.
 
-   The ratio error is a near-constant 10 to 20 uA at 31 uA, from the 100 uA servo reference against the
-   sense sink, and both sides share it. At slow, 85 C the copy drain rises about 40 mV above CALA at 1.1 mA,
-   because the sense device XMFA sees a falling drain while XMGA's drain is fixed. At tt, 85 C CALA sits
-   206 mV below VDD at 1.1 mA, past the 0.2 V budget.
+Mirror figures after the repair
+   Hand runs of the mirror bench (signoff sim, schematic, 31 uA to 1.1 mA, comparator in reset). The step
+   is 31 uA to 1.1 mA and back with 1 uA between the sides, and settles once the difference of the copies
+   stays within 0.1 uA.
+
+   ============  ===========  =========  ====================  ==============  ===============
+   corner        ratio error  copy gain  copy saturation (mV)  CALA drop (mV)  step (ns)
+   ============  ===========  =========  ====================  ==============  ===============
+   tt, -40 C     43.8%        1.05       +90                   122 to 128      5.7 up, 9.2 down
+   tt, 85 C      37.2%        1.02       +120                  155 to 192      6.7 up, 10.5 down
+   slow, -40 C   3.6%         1.00       +62                   143 to 148      5.8 up, 9.7 down
+   slow, 85 C    2.8%         0.94       +31                   165 to 185      7.1 up, 11.8 down
+   fast, -40 C   83.1%        1.07       +91                   111 to 117      5.6 up, 8.8 down
+   fast, 85 C    78.3%        1.05       +126                  121 to 165      5.9 up, 7.3 down
+   ============  ===========  =========  ====================  ==============  ===============
+
+   The ratio error is largest at 31 uA and shared by both sides. It comes from the 100 uA servo reference
+   against the sense sink, and the copy now also runs at a larger drain voltage than the input device. The
+   input devices XM1A and XM1B leave saturation at the fast corner above about 0.6 mA (-13 to -15 mV at
+   1.1 mA), which the copy gain does not show.
 
 Input-referred offset over 3 mismatch samples (open)
-   The offset bench gives at most 14.5 uA at tt, 6.5 uA at slow and 21.7 uA at fast at 1.1 mA (7.4, 3.3 and
-   11.1 LSB of the 2 mA range), and 1.5 to 2.6 uA at 31 uA (3 to 5 LSB of the 0.5 mA range), hand runs
-   with 3 samples on the schematic. Longer comparator loads (40u/0.5u, 80u/0.5u and 80u/1u) did not lower
-   it in the same three samples at tt, so the load is no longer the main term, and XMDA and XMDB keep their
-   size. The servo references (XMHA, XMNA, XMMA, XMGA) are the next suspects.
+   The offset bench gives at most 12.2 uA at tt, 7.1 uA at slow and 19.8 uA at fast at 1.1 mA (6.2, 3.6 and
+   10.1 LSB of the 2 mA range), and 0.7 to 3.0 uA at 31 uA, hand runs with 3 samples on the schematic.
+   The fast corner is still above 8 LSB. Longer comparator loads (40u/0.5u, 80u/0.5u and 80u/1u) did not
+   lower it in the same three samples at tt, so the load is no longer the main term, and XMDA and XMDB keep
+   their size. The servo references (XMHA, XMNA, XMMA, XMGA) are the next suspects.
 
-Comparator misses 0.1 uA at 31 uA at slow, -40 C (open)
-   With the servoed mirror the comparator bench decides +0.1 uA at 31 uA wrongly at slow, -40 C, and needs
-   23 ns at slow, 85 C (1 mA cases 1.0 to 3.0 ns). The INB trim capacitor was set for the old cascode, and
-   the servo may still be settling 15 ns after the 1 mA to 31 uA step. Neither was checked yet.
+Comparator too slow at 31 uA
+   Once the servo took the sense current back from the copies, INA and INB carried only the routed
+   current. At 31 uA the latch still resolved in a few ns, but the output devices XMOA and XMOB were barely
+   on, so DECIDE needed 13 to 25 ns (slow, -40 C and 85 C), and the +0.1 uA and +0.05 uA cases were still
+   at mid rail at the capture. Each input now gets 100 uA from ten VBP units, switched off with EN.
+
+Threshold trim removed
+   The 0.36 fF trim on INB no longer matched the new input capacitance, and the -0.05 uA case at 1 mA went
+   the wrong way at -40 C. The output devices now drive OA and OB through cascodes with their gates on EN,
+   so the unequal swings of the 2:1 stage no longer reach INA and INB, and the trim is gone. With the
+   trim kept, the +0.05 uA case failed instead, which shows that the kick was the cause.
+
+Comparator figures after the repair
+   Hand runs of the comparator bench (signoff sim, schematic). Every case is right at every corner,
+   including the 0.05 uA cases and the ties, which end at DECIDE = 0.
+
+   ============  ==========  =============  ===================
+   corner        resolve_ns  resolve_05_ns  current at 31 uA
+   ============  ==========  =============  ===================
+   tt, -40 C     5.9         6.2            987 uA
+   tt, 85 C      7.6         8.2            988 uA
+   slow, -40 C   8.5         8.7            943 uA
+   slow, 85 C    8.2         9.2            945 uA
+   fast, -40 C   5.4         5.8            1021 uA
+   fast, 85 C    7.3         7.8            1021 uA
+   ============  ==========  =============  ===================
+
+   The current is that of mirror and comparator together. With EN low it is at most 1.3 uA (fast, 85 C).
 
 EN start-up past 160 ns at slow, -40 C (open)
-   The startup bench at slow gives 204 ns from EN to the last mirror or comparator node within 1%, against
-   160 ns, which the controller's 64-clock wait needs with its 2x margin. The node was not identified yet.
-   The servo capacitors (0.6 pF charged by 100 uA) are the likely cause. The bias still settles in 424 ns.
+   The startup bench at slow (signoff sim, schematic) gives 168 ns from EN to the last mirror or comparator
+   node within 1% (204 ns in the first cut of the servo). The last node is the cascode gate ZB, which ends
+   near 0.26 V, so its 1% band is only 2.6 mV, and it follows the slow tail of the input loop (CALA and
+   CALB settle at about 124 ns). With XMGA as wide as the sense device it was 160 ns, but the copies then
+   left saturation at slow, 85 C. The controller's wait must cover twice this figure, 336 ns, against
+   320 ns (64 clocks) today. The bias still settles in 424 ns.
 
 Controller and co-simulation
 ----------------------------
