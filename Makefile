@@ -17,9 +17,10 @@ build/ctrl/unasteer_ctrl.vvp: $(RTL) $(COSIM)
 	mkdir -p build/ctrl
 	iverilog -g2012 -s unasteer_ctrl_cosim -o $@ $(RTL) $(COSIM)
 
-# generated stimulus of the convert and power benches
+# generated stimulus of the convert, power and comparator benches
 stimulus:
 	$(PYTHON) scripts/make_benches.py
+	$(PYTHON) scripts/comparator_stimulus.py
 
 # typical-corner conversion and the major-carry figures, without mismatch
 convert: ctrl

@@ -27,7 +27,7 @@ XDUT vdd 0 iref range lo en lo decide outp outn
 + lo lo lo lo lo unasteer_core
 
 .tran 1n 2.5u
-.save v(vdd) v(xdut.vbn) v(xdut.vbc) v(xdut.vbp) v(xdut.cala) v(xdut.calb) v(xdut.xmir.ya) v(xdut.xmir.yb) v(xdut.xmir.vc) v(xdut.ina) v(xdut.inb)
+.save v(vdd) v(xdut.vbn) v(xdut.vbc) v(xdut.vbp) v(xdut.cala) v(xdut.calb) v(xdut.xmir.ya) v(xdut.xmir.yb) v(xdut.xmir.za) v(xdut.xmir.zb) v(xdut.ina) v(xdut.inb)
 .control
 run
 
@@ -65,7 +65,7 @@ end
 
 * mirror and comparator from EN
 let enable_ns = 0
-foreach node cala calb xmir.ya xmir.yb xmir.vc ina inb
+foreach node cala calb xmir.ya xmir.yb xmir.za xmir.zb ina inb
   let final = -1
   let worst = -1
   let settled = -1

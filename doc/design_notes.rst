@@ -98,6 +98,110 @@ CALA dips past its budget in the 2 mA range (open)
    the budget. The DC level is about 0.13 V down, so the dips come from the trial steps, while the input
    loop catches up. Calibration still converged in those runs.
 
+Copies out of saturation above about 300 uA
+   The copy cascode gate came from a 10 uA replica at a sixth of the copy's current density, so at 1.06 mA
+   the copy drain sat above CALA and the copy device had 50 to 60 mV across it. The copy ratio fell to
+   0.54 to 0.58 and the small-signal copy gain to 0.15 (design review of the first circuit, CR-2). A replica
+   at the copy's own density at 1.1 mA was tried first. It keeps the copies saturated, but at 31 uA it
+   leaves the copy drain about 0.4 V below CALA, and the short copy device then gives 80% more current
+   (mirror bench, tt). The cascode gate is now servoed per side. A device equal to the sense device (XMGA,
+   gate on VB) takes 100 uA from the copy drain only when that drain sits at the CALA level, and an NMOS
+   mirror against a 100 uA PMOS source drives the cascode gate, with a 0.6 pF MIM capacitor as the
+   dominant pole.
+
+The copy carried the sense current
+   The input device feeds the 100 uA of the sense device as well as the routed current, and its copy passed
+   all of it to the comparator, so the copy ratio was 4.7 at 31 uA (mirror bench, tt). In the servo the
+   sense replica XMGA now takes the same 100 uA back from the copy drain.
+
+Servo reference 40% low
+   The 100 uA source of the servo first sat behind an enable switch (4u/0.13u) that dropped 38 mV, and a
+   single 20u/1u device does not give ten times the 2u/1u VBP unit. The copy drain then settled 40 to 60 mV
+   below CALA. The source is now ten VBP units (m=10) straight from VDD, and the cascode gate is held at
+   VDD by XMZA when EN is low, so the source carries no current then.
+
+Input device in triode at 1.2 mA
+   With the copy drain at the CALA level both devices see the CALA drop, about 0.12 V, while a 200u/0.3u
+   device needs 0.23 to 0.26 V to saturate at 1.2 mA. The input and copy devices are now 800u/0.3u, and
+   XMRT is longer (1.7 um), which sets CALA 0.13 to 0.19 V below VDD. A longer sense device (1 um) was
+   tried to cut its drain-voltage error and moved CALA to 50 to 85 mV below VDD, so it was put back.
+
+Copy out of saturation at slow, 85 C
+   With XMGA equal to the sense device, DA rose up to 46 mV above CALA at 1.1 mA at slow, 85 C (copy
+   margin -25 mV), because the sense device XMFA sees a falling drain while XMGA's drain is fixed, and
+   CALA sat 206 mV below VDD at tt, 85 C. XMGA and XMGB are now three times as wide as the sense device,
+   which puts DA 15 to 160 mV below CALA, and XMRT is 1.6 um long.
+
+Servo phase margin at low current (open)
+   The 0.6 pF on ZA is meant to be the servo's dominant pole. At 31 uA, though, the cascode carries little
+   current while DA carries the drains of XM2A and XMGA, so the DA pole may come close to the servo's
+   crossover. The stability bench must include the servo at 31 uA as well as at 1.1 mA.
+
+Mirror figures after the repair
+   Hand runs of the mirror bench (signoff sim, schematic, 31 uA to 1.1 mA, comparator in reset). The step
+   is 31 uA to 1.1 mA and back with 1 uA between the sides, and settles once the difference of the copies
+   stays within 0.1 uA.
+
+   ============  ===========  =========  ====================  ==============  ===============
+   corner        ratio error  copy gain  copy saturation (mV)  CALA drop (mV)  step (ns)
+   ============  ===========  =========  ====================  ==============  ===============
+   tt, -40 C     43.8%        1.05       +90                   122 to 128      5.7 up, 9.2 down
+   tt, 85 C      37.2%        1.02       +120                  155 to 192      6.7 up, 10.5 down
+   slow, -40 C   3.6%         1.00       +62                   143 to 148      5.8 up, 9.7 down
+   slow, 85 C    2.8%         0.94       +31                   165 to 185      7.1 up, 11.8 down
+   fast, -40 C   83.1%        1.07       +91                   111 to 117      5.6 up, 8.8 down
+   fast, 85 C    78.3%        1.05       +126                  121 to 165      5.9 up, 7.3 down
+   ============  ===========  =========  ====================  ==============  ===============
+
+   The ratio error is largest at 31 uA and shared by both sides. It comes from the 100 uA servo reference
+   against the sense sink, and the copy now also runs at a larger drain voltage than the input device. The
+   input devices XM1A and XM1B leave saturation at the fast corner above about 0.6 mA (-13 to -15 mV at
+   1.1 mA), which the copy gain does not show.
+
+Input-referred offset over 3 mismatch samples (open)
+   The offset bench gives at most 12.2 uA at tt, 7.1 uA at slow and 19.8 uA at fast at 1.1 mA (6.2, 3.6 and
+   10.1 LSB of the 2 mA range), and 0.7 to 3.0 uA at 31 uA, hand runs with 3 samples on the schematic.
+   The fast corner is still above 8 LSB. Longer comparator loads (40u/0.5u, 80u/0.5u and 80u/1u) did not
+   lower it in the same three samples at tt, so the load is no longer the main term, and XMDA and XMDB keep
+   their size. The servo references (XMHA, XMNA, XMMA, XMGA) are the next suspects.
+
+Comparator too slow at 31 uA
+   Once the servo took the sense current back from the copies, INA and INB carried only the routed
+   current. At 31 uA the latch still resolved in a few ns, but the output devices XMOA and XMOB were barely
+   on, so DECIDE needed 13 to 25 ns (slow, -40 C and 85 C), and the +0.1 uA and +0.05 uA cases were still
+   at mid rail at the capture. Each input now gets 100 uA from ten VBP units, switched off with EN.
+
+Threshold trim removed
+   The 0.36 fF trim on INB no longer matched the new input capacitance, and the -0.05 uA case at 1 mA went
+   the wrong way at -40 C. The output devices now drive OA and OB through cascodes with their gates on EN,
+   so the unequal swings of the 2:1 stage no longer reach INA and INB, and the trim is gone. With the
+   trim kept, the +0.05 uA case failed instead, which shows that the kick was the cause.
+
+Comparator figures after the repair
+   Hand runs of the comparator bench (signoff sim, schematic). Every case is right at every corner,
+   including the 0.05 uA cases and the ties, which end at DECIDE = 0.
+
+   ============  ==========  =============  ===================
+   corner        resolve_ns  resolve_05_ns  current at 31 uA
+   ============  ==========  =============  ===================
+   tt, -40 C     5.9         6.2            987 uA
+   tt, 85 C      7.6         8.2            988 uA
+   slow, -40 C   8.5         8.7            943 uA
+   slow, 85 C    8.2         9.2            945 uA
+   fast, -40 C   5.4         5.8            1021 uA
+   fast, 85 C    7.3         7.8            1021 uA
+   ============  ==========  =============  ===================
+
+   The current is that of mirror and comparator together. With EN low it is at most 1.3 uA (fast, 85 C).
+
+EN start-up past 160 ns at slow, -40 C (open)
+   The startup bench at slow (signoff sim, schematic) gives 168 ns from EN to the last mirror or comparator
+   node within 1% (204 ns in the first cut of the servo). The last node is the cascode gate ZB, which ends
+   near 0.26 V, so its 1% band is only 2.6 mV, and it follows the slow tail of the input loop (CALA and
+   CALB settle at about 124 ns). With XMGA as wide as the sense device it was 160 ns, but the copies then
+   left saturation at slow, 85 C. The controller's wait must cover twice this figure, 336 ns, against
+   320 ns (64 clocks) today. The bias still settles in 424 ns.
+
 Controller and co-simulation
 ----------------------------
 

@@ -157,10 +157,12 @@ def test_convert_count_from_a_log():
 def test_committed_stimulus_is_current():
     from pathlib import Path
 
+    import comparator_stimulus
     import make_benches
 
     root = Path(__file__).resolve().parents[1]
-    for name, lines in (("convert", make_benches.convert()), ("power", make_benches.power())):
+    for name, lines in (("convert", make_benches.convert()), ("power", make_benches.power()),
+                        ("comparator", comparator_stimulus.stimulus())):
         assert (root / "benches" / f"{name}_stimulus.inc").read_text() == "\n".join(lines) + "\n"
 
 
@@ -191,11 +193,11 @@ def test_search_limits_fail_on_bad_logs():
 def test_ready_edge_matches_the_controller():
     from stimulus import CLOCK, READY_EDGES, ready_edge, rising_edge
 
-    # the controller testbench sees READY 709 edges after a release between two edges
-    assert READY_EDGES == 709
+    # the controller testbench sees READY 717 edges after a release between two edges
+    assert READY_EDGES == 717
     release = rising_edge(3) + CLOCK / 2
-    assert ready_edge(release) == pytest.approx(rising_edge(3 + 709))
-    assert ready_edge(release + CLOCK) == pytest.approx(rising_edge(4 + 709))
+    assert ready_edge(release) == pytest.approx(rising_edge(3 + 717))
+    assert ready_edge(release + CLOCK) == pytest.approx(rising_edge(4 + 717))
 
 
 def test_power_from_a_log():
