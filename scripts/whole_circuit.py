@@ -15,8 +15,10 @@ FAILED = re.compile(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\)
 INCLUDE = re.compile(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$')
 
 # Simulator settings of every whole-circuit run, chosen by measurement at the three corners. Gmin stepping
-# fails on this circuit, so the operating point goes straight to source stepping.
-OPTIONS = ".option method=gear klu gminsteps=0 chgtol=1e-12"
+# fails on this circuit, so the operating point goes straight to source stepping. The drivers' master nodes
+# float between retiming pulses, and 1 Tohm to ground (1.2 pA, far below their leakage) keeps the matrix
+# from failing a time step there.
+OPTIONS = ".option method=gear klu gminsteps=0 chgtol=1e-12 rshunt=1e12"
 
 
 class BenchError(RuntimeError):
