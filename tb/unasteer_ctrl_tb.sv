@@ -358,34 +358,26 @@ module unasteer_ctrl_tb #(
   end
 
   // Pulse shape: each pulse rises with clk and lasts its whole high phase
-  always @(drive_clk)
-    if (gate_watch) begin
-      if (drive_clk === 1'b1) begin
-        drive_rise = $realtime;
-        if (clk !== 1'b1)
-          gate_fail("drive_clk rose while clk was low");
-      end else if (drive_clk === 1'b0) begin
-        if ($realtime - drive_rise < CLOCK_HIGH_NS - 0.001 || $realtime - drive_rise > CLOCK_HIGH_NS + 0.001)
-          gate_fail($sformatf("drive_clk pulse of %.3f ns", $realtime - drive_rise));
-      end else begin
-        gate_fail("drive_clk unknown");
-      end
+  task automatic check_pulse(input string name, input logic level, inout realtime rise);
+    if (level === 1'b1) begin
+      rise = $realtime;
+      if (clk !== 1'b1)
+        gate_fail({name, " rose while clk was low"});
+    end else if (level === 1'b0) begin
+      if ($realtime - rise < CLOCK_HIGH_NS - 0.001 || $realtime - rise > CLOCK_HIGH_NS + 0.001)
+        gate_fail($sformatf("%s pulse of %.3f ns", name, $realtime - rise));
+    end else begin
+      gate_fail({name, " unknown"});
     end
+  endtask
+
+  always @(drive_clk)
+    if (gate_watch)
+      check_pulse("drive_clk", drive_clk, drive_rise);
 
   always @(capture_clk)
-    if (gate_watch) begin
-      if (capture_clk === 1'b1) begin
-        capture_rise = $realtime;
-        if (clk !== 1'b1)
-          gate_fail("capture_clk rose while clk was low");
-      end else if (capture_clk === 1'b0) begin
-        if ($realtime - capture_rise < CLOCK_HIGH_NS - 0.001
-            || $realtime - capture_rise > CLOCK_HIGH_NS + 0.001)
-          gate_fail($sformatf("capture_clk pulse of %.3f ns", $realtime - capture_rise));
-      end else begin
-        gate_fail("capture_clk unknown");
-      end
-    end
+    if (gate_watch)
+      check_pulse("capture_clk", capture_clk, capture_rise);
 
   // Reset asserted mid-run: READY must drop at once, and no output may be unknown in reset
   task automatic assert_reset(inout int ready_low_after);
