@@ -166,6 +166,19 @@ def test_committed_stimulus_is_current():
         assert (root / "benches" / f"{name}_stimulus.inc").read_text() == "\n".join(lines) + "\n"
 
 
+def test_decks_run_past_their_stimulus():
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parents[1]
+    for name in ("convert", "power"):
+        stimulus = (root / "benches" / f"{name}_stimulus.inc").read_text().splitlines()
+        stop = float(next(line for line in stimulus if line.startswith("* stop time")).split()[-1])
+        deck = (root / "benches" / f"{name}.sp").read_text().splitlines()
+        tran = next(line for line in deck if line.startswith(".tran")).split()[2]
+        assert tran.endswith("u")
+        assert stop < float(tran[:-1]) * 1e-6 < stop + 50e-9, name
+
+
 def search_log(results):
     return "\n".join(f"unasteer_ctrl: search step={step} phase={phase} result={result}"
                      for step, phase, result in results)

@@ -15,19 +15,22 @@ every figure below comes from the schematic. The design is not signed off: see "
 ## Block diagram
 
 ```
-              D[9:0] CLK RST_N RANGE CAL_BYPASS              READY CAL_ERR
-                 |                                             ^
-        +--------v---------------------------------------------+-------+
-        | unasteer_ctrl (SystemVerilog)                                |
-        |  input register, correction adder, calibration controller    |
-        +--+----------------------+-------------------+----------------+
-           | 19 x (data, cal)     | EN, STROBE        ^ DECIDE (kit flip-flop)
-  +--------v--------+    +--------v---------+   +-----+---------------+
-  | 19 x            |    | unasteer_mirror  |-->| unasteer_comparator |
-  | unasteer_driver |    | CALA/CALB held   |   | INA, INB            |
-  +--------+--------+    | near VDD         |   +---------------------+
-           | SP SN SA SB +----^------^------+
-  +--------v-----------------+----+------+--------------+
+        CLK  D[9:0] RST_N RANGE CAL_BYPASS                     READY CAL_ERR
+         |      |                                                ^
+        +v------v------------------------------------------------+-------+
+        | unasteer_ctrl (SystemVerilog)                                   |
+        |  input register, correction adder, calibration controller,      |
+        |  clock gates for the drivers and the DECIDE capture             |
+        +--+------------+-----------------+------------------+-----------+
+           | 19 x       | drive_clk       | EN, STROBE       ^ DECIDE, captured
+           | (data,cal) | (gated)         |                  | on capture_clk (gated)
+  +--------v------------v--+    +---------v--------+   +-----+---------------+
+  | 19 x unasteer_driver   |    | unasteer_mirror  |-->| unasteer_comparator |
+  | latched, retimed on    |    | CALA/CALB held   |   | INA, INB            |
+  | drive_clk              |    | near VDD         |   +---------------------+
+  +--------+---------------+    +----^------^------+
+           | SP SN SA SB             |      |
+  +--------v-------------------------+------+-----------+
   | unasteer_msb_array: 16 units (m0..m3, dummy)        |---> OUTP, OUTN
   | unasteer_lsb_array: LSB 1..32, CALDAC, SUBDAC       |     (25 ohm to VDD,
   +--------^--------------------------------------------+      1 pF each)
@@ -39,8 +42,16 @@ every figure below comes from the schematic. The design is not signed off: see "
 
 A code D = {M[3:0], L[5:0]} drives the MSB groups directly, while v = L + 32 + the corrections of the set
 MSBs (quarter-LSB resolution) drives the dummy, the LSB array and the CALDAC. The SUBDAC trims the dummy.
-Each source has four switches (OUTP, OUTN, CALA, CALB), and its driver retimes them on the falling clock
-edge, half a cycle after the controller's registered outputs change.
+Each source has four switches (OUTP, OUTN, CALA, CALB), and its driver retimes them on the falling edge of
+the gated clock, half a cycle after the controller's registered outputs change.
+
+The controller gates the drivers' clock. In conversion it passes every cycle. In calibration it passes one
+pulse per decision, on the edge that applies the next trial code, and the flip-flop that captures DECIDE
+gets one pulse per decision too. While the comparator resolves, nothing in the analog netlist switches at
+the clock rate, which keeps switching charge off CALA and CALB and keeps the whole-circuit runs inside
+CI's time. A calibration makes 64 decisions of 10 clocks: two 4-bit searches for the dummy (SUB step) and
+two 7-bit searches for each MSB, 3.2 us in all, after a wait of 72 clocks (360 ns) for the mirror and
+comparator to start. READY rises 717 clocks after the release of reset.
 
 ## Results
 
@@ -99,10 +110,12 @@ the time-out.
 
 ## Using it
 
-Two commands set everything up on a fresh clone. `make` runs the main job: it builds the controller for
-ngspice and runs the typical-corner conversion (convert bench) and the 2 mA dac bench, each for an hour or
-more. `make test` runs what CI runs: the measurement tests, the controller testbench and `signoff run` on
-`signoff/unasteer.toml`. `make long` adds the 0.5 mA dac run and the power run.
+Two commands serve a fresh clone. `make` runs the main job: it builds the controller for ngspice and runs
+the convert bench and the 2 mA dac bench at the typical corner without mismatch (hand runs of
+`signoff sim`, about 25 and 10 minutes of CPU). `make test` runs what CI runs: the measurement tests, the
+controller testbench and `signoff run` on `signoff/unasteer.toml`, which takes about an hour on 8 cores.
+`make dac-05` and `make power` run the 0.5 mA dac bench and the power bench at tt, and `make stimulus`
+writes the generated stimulus files again.
 
 The project needs `signoff`, the sign-off tool installed on this machine (read `signoff help`), together
 with ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with pytest, and the IHP SG13G2 kit under
@@ -133,10 +146,10 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 | folder | contents |
 |---|---|
 | analog/ | one SPICE subcircuit a block, and the levels above them (unasteer_core, unasteer) |
-| rtl/ | controller, correction adder, synchroniser, and the d_cosim wrapper |
+| rtl/ | controller, clock gate, correction adder, synchroniser, and the d_cosim wrapper |
 | tb/ | controller testbench (Icarus) |
-| benches/ | ngspice decks; convert.sp and power.sp are generated by scripts/make_benches.py |
-| scripts/ | dac bench, the convert bench's post-processing, and the measurements they share |
+| benches/ | ngspice decks; the stimulus files (`*_stimulus.inc`) are generated by scripts/make_benches.py and scripts/comparator_stimulus.py |
+| scripts/ | the whole-circuit bench runners (dac, convert, power), the stimulus generators and the measurements they share |
 | tests/ | tests of the measurement code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
