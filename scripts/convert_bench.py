@@ -31,12 +31,13 @@ def count(text):
 
 
 def figures():
-    log, cpu = run("convert", expand(ROOT / "benches" / "convert.sp"))
+    log, cpu, attempts = run("convert", expand(ROOT / "benches" / "convert.sp"))
     high, low = count(log)
     yield "wrong_codes", high + low
     yield "wrong_codes_2ma", high
     yield "wrong_codes_05ma", low
     yield "cpu_s", f"{cpu:.1f}"
+    yield "attempts", attempts
 
 
 if __name__ == "__main__":

@@ -135,7 +135,7 @@ def figures():
     full_scale_ma = float(os.environ["SIGNOFF_FULL_SCALE_MA"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     lines, windows, ready_at = deck(full_scale_ma, vdd)
-    log, cpu = run("dac", lines)
+    log, cpu, attempts = run("dac", lines)
 
     names = [f"i{side}_{index}" for index in range(len(windows)) for side in ("p", "n")]
     names += ["t_ready", "cala_min", "calb_min", "out_level", "source_margin", "cascode_margin"]
@@ -180,6 +180,7 @@ def figures():
     yield "decide_margin_ns", f"{margin * 1e9:.3f}"
     yield "ready_us", f"{values['t_ready'] * 1e6:.4f}"
     yield "cpu_s", f"{cpu:.1f}"
+    yield "attempts", attempts
     yield "cpu_per_us", f"{cpu / (windows[-1][3] * 1e6):.1f}"
 
 

@@ -23,9 +23,10 @@ def power_mw(text, vdd):
 
 def figures():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    log, cpu = run("power", expand(ROOT / "benches" / "power.sp"))
+    log, cpu, attempts = run("power", expand(ROOT / "benches" / "power.sp"))
     yield "power_mw", f"{power_mw(log, vdd):.4f}"
     yield "cpu_s", f"{cpu:.1f}"
+    yield "attempts", attempts
 
 
 if __name__ == "__main__":

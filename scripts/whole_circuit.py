@@ -16,9 +16,14 @@ INCLUDE = re.compile(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$')
 
 # Simulator settings of every whole-circuit run, chosen by measurement at the three corners. Gmin stepping
 # fails on this circuit, so the operating point goes straight to source stepping. The drivers' master nodes
-# float between retiming pulses, and 1 Tohm to ground (1.2 pA, far below their leakage) keeps the matrix
-# from failing a time step there.
+# float between retiming pulses, and 1 Tohm to ground (1.2 pA, far below their leakage) keeps them defined.
 OPTIONS = ".option method=gear klu gminsteps=0 chgtol=1e-12 rshunt=1e12"
+
+# d_cosim can't take back a clock edge that reached Icarus in a time step that ngspice then rejects, and
+# the run ends with a time step too small. Such a run is made once more with a tighter charge tolerance,
+# which moves every time step, and the bench prints how many attempts it took.
+RETRY_OPTIONS = ".option method=gear klu gminsteps=0 chgtol=1e-13 rshunt=1e12"
+RETRIED = re.compile(r"Timestep too small")
 
 
 class BenchError(RuntimeError):
@@ -58,22 +63,26 @@ def expand(deck):
 
 
 def run(name, lines):
-    """Write NAME.sp in the run folder, run it, and return (log, CPU seconds of ngspice)."""
+    """Write NAME.sp in the run folder, run it, and return (log, CPU seconds of ngspice, attempts)."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     if not VVP.exists():
         raise BenchError(f"{VVP} is missing; run make first")
     link = folder / "ctrl.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(VVP)
-    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or FAILED.search(log):
-        raise BenchError(f"ngspice failed, see {folder / f'{name}.log'}")
-    return log, cpu
+    for attempt, options in enumerate((OPTIONS, RETRY_OPTIONS), 1):
+        deck = folder / f"{name}.{attempt}.sp"
+        deck.write_text("\n".join(options if line == OPTIONS else line for line in lines) + "\n")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / f"{name}.{attempt}.log").write_text(log)
+        if result.returncode == 0 and not FAILED.search(log):
+            cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+            return log, cpu, attempt
+        if not RETRIED.search(log):
+            break
+    raise BenchError(f"ngspice failed, see {folder / f'{name}.{attempt}.log'}")
 
 
 def main(bench, figures):

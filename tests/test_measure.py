@@ -223,3 +223,47 @@ def test_power_from_a_log():
         power_mw("isup = 2.5e-3\nready_level = 1.2", 1.2)
     with pytest.raises(MeasureError):
         power_mw("ready_level = 1.2", 1.2)
+
+
+def fake_ngspice(monkeypatch, tmp_path, logs):
+    """Stand in for ngspice with logs given in order, one a call; returns the decks it was given."""
+    import subprocess
+
+    import whole_circuit
+
+    vvp = tmp_path / "build" / "ctrl.vvp"
+    vvp.parent.mkdir(exist_ok=True)
+    vvp.write_text("")
+    monkeypatch.setattr(whole_circuit, "VVP", vvp)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decks = []
+
+    def run(argv, cwd, capture_output, text):
+        decks.append((tmp_path / argv[-1]).read_text())
+        return subprocess.CompletedProcess(argv, 0, logs[len(decks) - 1], "")
+
+    monkeypatch.setattr(whole_circuit.subprocess, "run", run)
+    return decks
+
+
+def test_run_retries_a_failed_time_step(monkeypatch, tmp_path):
+    import whole_circuit
+
+    decks = fake_ngspice(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 5e-06", "x = 1"])
+    log, _, attempts = whole_circuit.run("bench", ["* title", whole_circuit.OPTIONS, ".end"])
+    assert attempts == 2
+    assert log == "x = 1"
+    assert whole_circuit.OPTIONS in decks[0] and whole_circuit.RETRY_OPTIONS in decks[1]
+
+
+def test_run_fails_on_other_errors_and_on_a_second_failure(monkeypatch, tmp_path):
+    import whole_circuit
+
+    decks = fake_ngspice(monkeypatch, tmp_path, ["Error: no such vector v(x)"])
+    with pytest.raises(whole_circuit.BenchError):
+        whole_circuit.run("bench", ["* title", whole_circuit.OPTIONS, ".end"])
+    assert len(decks) == 1
+    decks = fake_ngspice(monkeypatch, tmp_path, ["Timestep too small"] * 2)
+    with pytest.raises(whole_circuit.BenchError):
+        whole_circuit.run("bench", ["* title", whole_circuit.OPTIONS, ".end"])
+    assert len(decks) == 2
