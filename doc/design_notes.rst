@@ -205,6 +205,16 @@ EN start-up past 160 ns at slow, -40 C (open)
 Controller and co-simulation
 ----------------------------
 
+Wait too short for the bias after reset and RANGE edges
+   The controller waited 64 clocks (320 ns) after EN, twice the start-up of the mirror and comparator, but
+   the convert bench releases reset at the end of its supply ramp and changes RANGE between its two
+   calibrations, and in both cases the bias is still moving. The startup bench gives 424 to 565 ns for the
+   bias from the supply ramp. At the slow corner the convert run then stored 0.5 mA corrections of
+   -0.5, -1, -2 and -4 LSB with a trim of 7, where the dac run, which starts from a settled operating
+   point, stored -1, -2, -4 and -7.5 LSB with a trim of 6 (hand runs of signoff sim, schematic). The mirror
+   repair also raised the EN start-up to 168 ns. The wait is now 240 clocks (1.2 us), twice the longest
+   bias start-up, and it costs about 1,000 quiet time points a calibration.
+
 Clock edges counted twice in Icarus
    With different adc_bridge thresholds the bridge passes through an unknown level on every edge, and a
    posedge from 0 to x and again from x to 1 counted each clock twice. The thresholds are now both VDD/2,

@@ -9,7 +9,7 @@
 // The drivers' retiming clock and the DECIDE capture clock leave here gated, so that in calibration the
 // analog core sees one retiming pulse and one capture pulse per decision and nothing else at the clock rate.
 module unasteer_ctrl #(
-  parameter int WAIT_CLOCKS     = 72,
+  parameter int WAIT_CLOCKS     = 240,
   parameter int MSB_SEARCH_BITS = 7
 ) (
   input  logic        clk,

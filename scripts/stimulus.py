@@ -4,7 +4,7 @@ import math
 
 CLOCK = 5e-9            # 200 MS/s
 EDGE = 100e-12          # logic edges from the bench
-WAIT_CLOCKS = 72        # the controller's WAIT_CLOCKS
+WAIT_CLOCKS = 240       # the controller's WAIT_CLOCKS
 MSB_SEARCH_BITS = 7     # the controller's MSB_SEARCH_BITS
 DECISION_CLOCKS = 10
 DECISIONS = 2 * 4 + 4 * 2 * MSB_SEARCH_BITS

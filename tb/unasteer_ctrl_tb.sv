@@ -5,7 +5,7 @@ module unasteer_ctrl_tb #(
   parameter int MSB_SEARCH_BITS = 7
 );
 
-  localparam int  WAIT_CLOCKS     = 72;
+  localparam int  WAIT_CLOCKS     = 240;
   localparam real CLOCK_HIGH_NS   = 2.5;
 
   // Search lengths as the controller sets them

@@ -206,11 +206,11 @@ def test_search_limits_fail_on_bad_logs():
 def test_ready_edge_matches_the_controller():
     from stimulus import CLOCK, READY_EDGES, ready_edge, rising_edge
 
-    # the controller testbench sees READY 717 edges after a release between two edges
-    assert READY_EDGES == 717
+    # the controller testbench sees READY 885 edges after a release between two edges
+    assert READY_EDGES == 885
     release = rising_edge(3) + CLOCK / 2
-    assert ready_edge(release) == pytest.approx(rising_edge(3 + 717))
-    assert ready_edge(release + CLOCK) == pytest.approx(rising_edge(4 + 717))
+    assert ready_edge(release) == pytest.approx(rising_edge(3 + 885))
+    assert ready_edge(release + CLOCK) == pytest.approx(rising_edge(4 + 885))
 
 
 def test_power_from_a_log():

@@ -50,8 +50,9 @@ pulse per decision, on the edge that applies the next trial code, and the flip-f
 gets one pulse per decision too. While the comparator resolves, nothing in the analog netlist switches at
 the clock rate, which keeps switching charge off CALA and CALB and keeps the whole-circuit runs inside
 CI's time. A calibration makes 64 decisions of 10 clocks: two 4-bit searches for the dummy (SUB step) and
-two 7-bit searches for each MSB, 3.2 us in all, after a wait of 72 clocks (360 ns) for the mirror and
-comparator to start. READY rises 717 clocks after the release of reset.
+two 7-bit searches for each MSB, 3.2 us in all, after a wait of 240 clocks (1.2 us) for the bias, the
+mirror and the comparator to settle. READY rises 885 clocks after the release of reset or a RANGE edge
+(886 after a RANGE edge, which passes one more synchroniser clock).
 
 ## Results
 
