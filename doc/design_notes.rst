@@ -76,8 +76,8 @@ Decisions at 1 mA followed the previous one
    (200u/0.3u), and plain cascodes on the copies, biased from their own reference. Before each strobe the
    two copies then differ with the sign of the input at 1 mA of common mode.
 
-Mirror ratio error above the 1% aim (open)
-   A DC hand run of the present mirror with INA and INB held at 0.5 V gives a copy ratio error of -1.6% at
+Mirror ratio error above the 1% aim (first mirror)
+   A DC hand run of the first mirror with INA and INB held at 0.5 V gives a copy ratio error of -1.6% at
    1.06 mA and -5.7% at 31 uA (tt; slow and fast within 0.3% of these), about 1.6% plus a constant 1.3 uA.
    Both sides carry the same error, so the two-phase swap removes it from delta, but with mismatch the
    difference between the sides becomes the offset o of the SUB step (second review, R2-1). CALA and CALB
@@ -194,13 +194,14 @@ Comparator figures after the repair
 
    The current is that of mirror and comparator together. With EN low it is at most 1.3 uA (fast, 85 C).
 
-EN start-up past 160 ns at slow, -40 C (open)
+EN start-up past 160 ns at slow, -40 C
    The startup bench at slow (signoff sim, schematic) gives 168 ns from EN to the last mirror or comparator
    node within 1% (204 ns in the first cut of the servo). The last node is the cascode gate ZB, which ends
    near 0.26 V, so its 1% band is only 2.6 mV, and it follows the slow tail of the input loop (CALA and
    CALB settle at about 124 ns). With XMGA as wide as the sense device it was 160 ns, but the copies then
-   left saturation at slow, 85 C. The controller's wait must cover twice this figure, 336 ns, against
-   320 ns (64 clocks) today. The bias still settles in 424 ns.
+   left saturation at slow, 85 C. The controller's wait had to cover twice this figure, 336 ns, against
+   320 ns (64 clocks), and it now covers twice the bias start-up (424 ns at slow) as well, see "Wait too
+   short for the bias after reset and RANGE edges".
 
 Controller and co-simulation
 ----------------------------

@@ -151,9 +151,12 @@ mirror ratios. A second reading covered the change of the clocking and its CPU b
      - The mirror copy left saturation above about 300 uA, with a copy gain of 0.15 at 1.06 mA, so the
        comparator load's offset referred to the input reached 73 to 87 uA sigma.
      - high
-     - See the mirror entries in the design notes.
-     - mirror bench over 31 uA to 1.1 mA (exists). offset bench over 3 mismatch samples (exists). dac runs
-       print ``search_limits`` (exists).
+     - Fixed. The copy cascode is servoed so that the copy drain sits at the CALA level, and a copy of the
+       sense device takes the sense current back from each copy. Copy gain 0.94 to 1.07 and copy margin
+       +31 to +126 mV from 31 uA to 1.1 mA at every corner and both temperatures, and the offset over 3 samples is
+       7.1 to 19.8 uA at 1.1 mA (hand runs of signoff sim, schematic).
+     - mirror bench over 31 uA to 1.1 mA with a trial step (exists). offset bench over 3 mismatch samples
+       (exists). dac runs print ``search_limits`` (exists).
    * - CR-3
      - In the SUB step the comparator's input-referred offset (5.0 uA sigma at 31 uA, slow) rails the SUB
        search in most samples at 0.5 mA. The error shows where v crosses 64, which the DNL rows do not see.

@@ -14,15 +14,16 @@ TOP_FILES = ("unasteer_core.spice", "unasteer.spice")
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|time reversal")
 INCLUDE = re.compile(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$')
 
-# Simulator settings of every whole-circuit run, chosen by measurement at the three corners. Gmin stepping
-# fails on this circuit, so the operating point goes straight to source stepping. The drivers' master nodes
-# float between retiming pulses, and 1 Tohm to ground (1.2 pA, far below their leakage) keeps them defined.
-OPTIONS = ".option method=gear klu gminsteps=0 chgtol=1e-12 rshunt=1e12"
+# Simulator settings of every whole-circuit run, chosen by measurement at the three corners. The drivers'
+# master nodes float between retiming pulses, and 1 Tohm to ground (1.2 pA, far below their leakage) keeps
+# them defined. KLU and gminsteps=0 were faster without mismatch, but with KLU the operating point of a
+# mismatch sample fails, so the default solver and operating-point path are kept.
+OPTIONS = ".option method=gear chgtol=1e-12 rshunt=1e12"
 
 # d_cosim can't take back a clock edge that reached Icarus in a time step that ngspice then rejects, and
 # the run ends with a time step too small. Such a run is made once more with a tighter charge tolerance,
 # which moves every time step, and the bench prints how many attempts it took.
-RETRY_OPTIONS = ".option method=gear klu gminsteps=0 chgtol=1e-13 rshunt=1e12"
+RETRY_OPTIONS = ".option method=gear chgtol=1e-13 rshunt=1e12"
 RETRIED = re.compile(r"Timestep too small")
 
 
