@@ -6,7 +6,7 @@ CONFIG := signoff/unasteer.toml
 RTL := rtl/unasteer_sync.sv rtl/unasteer_clock_gate.sv rtl/unasteer_adder.sv rtl/unasteer_ctrl.sv
 COSIM := rtl/unasteer_ctrl_cosim.sv
 
-.PHONY: all ctrl stimulus convert dac dac-05 power long logic test pytest signoff clean
+.PHONY: all ctrl stimulus convert dac dac-05 power logic test pytest signoff clean
 
 all: ctrl convert dac
 

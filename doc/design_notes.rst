@@ -345,10 +345,26 @@ Simulator settings
         - 186 iterations, 3.1 s
 
    Gmin stepping fails on this circuit (dynamic and true gmin stepping both), after which source stepping
-   finds the operating point anyway, so ``gminsteps=0`` goes to source stepping at once. The solution is
-   the same to 1 nV on the bias nodes and 1 pA on the supply current at tt. The whole-circuit benches run
-   with ``method=gear klu gminsteps=0 chgtol=1e-12`` (scripts/whole_circuit.py). KLU breaks .noise, so it
-   is kept out of the configuration's own options.
+   finds the operating point anyway, and ``gminsteps=0`` went to source stepping at once with the same
+   solution (1 nV on the bias nodes at tt).
+
+Convert runs ended on a time step too small
+   Two hand runs of the convert bench at tt stopped with a time step too small, at 2.43 us and, with a
+   1 Tohm shunt on every node, at 5.23 us in the second calibration, and the second failure came back at
+   the same time point when the deck was run again. All nodes saved over the last 30 ns showed the
+   comparator regenerating while the sine clock crossed VDD/2 inside the failing step. d_cosim hands the
+   clock edge to Icarus, which can't go back when ngspice then rejects the step. A charge tolerance of
+   1e-13 C moved the steps and passed the same point, and more iterations per step (itl4=100) did not.
+   Each whole-circuit run is now made once more with chgtol=1e-13 when it ends on a time step too small,
+   and the bench prints how many attempts it took (``attempts``).
+
+KLU fails the operating point of mismatch samples
+   The first CI run with ``klu gminsteps=0`` failed the operating point of every mismatch sample of the dac
+   bench that had started (tt, 2 mA, samples 1 to 3, and two more), with a time step too small at the
+   initial time point. Gmin stepping with KLU failed on the same deck, and so did source stepping, while
+   the default solver (Sparse 1.3) finished source stepping on it (hand runs of ngspice on the deck of
+   sample 1 at tt, 2 mA). The whole-circuit runs now use the default solver and the default
+   operating-point path, with ``method=gear chgtol=1e-12 rshunt=1e12`` (scripts/whole_circuit.py).
 
 Trapezoidal integration gave wrong decisions
    With trap, a whole dac run at tt, 2 mA, without mismatch stored corrections of -0.5, -1, -2 and -2.5 LSB
@@ -374,3 +390,18 @@ Static windows after READY
    and held for 20 ns, and its current is averaged from 8 to 18 ns after the retiming edge. Only the codes
    that a figure uses are converted (0, 1023 and both codes of every major carry, with and without
    CAL_BYPASS), 20 windows instead of 36.
+
+Conversion
+----------
+
+Codes off the line at 200 MS/s (open)
+   In the run of .ci/run on the present circuit the convert bench found 34 wrong codes at tt, 45 at slow and
+   27 at fast, most of them in the 0.5 mA range, while 16 of the 18 dac runs met dnl_cal. The
+   errors grow with the code, up to +2 LSB near code 1000 in the 0.5 mA range, and code 1023 itself sits on
+   the line again, so they depend on the code that came before rather than on the code alone. The dac bench
+   holds each code for 20 ns and averages it, the convert bench samples each code 4.5 ns after its retiming
+   edge, and with the sine bench clock that edge can come up to one time step late. Incomplete settling of
+   the switch common sources, or of the bias lines kicked by every switching edge, is the suspect. It was
+   not resolved, and function_tt and function stay on the pending list with these figures. The earlier
+   convert run with the first mirror, a pulse clock and trapezoidal integration had found no wrong code at
+   tt.

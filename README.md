@@ -8,9 +8,10 @@ so that the comparator offset and the mirror mismatch cancel, and the stored cor
 LSB code. The scheme follows Ikeda and Matsuzawa, "Digital Calibration Method for Binary-Weighted
 Current-Steering D/A-Converters without Calibration ADC" (IEICE Trans. Electron., 2007), sections 2.1 to 2.3.
 
-This repository holds the first whole circuit: every analog block as hand-written transistor netlists, the
-calibration controller and correction adder in SystemVerilog, and the benches. Nothing is drawn yet, so
-every figure below comes from the schematic. The design is not signed off: see "Status".
+This repository holds the whole circuit: every analog block as hand-written transistor netlists, the
+calibration controller with its clock gates and the correction adder in SystemVerilog, and the benches,
+which run the whole circuit at every corner inside CI. Nothing is drawn yet, so every figure below comes
+from the schematic. The design is not signed off: see "Status".
 
 ## Block diagram
 
@@ -57,57 +58,57 @@ mirror and the comparator to settle. READY rises 885 clocks after the release of
 ## Results
 
 Every figure is from the schematic (estimated wire loads, kit junction areas), with the controller in
-d_cosim where the bench needs it. "Session" runs were made with `signoff sim` on 2026-12-19 from these
-netlists; "CI" figures come from `signoff run` in a run of `.ci/run` on a fresh clone of this repository,
-made on the same day on this machine.
+d_cosim where the bench needs it. "CI" figures come from `signoff run` in one run of `.ci/run` on a fresh
+clone of commit 0d10658 with an empty HOME, made on 2026-12-20 on this machine (8 cores). Later commits
+changed only the pending list and documents. "Hand runs" were made with `signoff sim` from the same
+netlists on the same day.
 
 | figure | limit | value | corners | run |
 |---|---|---|---|---|
-| settle_ns, 511 to 512 in the 2 mA range | 4 ns at slow | 0.94 to 2.82 ns (worst at slow, -40 C) | tt, slow, fast at -40 and 85 C | session and CI, settle bench |
-| resolve_ns, comparator at +-0.1 uA, 31 uA and 1 mA common mode | 25 ns at slow | 4.6 to 6.5 ns | tt, slow, fast at -40 and 85 C | session and CI, comparator bench |
-| resolve_05_ns, the same at +-0.05 uA (design target) | none | met at tt; one sign wrong at slow and fast | tt, slow, fast at -40 and 85 C | session, comparator bench |
-| DECIDE at a rail for 0 and +-10 nA | at a rail | 0.54 to 0.66 V from mid-rail | tt, slow, fast at -40 and 85 C | session, comparator bench |
-| startup settle_ns, supply ramp and EN | 2000 ns | 424 to 565 ns (EN alone 103 to 157 ns) | tt, slow, fast | session and CI, startup bench |
-| logic failures, controller testbench | 0 | 1 of 55 cases (R2-1, a listed miss) | Icarus | session and CI, logic bench |
-| logic reset_unknown_outputs | 0 | 0 | Icarus | session and CI, logic bench |
-| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.149 to 0.162 LSB (raw 0.574 to 0.821 LSB) with mismatch; 0.009 LSB (raw 0.007 LSB) without | tt, 3 mismatch samples and nominal | session, dac bench |
-| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.018 LSB (raw 0.005 LSB) | tt, no mismatch | session, dac bench |
-| c_1 to c_4, 0.5 mA | +-16 LSB | -1.5, -3, -6, -12 LSB (dummy trim s = 5) | tt, no mismatch | session, dac bench |
-| c_1 to c_4, 2 mA | +-16 LSB | within -3.75 to +3.75 LSB with mismatch; all 0 without (s = 8) | tt, 3 mismatch samples and nominal | session, dac bench |
-| g, MSB unit to LSB array | +-1% | +2.34% at 0.5 mA (no mismatch); 0 at 2 mA (no mismatch), -0.73 to +0.78% with mismatch | tt | session, dac bench |
-| LSB array 32 carry | 0.1 LSB sigma at 0.5 mA | 0.018 LSB at both ranges (no mismatch); -0.015 to 0.089 LSB at 2 mA (mismatch) | tt | session, dac bench |
-| source and cascode margin above Vdsat, full scale | 50 mV at slow | 118 to 122 and 134 to 135 mV at 2 mA; 104 and 327 mV at 0.5 mA | tt | session, dac bench |
-| CALA and CALB below the OUTN level in the MSB 512 step (lowest sample) | 0.2 V | 0.27 to 0.29 V and 0.20 to 0.22 V at 2 mA; 0.17 V at 0.5 mA | tt | session, dac bench |
-| DECIDE settled before its capture | positive | 19.5 to 21.2 ns at 2 mA; 18.8 ns at 0.5 mA | tt | session, dac bench (see below) |
-| power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.95 mW | tt | session, power bench |
-| wrong_codes (convert bench) | 0 | not measured: the run had passed its first calibration but not ended when this page was written | tt | session, convert bench |
+| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.094 to 0.219 LSB (raw 0.63 to 1.82 LSB) in 8 of 9 runs; fast, sample 1 did not finish in 45 minutes | tt, slow, fast, 3 mismatch samples each | CI, dac |
+| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.086 to 0.466 LSB, and 0.558 LSB at slow, sample 3 (raw 1.13 to 3.00 LSB) | tt, slow, fast, 3 samples each | CI, dac |
+| wrong_codes, convert bench | 0 | 34 at tt (3 at 2 mA, 31 at 0.5 mA), 45 at slow, 27 at fast | tt, slow, fast | CI, convert |
+| power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.93 mW | tt | CI, power |
+| settle_ns, 511 to 512, 2 mA | 4 ns at slow | 0.94 to 2.82 ns | tt, slow, fast at -40 and 85 C | CI, settle |
+| resolve_ns, comparator at +-0.1 uA | 25 ns at slow | 5.40 to 8.47 ns (0.05 uA: 5.84 to 9.18 ns) | tt, slow, fast at -40 and 85 C | CI, comparator |
+| startup settle_ns, supply ramp and EN | 2000 ns | 424 to 566 ns (EN alone 168 to 178 ns) | tt, slow, fast | CI, startup |
+| driver hold, droop after one pulse over 145 ns | 250 mV (own row) | 181 mV, no wrong state | fast | CI, driver_hold |
+| logic failures, controller testbench | 0 | 1 (case R2-1, a listed miss) | Icarus | CI, logic |
+| logic reset_unknown_outputs | 0 | 0 | Icarus | CI, logic |
+| mirror copy gain, 31 uA to 1.1 mA | none | 0.94 to 1.07 | tt, slow, fast at -40 and 85 C | CI, mirror |
+| mirror copy saturation margin | none | +31 to +126 mV | tt, slow, fast at -40 and 85 C | CI, mirror |
+| CALA drop below VDD, DC | 0.2 V | 117 to 192 mV | tt, slow, fast at -40 and 85 C | CI, mirror |
+| mirror settling after a trial step | 15 ns | 7.3 to 11.8 ns | tt, slow, fast at -40 and 85 C | CI, mirror |
+| input-referred offset, mirror and comparator | none | 1.0, 6.4 and 12.2 uA | tt, 3 samples | CI, offset |
+| c_1 to c_4, g | +-16 LSB, +-1% | c_4 from -16 (limit, CAL_ERR, convert at fast, 0.5 mA) to +4.75 LSB; g from -0.89 to +2.79% | every dac run | CI, dac and convert |
+| CALA below the OUTN level in the MSB 512 step | 0.2 V | 0.23 to 0.30 V at 2 mA, 0.17 to 0.20 V at 0.5 mA | every dac run | CI, dac |
+| source and cascode margin above Vdsat, full scale | 50 mV at slow | 55 to 64 mV and 76 to 78 mV at slow, -40 C, 2 mA | every dac run | CI, dac |
+| DECIDE settled before its capture | positive | 11.1 to 21.1 ns | every dac run | CI, dac |
+| searches that ended at a limit | none | 0 at 2 mA, 1 or 2 per run at 0.5 mA | every dac run | CI, dac |
 
-The DECIDE margins above were computed again from each run's DECIDE record after a fault in the measure was
-found and fixed (it had taken the first clock edge after the strobe as the capture edge). The raw DNL at the
-major carries stays small without mismatch, because the dummy that completes the LSB path is an MSB unit
-itself, so a common ratio error between MSB units and the LSB array shows only where v crosses 64. In the
-2 mA range without mismatch every correction came out zero, in the dac run and in the power run alike, so
-the systematic ratio error there is below a quarter LSB at MSB 512.
+The dac bench calibrates at 200 MHz and then measures each code over 10 ns of a 20 ns window on a slowed
+clock, so dnl_cal is a static figure. The convert bench samples each code 4.5 ns after it is retimed, at
+200 MS/s, and its misses grow with the code (design notes, "Codes off the line at 200 MS/s").
 
 ## Simulation cost
 
-The whole circuit holds about 1,040 PSP transistors (270 of them in 60 kit cells) and the controller in
-d_cosim. Most of the CPU time goes into evaluating the transistors, and every clock edge costs tens of
-time points, because both clock edges move the logic and the drivers. A 36 ns run of the whole circuit
-around the release of reset, with the first driver design (38 transistors a driver), took 0.89 s of CPU
-per simulated ns. The present driver (26 transistors) cut the load time of the settle bench by about a
-third. The first whole dac runs at tt (4.7 us of transient each) took 5,352 s of CPU
-(0.5 mA, no mismatch), 6,283 s (2 mA, no mismatch) and 5,684 to 5,955 s (2 mA, three mismatch samples),
-which is 1,159 to 1,361 s per simulated us, against the 40 to 260 s that the plan assumed. The power run (4.4 us) took 6,523 s. The
-convert run (9 us) costs about twice a dac run.
+The whole circuit holds about 1,100 PSP transistors and the controller in d_cosim, and ngspice evaluates
+every transistor at every time point. With the gated clocks a decision costs about 120 time points at tt,
+and the benches use gear integration with a charge tolerance of 1e-12 C (design notes, "Simulation
+time"). CPU seconds printed by the benches in the CI run above:
 
-CI cannot afford that. A run of `.ci/run` on a fresh clone of this repository (before the whole-circuit
-figures above were added) took 1026 s (17 minutes) of wall time on 8
-cores, while seven long runs shared the machine, and most of it went into the 22 whole-circuit runs that
-stop at their time-out. The sign-off configuration runs the dac, convert and power benches at every corner
-and sample that the locked rows ask for (18, 3 and 1 runs), so CI gives each run 4 minutes and lists the
-rows as open. `make` and `make long` run the same benches from a copy of the configuration with 40 times
-the time-out.
+| bench | tt | slow | fast |
+|---|---|---|---|
+| dac, 2 mA (3 samples) | 758 to 1,291 | 669 to 678 | 1,155 to 1,326, and one run past 45 minutes |
+| dac, 0.5 mA (3 samples) | 773 to 829 | 729 to 1,191 | 1,428 to 1,948 |
+| convert | 2,363 | 1,759 | 1,669 |
+| power | 904 | | |
+
+A run that ends on a time step too small is made once more (design notes, "Convert runs ended on a time
+step too small"). Four of the 21 whole-circuit runs that finished took two attempts, which doubles their
+CPU (tt, 2 mA, sample 1: 1,291 s). The whole `.ci/run` took 67 minutes of wall time and 7.2 core-hours
+(433 minutes of user CPU) on 8 cores. The first whole circuit had needed 5,352 to 6,523 s for each dac and
+power run.
 
 ## Using it
 
@@ -157,25 +158,21 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 
 ## Status
 
-The verdict of `signoff run` is `SIGNOFF OPEN`. Met on the schematic at every corner: settle,
-comparator_resolve and startup; met in Icarus: logic_reset. Open, each with its reason in
-`signoff/pending`:
+The verdict of `signoff run` is `SIGNOFF OPEN`: everything that fails is on the pending list
+(`signoff/pending`). Met on the schematic at every corner: settle, comparator_resolve, startup and the
+project's driver_hold row; met at tt: power; met in Icarus: logic_reset. Open:
 
-- dnl_cal_2ma, dnl_cal_05ma, function_tt, function and power: their whole-circuit runs need 90 minutes to
-  several hours of CPU each and stop at CI's time-out. The session runs at tt met dnl_cal in both ranges
-  and power; slow, fast, most mismatch samples and the convert run are not done, and nothing is drawn, so
-  the extracted MSB array is missing too.
+- function_tt and function: the convert bench finds 27 to 45 wrong codes at each corner, most of them in
+  the 0.5 mA range (see above).
+- dnl_cal_2ma: one run of nine did not finish within its time-out (fast, sample 1); the other eight met it.
+- dnl_cal_05ma: 0.558 LSB at slow, sample 3, whose LSB-array 32 carry is 0.46 LSB off.
 - model_agreement, inl_cal and sfdr: the real-number model is not built.
 - stability: the loop-breaking bench is not built.
-- logic_bench: the controller testbench holds one listed miss, case R2-1 of the second review (the SUB step
-  clips when dummy error and offset together pass the SUBDAC span).
+- logic_bench: the controller testbench holds one listed miss, case R2-1 of the second review.
 - flow_routing, flow_slack_slow and flow_slack_fast: the flow script for the controller is not built.
 - The drawn MSB array, the real-number model, the noise budget, the SUB-step offset trim, the full
-  1024-code sweep and the four planted faults are not built yet.
+  1024-code sweep and the four planted faults are not built yet, and several budgets are missed (ratio
+  error g, CALA level, offset at fast).
 
-The design review of the plan, with the test that covers each finding, is in doc/design_review.rst, and the
-failures met on the way are in doc/design_notes.rst. Two budgets of the plan are missed on the schematic:
-the ratio error g is 2.3% in the 0.5 mA range (budget 1%), and CALA dips 0.27 to 0.29 V below the OUTN
-level during the MSB 512 step in the 2 mA range (budget 0.2 V). The controller waits 64 clocks (320 ns) after EN
-before the SUB step, which covers twice the longest EN start-up of the startup bench (157 ns at the fast
-corner).
+The design review of the plan and of the first circuit, with the test that covers each finding, is in
+doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst.
