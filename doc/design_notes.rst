@@ -395,13 +395,16 @@ Conversion
 ----------
 
 Codes off the line at 200 MS/s (open)
-   In the run of .ci/run on the present circuit the convert bench found 34 wrong codes at tt, 45 at slow and
-   27 at fast, most of them in the 0.5 mA range, while 16 of the 18 dac runs met dnl_cal. The
-   errors grow with the code, up to +2 LSB near code 1000 in the 0.5 mA range, and code 1023 itself sits on
-   the line again, so they depend on the code that came before rather than on the code alone. The dac bench
-   holds each code for 20 ns and averages it, the convert bench samples each code 4.5 ns after its retiming
-   edge, and with the sine bench clock that edge can come up to one time step late. Incomplete settling of
-   the switch common sources, or of the bias lines kicked by every switching edge, is the suspect. It was
-   not resolved, and function_tt and function stay on the pending list with these figures. The earlier
-   convert run with the first mirror, a pulse clock and trapezoidal integration had found no wrong code at
-   tt.
+   In the run of .ci/run on the present circuit the convert bench found 34 wrong codes at tt, 45 at slow
+   and 27 at fast, most of them in the 0.5 mA range, while 16 of the 18 dac runs met dnl_cal. A fit of the
+   errors of each range against the code and against the step from the code before puts the bulk of the
+   codes 0.13 to 0.64 LSB above the line through codes 0 and 1023, with a scatter of 0.21 to 0.25 LSB rms
+   in the 2 mA range and 0.46 to 0.53 LSB rms in the 0.5 mA range, and almost no dependence on the size
+   of the step. So both end points and the codes between them are off by a few tenths of an LSB from one
+   sample to the next. The dac bench holds each code for 20 ns and averages 10 ns of it, while the convert
+   bench takes one sample 4.5 ns after the retiming edge, and with the sine bench clock the bridge sees
+   that edge up to one time step (up to 1 ns) late, so the sample falls at a varying point of the settling
+   tail. The earlier convert run with the first mirror, a pulse clock and trapezoidal integration had
+   found no wrong code at tt. A pulse clock for the conversion part of the convert bench alone, where the
+   drivers are clocked every cycle anyway, is the next thing to try. function_tt and function stay on the
+   pending list with these figures.
