@@ -29,8 +29,8 @@ XCYA YA VSS cparasitic c=20f
 XM2A DA YA VDD VDD sg13_lv_pmos w=800u l=0.3u ng=80  $ copy of XM1A
 XMCA INA ZA DA VDD sg13_lv_pmos w=160u l=0.2u ng=16  $ wide, so INA keeps headroom at 1.1 mA
 XMGA GA VB DA VDD sg13_lv_pmos w=60u l=0.5u ng=3  $ 3x XMFA, so DA settles 15 to 160 mV below CALA
-XMNA GA GA VSS VSS sg13_lv_nmos w=4u l=1u
-XMMA ZA GA VSS VSS sg13_lv_nmos w=4u l=1u
+XMNA GA GA VSS VSS sg13_lv_nmos w=4u l=1u  $ 1:1 with XMMA, long for a flat copy of the XMGA current
+XMMA ZA GA VSS VSS sg13_lv_nmos w=4u l=1u  $ sinks the XMGA current against XMHA at ZA
 XMHA ZA VBP VDD VDD sg13_lv_pmos w=2u l=1u m=10  $ ten VBP units, 100 uA as XMSA
 XMZA ZA EN VDD VDD sg13_lv_pmos w=1u l=0.13u  $ off: cascode gate to VDD
 XCZA ZA VSS cap_cmim w=20u l=20u  $ dominant pole of the servo, the only large capacitance on ZA so that the loop bandwidth is set here

@@ -159,8 +159,9 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 ## Status
 
 The verdict of `signoff run` is `SIGNOFF OPEN`: everything that fails is on the pending list
-(`signoff/pending`). Met on the schematic at every corner: settle, comparator_resolve, startup and the
-project's driver_hold row; met at tt: power; met in Icarus: logic_reset. Open:
+(`signoff/pending`). Met on the schematic at every corner: settle, comparator_resolve and startup; met at
+the fast corner, where it is judged: the project's driver_hold row; met at tt: power; met in Icarus:
+logic_reset. Open:
 
 - function_tt and function: the convert bench finds 27 to 45 wrong codes at each corner, most of them in
   the 0.5 mA range (see above).
