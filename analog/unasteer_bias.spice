@@ -22,12 +22,18 @@ XVP VBP VBP VDD VDD sg13_lv_pmos w=2u l=1u                 $ the VBP reference d
 XVDC VDD VBP VDD VDD sg13_lv_pmos w=10u l=5u               $ 0.7 pF decoupling to VDD
 XCW2 VBP VSS cparasitic c=20f
 
+* VBQ, a quiet copy of VBP for the fixed part of VBC. VBP also biases the mirror and comparator, and
+* their enable kicked it 45 mV when calibration ended; through a shared VBP that moved VBC and VBN and
+* the output current by 0.2 to 0.4 % for 300 ns after READY.
+XQN VBQ IREF VSS VSS sg13_lv_nmos w=9.6u l=6u ng=6         $ as XVN: 10 uA
+XQP VBQ VBQ VDD VDD sg13_lv_pmos w=2u l=1u                 $ as XVP, so XCPF mirrors as before
+
 * VBC, triode reference for the source drain voltage
 * The branch current drops to about 40 % in the 0.5 mA range, not to 25 %. The source drain
 * voltage then stays just above Vdsat in both ranges, where the MSB unit and the series
 * fingers of the LSB array ratio best.
 XCPR VBC PB VDD VDD sg13_lv_pmos w=2u l=1u                 $ one finger of the range mirror, 7.8 or 1.95 uA
-XCPF VBC VBP VDD VDD sg13_lv_pmos w=2u l=5u                $ fixed part, about 2 uA
+XCPF VBC VBQ VDD VDD sg13_lv_pmos w=2u l=5u                $ fixed part, about 2 uA
 XCR VBC VBC XR VSS sg13_lv_nmos w=2.56u l=0.3u             $ array cascode density at 10 uA
 XSR XR VBC VSS VSS sg13_lv_nmos w=1.5u l=8u                $ triode drop about 0.28 V at slow
 XCDC VSS VBC VSS VSS sg13_lv_nmos w=10u l=5u               $ 0.7 pF against switch kickback

@@ -394,17 +394,33 @@ Static windows after READY
 Conversion
 ----------
 
-Codes off the line at 200 MS/s (open)
-   In the run of .ci/run on the present circuit the convert bench found 34 wrong codes at tt, 45 at slow
+Codes off the line at 200 MS/s: the bias moved after READY (fixed)
+   In the run of .ci/run on the circuit of 0d10658 the convert bench found 34 wrong codes at tt, 45 at slow
    and 27 at fast, most of them in the 0.5 mA range, while 16 of the 18 dac runs met dnl_cal. A fit of the
-   errors of each range against the code and against the step from the code before puts the bulk of the
-   codes 0.13 to 0.64 LSB above the line through codes 0 and 1023, with a scatter of 0.21 to 0.25 LSB rms
-   in the 2 mA range and 0.46 to 0.53 LSB rms in the 0.5 mA range, and almost no dependence on the size
-   of the step. So both end points and the codes between them are off by a few tenths of an LSB from one
-   sample to the next. The dac bench holds each code for 20 ns and averages 10 ns of it, while the convert
-   bench takes one sample 4.5 ns after the retiming edge, and with the sine bench clock the bridge sees
-   that edge up to one time step (up to 1 ns) late, so the sample falls at a varying point of the settling
-   tail. The earlier convert run with the first mirror, a pulse clock and trapezoidal integration had
-   found no wrong code at tt. A pulse clock for the conversion part of the convert bench alone, where the
-   drivers are clocked every cycle anyway, is the next thing to try. function_tt and function stay on the
-   pending list with these figures.
+   errors against the code and against the step from the code before left a scatter of 0.21 to 0.25 LSB
+   rms in the 2 mA range and 0.46 to 0.53 LSB rms in the 0.5 mA range, with no dependence on the step.
+
+   Two things were ruled out by hand runs of the convert deck at tt with a raw file (schematic). The sample
+   point: the differential current is flat from 4 to 4.9 ns after the retiming edge, and an average over 3
+   to 4.5 ns gave the same count (3 and 32 wrong codes against 3 and 31). The simulator's tolerance: with
+   reltol=1e-4 in place of the default 1e-3 the count and the errors were the same to the second decimal
+   (3 and 31), for 17 % more CPU. Dividing each code's differential current by the sum of both output
+   currents at the same instant left no wrong code and 0.05 to 0.1 LSB rms, so the whole array current was
+   moving: it rose by 0.2 % in the 2 mA range and 0.4 % in the 0.5 mA range over the 320 ns of the codes,
+   which moves a code near full scale by up to 2 LSB.
+
+   Cause: VBP, which biases the mirror and the comparator, also set the fixed part of VBC. Disabling the
+   mirror and comparator at the end of calibration kicked VBP up by 45 mV; VBC fell 6 mV and recovered over
+   150 ns, and VBN and the array current followed for about 500 ns, so every conversion began on a moving
+   bias. A short deck of the bias, both arrays, the mirror and the comparator with the switches held in
+   conversion and EN falling (tt, outputs on 25 ohm and 1 pF) moved the OUTP current by -3.4 uA (2 mA range)
+   and -2.1 uA (0.5 mA range), up to 4 LSB, still 0.25 uA off after 400 ns.
+
+   Fix: the fixed part of VBC now mirrors its own 10 uA reference (VBQ, a copy of the VBP branch) instead of
+   VBP, so nothing that is switched loads the array's bias lines. In the same deck the OUTP current then
+   moved by 0.08 uA at most and was within 0.01 uA after 60 ns, in both ranges; the supply grows by 10 uA.
+   Hand runs of the convert bench on the mended circuit (schematic, no mismatch) found no wrong code at tt
+   (largest error 0.28 LSB in the 2 mA range and 0.45 LSB in the 0.5 mA range, from a raw file of the same
+   deck) and none at fast (1,840 s of CPU). The enable_kick bench and row (a project row, at most 0.25 LSB)
+   keep this case: the same core with EN falling gives 0.05 to 0.08 LSB at tt on the mended bias and 1.5 to
+   4.7 LSB on the earlier one (signoff sim at tt, both ranges, -40 and 85 C).

@@ -1,0 +1,56 @@
+* enable kick bench: the array current after the calibration mirror and comparator are disabled, analog core
+* The drivers hold full scale in conversion, the clock is stopped, and only EN falls, as it does when READY
+* rises. What moves OUTP then comes through the bias lines that the array shares with the switched blocks.
+.include ../analog/unasteer_core.spice
+
+* supply, reference and two clock pulses that load the code into the drivers
+VSUP vdd 0 {vdd}
+IREF vdd iref 50u
+RREF vdd iref 10meg
+VCLK clk_s 0 pwl(0 0 10n 0 10.1n {vdd} 12.5n {vdd} 12.6n 0 20n 0 20.1n {vdd} 22.5n {vdd} 22.6n 0)
+RCLK clk_s clk 50
+VRANGE range_s 0 {full_scale_ma > 1 ? vdd : 0}
+RRANGE range_s range 1k
+VEN en_s 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
+REN en_s en 1k
+VFS fs 0 {full_scale_ma}
+VSTB strobe_s 0 0
+RSTB strobe_s strobe 1k
+VONE one_s 0 {vdd}
+RONE one_s one 1k
+VZERO zero_s 0 0
+RZERO zero_s zero 1k
+
+* line terminations
+VMP vdd outp_r 0
+RLP outp_r outp 25
+CLP outp 0 1p
+VMN vdd outn_r 0
+RLN outn_r outn 25
+CLN outn 0 1p
+CDEC decide 0 5f
+
+* near full scale: code 511 of the settle bench with MSB 512 on as well, CAL low for every group
+XDUT vdd 0 iref range clk en strobe decide outp outn
++ one zero one zero one zero one zero one zero one zero one zero one zero one zero one zero
++ one zero zero zero zero zero one zero one zero zero zero zero zero zero zero zero zero unasteer_core
+
+.save v(vdd) v(en) v(fs) i(vmp)
+.tran 1n 1.1u
+.control
+run
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+meas tran t_en when v(en)=$&half fall=1
+let from = t_en + 10e-9
+meas tran i_final avg i(vmp) from=1u to=1.1u
+let shift = abs(i(vmp) - i_final)
+meas tran shift_max max shift from=$&from to=1u
+* one LSB of the range, single-ended
+meas tran fs_ma find v(fs) at=1n
+let lsb = fs_ma * 1e-3 / 1023
+let kick_lsb = shift_max / lsb
+let current_ma = i_final * 1e3
+print kick_lsb current_ma
+.endc
+.end
