@@ -3,9 +3,9 @@
 .include ../analog/unasteer.spice
 .include power_stimulus.inc
 
-* supply, reference and pins
-VSUP vdd 0 {vdd}
-IREF vdd iref 50u
+* supply and reference ramp up from zero before reset is released, as in the dac bench; then the pins
+VSUP vdd 0 pwl(0 0 10n {vdd})
+IREF vdd iref pwl(0 0 10n 50u)
 RREF vdd iref 10meg
 VRANGE range_s 0 {vdd}
 RRANGE range_s range 1k

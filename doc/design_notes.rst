@@ -348,6 +348,17 @@ Simulator settings
    finds the operating point anyway, and ``gminsteps=0`` went to source stepping at once with the same
    solution (1 nV on the bias nodes at tt).
 
+A dac run past its time-out: the pivot order from the operating point
+   In CI the dac run at fast, 2 mA, mismatch sample 1 did not finish within 45 minutes. Run by hand on the
+   same deck (ngspice with ``rusage all``) it took 3,657 s, of which 2,489 s were matrix factorisation: 40 ms
+   for each of its 62,845 iterations, against 15 ms of device evaluation. Its operating point at full
+   supply needed 9,787 iterations of source stepping, and the pivot order that Sparse chose there made every
+   later factorisation slow. The same deck (bias of 7083eb2) with the supply and IREF ramped from zero over
+   10 ns, before reset is released, had an operating point at zero volts and took 774 s, 44 s of it
+   factorisation, and 728 s with KLU (24 s). The dac and power benches now ramp the supply as the convert
+   bench always did, and keep the default solver, because KLU fails the operating point of mismatch samples
+   at full supply and gains only 6 % here.
+
 Convert runs ended on a time step too small
    Two hand runs of the convert bench at tt stopped with a time step too small, at 2.43 us and, with a
    1 Tohm shunt on every node, at 5.23 us in the second calibration, and the second failure came back at

@@ -13,6 +13,9 @@ from stimulus import (CARRIES, CLOCK, DECISION_CLOCKS, EDGE, MSB_SEARCH_BITS, fa
                       pwl_bits, pwl_lines, ready_edge, sine_clock)
 from whole_circuit import main, preamble, run, top_text  # noqa: E402
 
+# The supply and reference ramp up from zero before reset is released. An operating point at full supply
+# needed source stepping, and the pivot order that Sparse chose there made every later factorisation slow.
+SUPPLY_RAMP = 10e-9
 RESET_RELEASE = falling_edge_after(20e-9)
 MSB512_STEP = 2 * MSB_SEARCH_BITS * DECISION_CLOCKS * CLOCK
 
@@ -63,8 +66,8 @@ def deck(full_scale_ma, vdd):
     lines = preamble(f"* dac bench, {full_scale_ma} mA range") + [top_text(), ""]
 
     # supply, reference, clock and pins
-    lines += ["VSUP VDD 0 {vdd}",
-              "IREF VDD iref 50u", "RREF VDD iref 10meg",
+    lines += [f"VSUP VDD 0 pwl(0 0 {SUPPLY_RAMP:.6g} {{vdd}})",
+              f"IREF VDD iref pwl(0 0 {SUPPLY_RAMP:.6g} 50u)", "RREF VDD iref 10meg",
               sine_clock("clk", slow_from=slow_from, slow_period=SLOW_PERIOD), "RCLK clk_s clk 50",
               f"VRST rst_s 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + EDGE:.6g} {{vdd}})", "RRST rst_s rst_n 1k",
               f"VRANGE range_s 0 {{vdd}}" if full_scale_ma >= 1 else "VRANGE range_s 0 0", "RRANGE range_s range 1k",
