@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from make_benches import CONVERT_SEEDS  # noqa: E402
 from measure import read_values, wrong_codes  # noqa: E402
 from stimulus import convert_codes  # noqa: E402
-from whole_circuit import ROOT, expand, main, run  # noqa: E402
+from whole_circuit import ROOT, TIGHT_FIRST, expand, main, run  # noqa: E402
 
 
 def count(text):
@@ -31,7 +31,7 @@ def count(text):
 
 
 def figures():
-    log, cpu, attempts = run("convert", expand(ROOT / "benches" / "convert.sp"))
+    log, cpu, attempts = run("convert", expand(ROOT / "benches" / "convert.sp"), TIGHT_FIRST)
     high, low = count(log)
     yield "wrong_codes", high + low
     yield "wrong_codes_2ma", high

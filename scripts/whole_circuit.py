@@ -26,6 +26,10 @@ OPTIONS = ".option method=gear chgtol=1e-12 rshunt=1e12"
 RETRY_OPTIONS = ".option method=gear chgtol=1e-13 rshunt=1e12"
 RETRIED = re.compile(r"Timestep too small")
 
+# The convert deck ended on a time step too small with chgtol=1e-12 at tt (9.24 us of 9.73 us) and at slow
+# (3.99 us) and passed with 1e-13 at both, so its first attempt wasted half an hour. It starts with 1e-13.
+TIGHT_FIRST = (RETRY_OPTIONS, OPTIONS)
+
 
 class BenchError(RuntimeError):
     """A whole-circuit run that failed or could not start."""
@@ -63,8 +67,11 @@ def expand(deck):
     return preamble(lines[0]) + body
 
 
-def run(name, lines):
-    """Write NAME.sp in the run folder, run it, and return (log, CPU seconds of ngspice, attempts)."""
+def run(name, lines, attempts=(OPTIONS, RETRY_OPTIONS)):
+    """Write NAME.sp in the run folder, run it, and return (log, CPU seconds of ngspice, attempts).
+
+    lines holds OPTIONS as one line, which each attempt replaces by its own options, in the order given.
+    """
     folder = Path(os.environ["SIGNOFF_DIR"])
     if not VVP.exists():
         raise BenchError(f"{VVP} is missing; run make first")
@@ -72,7 +79,9 @@ def run(name, lines):
     link.unlink(missing_ok=True)
     link.symlink_to(VVP)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for attempt, options in enumerate((OPTIONS, RETRY_OPTIONS), 1):
+    if OPTIONS not in lines:
+        raise BenchError(f"the {name} deck has no options line to set")
+    for attempt, options in enumerate(attempts, 1):
         deck = folder / f"{name}.{attempt}.sp"
         deck.write_text("\n".join(options if line == OPTIONS else line for line in lines) + "\n")
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

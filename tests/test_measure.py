@@ -267,3 +267,22 @@ def test_run_fails_on_other_errors_and_on_a_second_failure(monkeypatch, tmp_path
     with pytest.raises(whole_circuit.BenchError):
         whole_circuit.run("bench", ["* title", whole_circuit.OPTIONS, ".end"])
     assert len(decks) == 2
+
+
+def test_run_takes_the_attempts_in_the_order_given(monkeypatch, tmp_path):
+    import whole_circuit
+
+    decks = fake_ngspice(monkeypatch, tmp_path, ["Timestep too small", "x = 1"])
+    _, _, attempts = whole_circuit.run("bench", ["* title", whole_circuit.OPTIONS, ".end"], whole_circuit.TIGHT_FIRST)
+    assert attempts == 2
+    assert whole_circuit.RETRY_OPTIONS in decks[0] and whole_circuit.OPTIONS in decks[1]
+    assert whole_circuit.OPTIONS not in decks[0]
+
+
+def test_run_fails_without_an_options_line(monkeypatch, tmp_path):
+    import whole_circuit
+
+    decks = fake_ngspice(monkeypatch, tmp_path, ["x = 1"])
+    with pytest.raises(whole_circuit.BenchError):
+        whole_circuit.run("bench", ["* title", ".end"])
+    assert decks == []
