@@ -369,6 +369,12 @@ Convert runs ended on a time step too small
    Each whole-circuit run is now made once more with chgtol=1e-13 when it ends on a time step too small,
    and the bench prints how many attempts it took (``attempts``).
 
+   On the circuit of 7083eb2 the convert deck ended that way with chgtol=1e-12 at tt (at 9.24 us of its
+   9.73 us) and at slow (3.99 us), and passed with 1e-13 at both (hand runs, 2,484 s at tt and 3,125 s at
+   slow with the failed attempt), while fast passed with 1e-12 (1,840 s). Its first attempt cost up to half
+   an hour for nothing and put the convert runs past the rest of CI, so the convert bench now starts with
+   1e-13 and falls back to 1e-12, and it is listed first in the configuration so that its runs start first.
+
 KLU fails the operating point of mismatch samples
    The first CI run with ``klu gminsteps=0`` failed the operating point of every mismatch sample of the dac
    bench that had started (tt, 2 mA, samples 1 to 3, and two more), with a time step too small at the
