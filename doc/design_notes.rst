@@ -373,7 +373,12 @@ Convert runs ended on a time step too small
    9.73 us) and at slow (3.99 us), and passed with 1e-13 at both (hand runs, 2,484 s at tt and 3,125 s at
    slow with the failed attempt), while fast passed with 1e-12 (1,840 s). Its first attempt cost up to half
    an hour for nothing and put the convert runs past the rest of CI, so the convert bench now starts with
-   1e-13 and falls back to 1e-12, and it is listed first in the configuration so that its runs start first.
+   1e-13 and falls back to 1e-12. It is also listed first in the configuration, but in the CI run signoff
+   still started all 18 dac runs before it, so the convert runs end CI.
+
+   In the same CI run the dac run at slow, 0.5 mA, mismatch sample 2 ended on a time step too small in
+   both attempts (4.65 us at 1e-12, 2.56 us at 1e-13), so the row had no value there. Its deck, run by hand
+   with chgtol=3e-12, passed in 781 s, and 3e-12 is now the third and last attempt of every bench.
 
 KLU fails the operating point of mismatch samples
    The first CI run with ``klu gminsteps=0`` failed the operating point of every mismatch sample of the dac

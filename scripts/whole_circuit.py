@@ -26,9 +26,14 @@ OPTIONS = ".option method=gear chgtol=1e-12 rshunt=1e12"
 RETRY_OPTIONS = ".option method=gear chgtol=1e-13 rshunt=1e12"
 RETRIED = re.compile(r"Timestep too small")
 
+# The dac run at slow, 0.5 mA, mismatch sample 2 ended on a time step too small with both (at 4.65 us and
+# 2.56 us) and passed with 3e-12, so that is the last attempt of every bench.
+WIDE_OPTIONS = ".option method=gear chgtol=3e-12 rshunt=1e12"
+ATTEMPTS = (OPTIONS, RETRY_OPTIONS, WIDE_OPTIONS)
+
 # The convert deck ended on a time step too small with chgtol=1e-12 at tt (9.24 us of 9.73 us) and at slow
 # (3.99 us) and passed with 1e-13 at both, so its first attempt wasted half an hour. It starts with 1e-13.
-TIGHT_FIRST = (RETRY_OPTIONS, OPTIONS)
+TIGHT_FIRST = (RETRY_OPTIONS, OPTIONS, WIDE_OPTIONS)
 
 
 class BenchError(RuntimeError):
@@ -67,7 +72,7 @@ def expand(deck):
     return preamble(lines[0]) + body
 
 
-def run(name, lines, attempts=(OPTIONS, RETRY_OPTIONS)):
+def run(name, lines, attempts=ATTEMPTS):
     """Write NAME.sp in the run folder, run it, and return (log, CPU seconds of ngspice, attempts).
 
     lines holds OPTIONS as one line, which each attempt replaces by its own options, in the order given.

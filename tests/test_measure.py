@@ -263,10 +263,11 @@ def test_run_fails_on_other_errors_and_on_a_second_failure(monkeypatch, tmp_path
     with pytest.raises(whole_circuit.BenchError):
         whole_circuit.run("bench", ["* title", whole_circuit.OPTIONS, ".end"])
     assert len(decks) == 1
-    decks = fake_ngspice(monkeypatch, tmp_path, ["Timestep too small"] * 2)
+    decks = fake_ngspice(monkeypatch, tmp_path, ["Timestep too small"] * 3)
     with pytest.raises(whole_circuit.BenchError):
         whole_circuit.run("bench", ["* title", whole_circuit.OPTIONS, ".end"])
-    assert len(decks) == 2
+    assert len(decks) == 3
+    assert whole_circuit.WIDE_OPTIONS in decks[2]
 
 
 def test_run_takes_the_attempts_in_the_order_given(monkeypatch, tmp_path):
