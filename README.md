@@ -59,19 +59,21 @@ mirror and the comparator to settle. READY rises 885 clocks after the release of
 
 Every figure is from the schematic (estimated wire loads, kit junction areas), with the controller in
 d_cosim where the bench needs it. "CI" figures come from `signoff run` in one run of `.ci/run` on a fresh
-clone of commit 0d10658 with an empty HOME, made on 2026-12-20 on this machine (8 cores). Later commits
-changed only the pending list and documents. "Hand runs" were made with `signoff sim` from the same
-netlists on the same day.
+clone of commit 4328c94 with an empty HOME, made on 2026-12-20 on this machine (8 cores); later commits
+added a third attempt for whole-circuit runs and changed the pending list and documents. "Hand runs" were
+made with `signoff sim`, or with ngspice on the decks that the benches write, from the same netlists on the
+same day.
 
 | figure | limit | value | corners | run |
 |---|---|---|---|---|
-| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.094 to 0.219 LSB (raw 0.63 to 1.82 LSB) in 8 of 9 runs; fast, sample 1 did not finish in 45 minutes | tt, slow, fast, 3 mismatch samples each | CI, dac |
-| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.086 to 0.466 LSB, and 0.558 LSB at slow, sample 3 (raw 1.13 to 3.00 LSB) | tt, slow, fast, 3 samples each | CI, dac |
-| wrong_codes, convert bench | 0 | 34 at tt (3 at 2 mA, 31 at 0.5 mA), 45 at slow, 27 at fast | tt, slow, fast | CI, convert |
-| power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.93 mW | tt | CI, power |
+| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.115 to 0.292 LSB (raw 0.47 to 1.07 LSB) | tt, slow, fast, 3 mismatch samples each | CI, dac |
+| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.104 to 0.470 LSB at tt and fast; 0.598 and 0.551 LSB at slow, samples 1 and 3; the run at slow, sample 2 ended on a time step too small in both attempts (raw 0.75 to 1.66 LSB) | tt, slow, fast, 3 samples each | CI, dac |
+| wrong_codes, convert bench | 0 | 0 at tt, slow and fast, in both ranges | tt, slow, fast | CI, convert |
+| power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.94 mW | tt | CI, power |
 | settle_ns, 511 to 512, 2 mA | 4 ns at slow | 0.94 to 2.82 ns | tt, slow, fast at -40 and 85 C | CI, settle |
-| resolve_ns, comparator at +-0.1 uA | 25 ns at slow | 5.40 to 8.47 ns (0.05 uA: 5.84 to 9.18 ns) | tt, slow, fast at -40 and 85 C | CI, comparator |
-| startup settle_ns, supply ramp and EN | 2000 ns | 424 to 566 ns (EN alone 168 to 178 ns) | tt, slow, fast | CI, startup |
+| resolve_ns, comparator at +-0.1 uA | 25 ns at slow | 5.40 to 8.47 ns | tt, slow, fast at -40 and 85 C | CI, comparator |
+| startup settle_ns, supply ramp and EN | 2000 ns | 425 to 568 ns | tt, slow, fast | CI, startup |
+| enable kick, array current after EN falls | 0.25 LSB (own row) | 0.048 to 0.097 LSB (1.5 to 4.7 LSB on the bias before 7083eb2, hand run at tt) | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
 | driver hold, droop after one pulse over 145 ns | 250 mV (own row) | 181 mV, no wrong state | fast | CI, driver_hold |
 | logic failures, controller testbench | 0 | 1 (case R2-1, a listed miss) | Icarus | CI, logic |
 | logic reset_unknown_outputs | 0 | 0 | Icarus | CI, logic |
@@ -80,42 +82,43 @@ netlists on the same day.
 | CALA drop below VDD, DC | 0.2 V | 117 to 192 mV | tt, slow, fast at -40 and 85 C | CI, mirror |
 | mirror settling after a trial step | 15 ns | 7.3 to 11.8 ns | tt, slow, fast at -40 and 85 C | CI, mirror |
 | input-referred offset, mirror and comparator | none | 1.0, 6.4 and 12.2 uA | tt, 3 samples | CI, offset |
-| c_1 to c_4, g | +-16 LSB, +-1% | c_4 from -16 (limit, CAL_ERR, convert at fast, 0.5 mA) to +4.75 LSB; g from -0.89 to +2.79% | every dac run | CI, dac and convert |
-| CALA below the OUTN level in the MSB 512 step | 0.2 V | 0.23 to 0.30 V at 2 mA, 0.17 to 0.20 V at 0.5 mA | every dac run | CI, dac |
-| source and cascode margin above Vdsat, full scale | 50 mV at slow | 55 to 64 mV and 76 to 78 mV at slow, -40 C, 2 mA | every dac run | CI, dac |
-| DECIDE settled before its capture | positive | 11.1 to 21.1 ns | every dac run | CI, dac |
-| searches that ended at a limit | none | 0 at 2 mA, 1 or 2 per run at 0.5 mA | every dac run | CI, dac |
+| c_1 to c_4, g | +-16 LSB, +-1% | c_1 -0.75 to +0.75, c_4 -8.75 to +1.75 LSB; g from -0.34 to +1.71% | every dac run | CI, dac |
+| CALA below the OUTN level in the MSB 512 step | 0.2 V | 0.23 to 0.29 V at 2 mA, 0.17 to 0.19 V at 0.5 mA | every dac run | CI, dac |
+| source and cascode margin above Vdsat, full scale | 50 mV at slow | 61 to 64 mV and 75 to 76 mV at slow, -40 C, 2 mA | every dac run | CI, dac |
+| DECIDE settled before its capture | positive | 14.1 to 20.1 ns | every dac run | CI, dac |
+
 
 The dac bench calibrates at 200 MHz and then measures each code over 10 ns of a 20 ns window on a slowed
 clock, so dnl_cal is a static figure. The convert bench samples each code 4.5 ns after it is retimed, at
-200 MS/s, and its misses grow with the code (design notes, "Codes off the line at 200 MS/s").
+200 MS/s. Until 7083eb2 the array's bias moved for 500 ns after READY and the convert bench found 27 to 45
+wrong codes at each corner (design notes, "Codes off the line at 200 MS/s").
 
 ## Simulation cost
 
 The whole circuit holds about 1,100 PSP transistors and the controller in d_cosim, and ngspice evaluates
 every transistor at every time point. With the gated clocks a decision costs about 120 time points at tt,
-and the benches use gear integration with a charge tolerance of 1e-12 C (design notes, "Simulation
+and the benches use gear integration with a charge tolerance of 1e-12 C (1e-13 C first for convert), and
+ramp the supply from zero so that the operating point needs no source stepping (design notes, "Simulation
 time"). CPU seconds printed by the benches in the CI run above:
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| dac, 2 mA (3 samples) | 758 to 1,291 | 669 to 678 | 1,155 to 1,326, and one run past 45 minutes |
-| dac, 0.5 mA (3 samples) | 773 to 829 | 729 to 1,191 | 1,428 to 1,948 |
-| convert | 2,363 | 1,759 | 1,669 |
-| power | 904 | | |
+| dac, 2 mA (3 samples) | 1,188 to 1,365 (all three with the retry) | 790 to 1,655 | 745 to 1,323 |
+| dac, 0.5 mA (3 samples) | 739 to 794 | 781 to 789; sample 2 failed both attempts | 726 to 750 |
+| convert | 2,409 | 2,489 | 2,456 |
+| power | 1,355 (with the retry) | | |
 
-A run that ends on a time step too small is made once more (design notes, "Convert runs ended on a time
-step too small"). Four of the 21 whole-circuit runs that finished took two attempts, which doubles their
-CPU (tt, 2 mA, sample 1: 1,291 s). The whole `.ci/run` took 67 minutes of wall time and 7.2 core-hours
-(433 minutes of user CPU) on 8 cores. The first whole circuit had needed 5,352 to 6,523 s for each dac and
-power run.
+A run that ends on a time step too small is made once more with the other charge tolerance (design notes,
+"Convert runs ended on a time step too small"). Seven of the 22 whole-circuit runs took two attempts, and one failed both; a third attempt with chgtol=3e-12, added after this run, passed that deck by hand. The whole `.ci/run` took 78 minutes of wall
+time on 8 cores, and its whole-circuit runs alone used 25,127 s (7.0 core-hours) of ngspice CPU; signoff
+starts all 18 dac runs before the convert runs, which then set the end.
 
 ## Using it
 
 Two commands serve a fresh clone. `make` runs the main job: it builds the controller for ngspice and runs
 the convert bench and the 2 mA dac bench at the typical corner without mismatch (hand runs of
 `signoff sim`, about 25 and 10 minutes of CPU). `make test` runs what CI runs: the measurement tests, the
-controller testbench and `signoff run` on `signoff/unasteer.toml`, which takes about an hour on 8 cores.
+controller testbench and `signoff run` on `signoff/unasteer.toml`, which took 78 minutes on 8 cores in the last run.
 `make dac-05` and `make power` run the 0.5 mA dac bench and the power bench at tt, and `make stimulus`
 writes the generated stimulus files again.
 
@@ -159,14 +162,12 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 ## Status
 
 The verdict of `signoff run` is `SIGNOFF OPEN`: everything that fails is on the pending list
-(`signoff/pending`). Met on the schematic at every corner: settle, comparator_resolve and startup; met at
-the fast corner, where it is judged: the project's driver_hold row; met at tt: power; met in Icarus:
-logic_reset. Open:
+(`signoff/pending`). Met on the schematic at every corner: function (no wrong code), dnl_cal_2ma, settle,
+comparator_resolve and startup, and the project's enable_kick row; met at the fast corner, where it is
+judged: the project's driver_hold row; met at tt: function_tt and power; met in Icarus: logic_reset. Open:
 
-- function_tt and function: the convert bench finds 27 to 45 wrong codes at each corner, most of them in
-  the 0.5 mA range (see above).
-- dnl_cal_2ma: one run of nine did not finish within its time-out (fast, sample 1); the other eight met it.
-- dnl_cal_05ma: 0.558 LSB at slow, sample 3, whose LSB-array 32 carry is 0.46 LSB off.
+- dnl_cal_05ma: 0.598 LSB at slow, sample 1, and 0.551 LSB at slow, sample 3 (whose LSB-array 32 carry is
+  0.50 LSB off); the run at slow, sample 2 ended on a time step too small in both attempts.
 - model_agreement, inl_cal and sfdr: the real-number model is not built.
 - stability: the loop-breaking bench is not built.
 - logic_bench: the controller testbench holds one listed miss, case R2-1 of the second review.
