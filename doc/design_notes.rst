@@ -445,4 +445,5 @@ Codes off the line at 200 MS/s: the bias moved after READY (fixed)
    (largest error 0.28 LSB in the 2 mA range and 0.45 LSB in the 0.5 mA range, from a raw file of the same
    deck) and none at fast (1,840 s of CPU). The enable_kick bench and row (a project row, at most 0.25 LSB)
    keep this case: the same core with EN falling gives 0.05 to 0.08 LSB at tt on the mended bias and 1.5 to
-   4.7 LSB on the earlier one (signoff sim at tt, both ranges, -40 and 85 C).
+   4.7 LSB on the earlier one (signoff sim at tt, both ranges, -40 and 85 C). In the CI run of 4328c94
+   the convert bench found no wrong code at tt, slow or fast, and enable_kick gave 0.048 to 0.097 LSB.
