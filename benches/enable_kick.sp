@@ -1,6 +1,7 @@
 * enable kick bench: the array current after the calibration mirror and comparator are disabled, analog core
-* The drivers hold full scale in conversion, the clock is stopped, and only EN falls, as it does when READY
-* rises. What moves OUTP then comes through the bias lines that the array shares with the switched blocks.
+* The drivers hold a code near full scale in conversion, the clock is stopped, and only EN falls, as it
+* does when READY rises. What moves OUTP then comes through the bias lines that the array shares with the
+* switched blocks.
 .include ../analog/unasteer_core.spice
 
 * supply, reference and two clock pulses that load the code into the drivers

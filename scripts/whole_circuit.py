@@ -21,8 +21,8 @@ INCLUDE = re.compile(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$')
 OPTIONS = ".option method=gear chgtol=1e-12 rshunt=1e12"
 
 # d_cosim can't take back a clock edge that reached Icarus in a time step that ngspice then rejects, and
-# the run ends with a time step too small. Such a run is made once more with a tighter charge tolerance,
-# which moves every time step, and the bench prints how many attempts it took.
+# the run ends with a time step too small. Such a run is made again with another charge tolerance, which
+# moves every time step, up to three attempts in all, and the bench prints how many attempts it took.
 RETRY_OPTIONS = ".option method=gear chgtol=1e-13 rshunt=1e12"
 RETRIED = re.compile(r"Timestep too small")
 

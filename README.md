@@ -86,7 +86,7 @@ same day.
 | CALA below the OUTN level in the MSB 512 step | 0.2 V | 0.23 to 0.29 V at 2 mA, 0.17 to 0.19 V at 0.5 mA | every dac run | CI, dac |
 | source and cascode margin above Vdsat, full scale | 50 mV at slow | 61 to 64 mV and 75 to 76 mV at slow, -40 C, 2 mA | every dac run | CI, dac |
 | DECIDE settled before its capture | positive | 14.1 to 20.1 ns | every dac run | CI, dac |
-
+| searches that ended at a limit | none | 0 to 2 per run at 2 mA, 1 to 4 per run at 0.5 mA | every dac run that finished | CI, dac |
 
 The dac bench calibrates at 200 MHz and then measures each code over 10 ns of a 20 ns window on a slowed
 clock, so dnl_cal is a static figure. The convert bench samples each code 4.5 ns after it is retimed, at
@@ -108,8 +108,10 @@ time"). CPU seconds printed by the benches in the CI run above:
 | convert | 2,409 | 2,489 | 2,456 |
 | power | 1,355 (with the retry) | | |
 
-A run that ends on a time step too small is made once more with the other charge tolerance (design notes,
-"Convert runs ended on a time step too small"). Seven of the 22 whole-circuit runs took two attempts, and one failed both; a third attempt with chgtol=3e-12, added after this run, passed that deck by hand. The whole `.ci/run` took 78 minutes of wall
+A run that ends on a time step too small is made again with another charge tolerance, up to three attempts
+in all (design notes, "Convert runs ended on a time step too small"). In the CI run, which still had two
+attempts, seven of the 22 whole-circuit runs took two and one failed both; the third attempt with
+chgtol=3e-12, added after that run, passed that deck by hand. The whole `.ci/run` took 78 minutes of wall
 time on 8 cores, and its whole-circuit runs alone used 25,127 s (7.0 core-hours) of ngspice CPU; signoff
 starts all 18 dac runs before the convert runs, which then set the end.
 
