@@ -27,7 +27,7 @@ AIN [CLK rst_n_i range_i cal_bypass_i d9_i d8_i d7_i d6_i d5_i d4_i d3_i d2_i d1
 + unasteer_adc
 .model unasteer_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 ACTRL [dg_clk dg_rst_n dg_range dg_bypass dg_d9 dg_d8 dg_d7 dg_d6 dg_d5 dg_d4 dg_d3 dg_d2 dg_d1 dg_d0
-+ dg_decide] [dg_ready dg_cal_err dg_enable dg_strobe dg_drive_clk dg_capture_clk dg_d_m3 dg_c_m3 dg_d_m2
++ dg_decide] [dg_ofs_sign dg_ofs5 dg_ofs4 dg_ofs3 dg_ofs2 dg_ofs1 dg_ofs0 dg_ready dg_cal_err dg_enable dg_strobe dg_drive_clk dg_capture_clk dg_d_m3 dg_c_m3 dg_d_m2
 + dg_c_m2 dg_d_m1 dg_c_m1 dg_d_m0 dg_c_m0 dg_d_dm dg_c_dm dg_d_l5 dg_c_l5 dg_d_l4 dg_c_l4 dg_d_l3 dg_c_l3
 + dg_d_l2 dg_c_l2 dg_d_l1 dg_c_l1 dg_d_l0 dg_c_l0 dg_d_k1 dg_c_k1 dg_d_k0 dg_c_k0 dg_d_ka dg_c_ka dg_d_s3
 + dg_c_s3 dg_d_s2 dg_c_s2 dg_d_s1 dg_c_s1 dg_d_s0 dg_c_s0 dg_d_su dg_c_su] unasteer_ctrl_model

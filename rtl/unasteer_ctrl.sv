@@ -8,9 +8,13 @@
 // dummy, the LSB array and the CALDAC while the SUBDAC follows the dummy by its trim.
 // The drivers' retiming clock and the DECIDE capture clock leave here gated, so that in calibration the
 // analog core sees one retiming pulse and one capture pulse per decision and nothing else at the clock rate.
+// Ahead of the SUB step we null the comparator's offset with its offset current, searched once with the dummy
+// on each side and set to the mean of the two results, so that both SUB phases land inside the narrow SUBDAC
+// span. The offset current then holds to the end of the calibration.
 module unasteer_ctrl #(
   parameter int WAIT_CLOCKS     = 240,
-  parameter int MSB_SEARCH_BITS = 7
+  parameter int MSB_SEARCH_BITS = 7,
+  parameter int OFFSET_BITS     = 6
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -24,6 +28,8 @@ module unasteer_ctrl #(
   output logic        strobe,
   output logic [18:0] sw_data,
   output logic [18:0] sw_cal,
+  output logic        offset_sign,
+  output logic [OFFSET_BITS-1:0] offset_size,
   output logic        drive_clk,
   output logic        capture_clk
 );
@@ -36,6 +42,10 @@ module unasteer_ctrl #(
     $error("MSB_SEARCH_BITS must lie between 6 and 8");
   end
 
+  if (OFFSET_BITS < 2 || OFFSET_BITS > 6) begin : offset_bits_check
+    $error("OFFSET_BITS must lie between 2 and 6");
+  end
+
   // Group positions in sw_data and sw_cal
   localparam int DM = 14;
   localparam int KA = 5;
@@ -44,9 +54,17 @@ module unasteer_ctrl #(
   localparam int DECISION_CLOCKS = 10;
   localparam int STROBE_START    = 4;
 
-  localparam logic [2:0] STEP_SUB  = 3'd0;
-  localparam logic [2:0] STEP_MSB3 = 3'd4;
-  localparam logic [7:0] SUB_FIRST = 8'h08;
+  localparam logic [2:0] STEP_SUB    = 3'd0;
+  localparam logic [2:0] STEP_MSB3   = 3'd4;
+  localparam logic [2:0] STEP_OFFSET = 3'd5;
+  localparam logic [7:0] SUB_FIRST   = 8'h08;
+  localparam logic [3:0] SUB_MIDDLE  = 4'd8;
+
+  // The offset search finds u = offset + OFFSET_ZERO bit by bit, one bit more than the offset's size
+  localparam logic [7:0] OFFSET_FIRST = 8'(1 << OFFSET_BITS);
+  localparam int         OFFSET_ZERO  = 1 << OFFSET_BITS;
+  localparam int         OFFSET_LIMIT = (1 << OFFSET_BITS) - 1;
+  localparam logic [7:0] OFFSET_TOP   = 8'((2 << OFFSET_BITS) - 1);
 
   // A shorter MSB search covers the middle of the trial range, t = MSB_BASE + u, with u found bit by bit.
   // delta = t_B - t_A does not see the base.
@@ -133,10 +151,10 @@ module unasteer_ctrl #(
         if (count == 9'(WAIT_CLOCKS - 1)) begin
           state_next   = SEARCH;
           count_next   = '0;
-          step_next    = STEP_SUB;
+          step_next    = STEP_OFFSET;
           phase_b_next = 1'b0;
-          mask_next    = SUB_FIRST;
-          trial_next   = SUB_FIRST;
+          mask_next    = OFFSET_FIRST;
+          trial_next   = OFFSET_FIRST;
         end else begin
           count_next = count + 1'b1;
         end
@@ -151,8 +169,13 @@ module unasteer_ctrl #(
             trial_next = trial_kept | (mask >> 1);
           end else if (!phase_b) begin
             phase_b_next = 1'b1;
-            mask_next    = (step == STEP_SUB) ? SUB_FIRST : MSB_FIRST;
+            mask_next    = (step == STEP_SUB) ? SUB_FIRST : (step == STEP_OFFSET) ? OFFSET_FIRST : MSB_FIRST;
             trial_next   = mask_next;
+          end else if (step == STEP_OFFSET) begin
+            step_next    = STEP_SUB;
+            phase_b_next = 1'b0;
+            mask_next    = SUB_FIRST;
+            trial_next   = SUB_FIRST;
           end else if (step != STEP_MSB3) begin
             step_next    = step + 1'b1;
             phase_b_next = 1'b0;
@@ -187,6 +210,34 @@ module unasteer_ctrl #(
       trim_next = 4'd8;
     else if (sub_end)
       trim_next = trim_sum[5] ? 4'd15 : trim_sum[4:1];
+  end
+
+  // A SUB phase that ends at either end of its range has clipped, so the trim is wrong
+  logic sub_clipped;
+
+  assign sub_clipped = (trial_a[3:0] == 4'd0) || (trial_a[3:0] == 4'd15)
+                    || (trial_kept[3:0] == 4'd0) || (trial_kept[3:0] == 4'd15);
+
+  // Offset current from the offset step
+  // Phase A nulls offset + X - R and phase B offset - X + R, so their mean nulls the offset alone.
+  logic signed [7:0] offset, offset_next;
+  logic        [8:0] offset_sum;
+  logic signed [7:0] offset_mean;
+  logic              offset_end;
+  logic              offset_clipped;
+
+  assign offset_end     = phase_end && phase_b && (step == STEP_OFFSET);
+  assign offset_sum     = {1'b0, trial_a} + {1'b0, trial_kept} + 9'd1;
+  assign offset_mean    = $signed(8'(offset_sum[8:1])) - 8'sd1 * OFFSET_ZERO;
+  assign offset_clipped = (trial_a == 8'd0) || (trial_a == OFFSET_TOP)
+                       || (trial_kept == 8'd0) || (trial_kept == OFFSET_TOP);
+
+  always_comb begin
+    offset_next = offset;
+    if (state == START)
+      offset_next = '0;
+    else if (offset_end)
+      offset_next = (offset_mean < -OFFSET_LIMIT) ? -8'sd1 * OFFSET_LIMIT : offset_mean;
   end
 
   // Pair sums of the corrections
@@ -245,6 +296,7 @@ module unasteer_ctrl #(
       trial_a    <= '0;
       range_used <= 1'b0;
       trim       <= 4'd8;
+      offset     <= '0;
       delta      <= '0;
       pending    <= '0;
       correction <= '0;
@@ -257,12 +309,13 @@ module unasteer_ctrl #(
       mask    <= mask_next;
       trial   <= trial_next;
       trim    <= trim_next;
+      offset  <= offset_next;
 
       if (phase_end && !phase_b)
         trial_a <= trial_kept;
 
       pending <= '0;
-      if (phase_end && phase_b && step != STEP_SUB) begin
+      if (phase_end && phase_b && step != STEP_SUB && step != STEP_OFFSET) begin
         delta   <= $signed({1'b0, trial_kept}) - $signed({1'b0, trial_a});
         pending <= 4'b0001 << (step - 3'd1);
       end
@@ -271,7 +324,8 @@ module unasteer_ctrl #(
         if (pending[k])
           correction[k] <= correction_new;
 
-      if ((sub_end && trim_sum[5]) || (|pending && correction_at_limit)
+      if ((sub_end && (trim_sum[5] || sub_clipped)) || (offset_end && offset_clipped)
+          || (|pending && correction_at_limit)
           || (state == CHECK && magnitude_sum > MAGNITUDE_LIMIT))
         cal_err <= 1'b1;
 
@@ -320,10 +374,10 @@ module unasteer_ctrl #(
     search_data = '1;
     search_cal  = '0;
 
-    if (step_next == STEP_SUB) begin
+    if (step_next == STEP_SUB || step_next == STEP_OFFSET) begin
       search_data[DM]   = x_side;
       search_data[13:5] = {9{!x_side}};
-      search_data[4:1]  = trial_next[3:0];
+      search_data[4:1]  = (step_next == STEP_OFFSET) ? SUB_MIDDLE : trial_next[3:0];
       search_data[SU]   = 1'b0;
       search_cal[DM:0]  = '1;
     end else begin
@@ -345,6 +399,20 @@ module unasteer_ctrl #(
     end
   end
 
+  // Offset current for the next clock: the trial code while the offset step searches, else the stored one
+  logic signed [7:0]      offset_drive;
+  logic [OFFSET_BITS-1:0] offset_magnitude;
+
+  always_comb begin
+    offset_drive = offset_next;
+    if (state_next == SEARCH && step_next == STEP_OFFSET)
+      offset_drive = $signed(trial_next) - 8'sd1 * OFFSET_ZERO;
+    if (offset_drive < -OFFSET_LIMIT)
+      offset_drive = -8'sd1 * OFFSET_LIMIT;
+  end
+
+  assign offset_magnitude = OFFSET_BITS'(offset_drive[7] ? -offset_drive : offset_drive);
+
   // Output registers
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
@@ -353,7 +421,11 @@ module unasteer_ctrl #(
       strobe  <= 1'b0;
       sw_data <= '0;
       sw_cal  <= '0;
+      offset_sign <= 1'b1;
+      offset_size <= '0;
     end else begin
+      offset_sign <= !offset_drive[7];
+      offset_size <= offset_magnitude;
       ready  <= (state_next == CONVERT);
       enable <= (state_next != CONVERT);
       strobe <= (state_next == SEARCH) && (count_next >= STROBE_START);

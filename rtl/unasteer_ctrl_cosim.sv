@@ -3,10 +3,10 @@
 // d_cosim wrapper of unasteer_ctrl for ngspice (simulation only)
 // The outputs are split at bit 32 because the Icarus shim of d_cosim holds each port in one 32-bit word,
 // and a wider port hangs the simulation at its first output change. ngspice joins the ports in order, so the
-// instance still takes one list of 44 nodes, ready first.
+// instance still takes one list of 51 nodes, the offset sign first and ready after the offset size.
 module unasteer_ctrl_cosim (
   input  [14:0]  in_vec,
-  output [43:32] out_high,
+  output [50:32] out_high,
   output [31:0]  out_low
 );
 
@@ -23,6 +23,8 @@ module unasteer_ctrl_cosim (
   wire        strobe;
   wire [18:0] sw_data;
   wire [18:0] sw_cal;
+  wire        offset_sign;
+  wire [5:0]  offset_size;
   wire        drive_clk;
   wire        capture_clk;
 
@@ -39,15 +41,18 @@ module unasteer_ctrl_cosim (
     .strobe,
     .sw_data,
     .sw_cal,
+    .offset_sign,
+    .offset_size,
     .drive_clk,
     .capture_clk
   );
 
   // Each group as a data and cal pair, m3 first
-  wire [43:0] out_vec;
+  wire [50:0] out_vec;
 
-  assign out_high = out_vec[43:32];
+  assign out_high = out_vec[50:32];
   assign out_low  = out_vec[31:0];
+  assign out_vec[50:44] = {offset_sign, offset_size};
   assign out_vec[43:38] = {ready, cal_err, enable, strobe, drive_clk, capture_clk};
 
   for (genvar i = 0; i < 19; i++) begin : groups
@@ -57,9 +62,9 @@ module unasteer_ctrl_cosim (
 
   // Stored corrections for the benches, in quarter LSB, each time a calibration ends
   always @(posedge ready)
-    $display("unasteer_ctrl: corrections c1=%0d c2=%0d c3=%0d c4=%0d s=%0d err=%0d",
+    $display("unasteer_ctrl: corrections c1=%0d c2=%0d c3=%0d c4=%0d s=%0d err=%0d offset=%0d",
              $signed(ctrl.correction[0]), $signed(ctrl.correction[1]), $signed(ctrl.correction[2]),
-             $signed(ctrl.correction[3]), ctrl.trim, cal_err);
+             $signed(ctrl.correction[3]), ctrl.trim, cal_err, $signed(ctrl.offset));
 
   // Result of every search phase, for the benches: a search that ends at either end of its range has clipped
   always @(posedge level[14])

@@ -25,8 +25,10 @@ SLOW_PERIOD = 20e-9
 SETTLE = 8e-9
 WINDOW = 10e-9
 
-# End points for the LSB, and both codes of every major carry
-CODES = [0, 1023] + [carry + step for carry in CARRIES for step in (-1, 0)]
+# End points for the LSB, both codes of every major carry, and 31 to 32, where v crosses 64 and the trimmed
+# dummy takes over from the LSB array
+DUMMY_CARRY = 32
+CODES = [0, 1023, DUMMY_CARRY - 1, DUMMY_CARRY] + [carry + step for carry in CARRIES for step in (-1, 0)]
 
 # Devices probed inside the arrays: a unit of MSB 512, and the bottom device of each LSB-array source.
 UNIT = "xdut.xcore.xmsb.xu7"
@@ -127,10 +129,11 @@ def read_wrdata(path):
 
 
 def corrections(text):
-    match = re.search(r"unasteer_ctrl: corrections c1=(-?\d+) c2=(-?\d+) c3=(-?\d+) c4=(-?\d+) s=(\d+)", text)
+    match = re.search(r"unasteer_ctrl: corrections c1=(-?\d+) c2=(-?\d+) c3=(-?\d+) c4=(-?\d+) s=(\d+) err=([01]) "
+                      r"offset=(-?\d+)", text)
     if not match:
         raise MeasureError("the controller printed no corrections, so calibration never ended")
-    return [int(value) / 4 for value in match.groups()[:4]], int(match[5])
+    return [int(value) / 4 for value in match.groups()[:4]], int(match[5]), int(match[6]), int(match[7])
 
 
 def figures():
@@ -149,6 +152,8 @@ def figures():
         (raw if bypass else calibrated)[code] = values[f"ip_{index}"] - values[f"in_{index}"]
     cal_steps, dnl_cal = carry_dnl(calibrated)
     raw_steps, dnl_raw = carry_dnl(raw)
+    dummy_cal, _ = carry_dnl(calibrated, carries=(DUMMY_CARRY,))
+    dummy_raw, _ = carry_dnl(raw, carries=(DUMMY_CARRY,))
 
     # one LSB of a single output, and the LSB array's own 32 carry
     lsb = (calibrated[1023] - calibrated[0]) / 1023 / 2
@@ -159,7 +164,7 @@ def figures():
     if abs(values["t_ready"] - ready_at) > CLOCK / 2:
         raise MeasureError(f"READY rose at {values['t_ready'] * 1e9:.2f} ns, not on the edge at {ready_at * 1e9:.2f} ns")
 
-    correction, trim = corrections(log)
+    correction, trim, cal_err, offset = corrections(log)
     limits = search_limits(log, MSB_SEARCH_BITS)
     times, decide, strobe, capture = read_wrdata(folder / "decide.txt")
     margin = decide_margin(times, decide, crossings(times, strobe, vdd / 2), crossings(times, capture, vdd / 2), vdd,
@@ -173,6 +178,10 @@ def figures():
     for index, value in enumerate(correction, 1):
         yield f"c_{index}", f"{value:.2f}"
     yield "dummy_trim", trim
+    yield "dummy_dnl_lsb", f"{dummy_cal[DUMMY_CARRY]:.4f}"
+    yield "dummy_dnl_raw_lsb", f"{dummy_raw[DUMMY_CARRY]:.4f}"
+    yield "offset_steps", offset
+    yield "cal_err", cal_err
     yield "g_pct", f"{ratio_error(correction):.3f}"
     yield "search_limits", limits
     yield "carry32_lsb", f"{carry32:.4f}"

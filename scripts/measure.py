@@ -149,21 +149,31 @@ def ratio_error(corrections_lsb):
 
 _SEARCH = re.compile(r"unasteer_ctrl: search step=(\d+) phase=([ab]) result=(\d+)")
 SUB_SEARCH_BITS = 4
-PHASES_PER_CALIBRATION = 10
+OFFSET_STEP = 5
+OFFSET_SEARCH_BITS = 7
+PHASES_PER_CALIBRATION = 12
 
 
 def search_limits(text, msb_bits):
     """Search phases that ended at either end of their range, from the controller's lines in a log.
 
-    The SUB step searches 4 bits and the MSB steps msb_bits each. Every calibration prints ten phases, so a
-    log with none, or with a calibration cut short, fails.
+    The offset step searches 7 bits, the SUB step 4 bits and the MSB steps msb_bits each. Every calibration
+    prints twelve phases, so a log with none, or with a calibration cut short, fails.
     """
     results = [(int(step), int(result)) for step, _, result in _SEARCH.findall(text)]
     if not results or len(results) % PHASES_PER_CALIBRATION:
-        raise MeasureError(f"the log holds {len(results)} search results, not whole calibrations of ten")
+        raise MeasureError(f"the log holds {len(results)} search results, not whole calibrations of twelve")
     count = 0
     for step, result in results:
-        top = (1 << (SUB_SEARCH_BITS if step == 0 else msb_bits)) - 1
+        if step == OFFSET_STEP:
+            bits = OFFSET_SEARCH_BITS
+        elif step == 0:
+            bits = SUB_SEARCH_BITS
+        elif step <= 4:
+            bits = msb_bits
+        else:
+            raise MeasureError(f"search step {step} does not exist")
+        top = (1 << bits) - 1
         if result > top:
             raise MeasureError(f"search result {result} of step {step} is out of range")
         if result in (0, top):

@@ -6,8 +6,9 @@ CLOCK = 5e-9            # 200 MS/s
 EDGE = 100e-12          # logic edges from the bench
 WAIT_CLOCKS = 240       # the controller's WAIT_CLOCKS
 MSB_SEARCH_BITS = 7     # the controller's MSB_SEARCH_BITS
+OFFSET_BITS = 6         # the controller's OFFSET_BITS
 DECISION_CLOCKS = 10
-DECISIONS = 2 * 4 + 4 * 2 * MSB_SEARCH_BITS
+DECISIONS = 2 * (OFFSET_BITS + 1) + 2 * 4 + 4 * 2 * MSB_SEARCH_BITS
 CARRIES = (64, 128, 256, 512)
 
 # READY rises on this rising edge after a release of reset that falls between two edges: two synchroniser

@@ -12,9 +12,11 @@ module unasteer_ctrl_tb #(
   localparam int  DECISION_CLOCKS    = 10;
   localparam int  STROBE_START       = 4;
   localparam int  SUB_SEARCH_BITS    = 4;
+  localparam int  OFFSET_BITS        = 6;
+  localparam int  OFFSET_DECISIONS   = 2 * (OFFSET_BITS + 1);
   localparam int  SUB_DECISIONS      = 2 * SUB_SEARCH_BITS;
   localparam int  MSB_STEP_DECISIONS = 2 * MSB_SEARCH_BITS;
-  localparam int  DECISIONS          = SUB_DECISIONS + 4 * MSB_STEP_DECISIONS;
+  localparam int  DECISIONS          = OFFSET_DECISIONS + SUB_DECISIONS + 4 * MSB_STEP_DECISIONS;
   localparam int  MSB_BASE           = (256 - (1 << MSB_SEARCH_BITS)) / 2;
 
   localparam int  SEQUENCE_CLOCKS = 1 + WAIT_CLOCKS + DECISIONS * DECISION_CLOCKS + 2;
@@ -24,6 +26,7 @@ module unasteer_ctrl_tb #(
   localparam real LSB_2MA_UA      = 1.953125;
   localparam real LSB_05MA_UA     = 0.48828125;
   localparam real TIE_BAND_UA     = 0.1;
+  localparam real OFFSET_STEP_UA  = 0.5;
 
   // Group positions
   localparam int DM = 14;
@@ -41,6 +44,8 @@ module unasteer_ctrl_tb #(
   logic        strobe;
   logic [18:0] sw_data;
   logic [18:0] sw_cal;
+  logic        offset_sign;
+  logic [OFFSET_BITS-1:0] offset_size;
   logic        drive_clk;
   logic        capture_clk;
 
@@ -60,6 +65,8 @@ module unasteer_ctrl_tb #(
     .strobe,
     .sw_data,
     .sw_cal,
+    .offset_sign,
+    .offset_size,
     .drive_clk,
     .capture_clk
   );
@@ -82,6 +89,11 @@ module unasteer_ctrl_tb #(
 
   function automatic real lsb_ua();
     return range_sel ? LSB_2MA_UA : LSB_05MA_UA;
+  endfunction
+
+  function automatic real trim_current_ua();
+    real size = OFFSET_STEP_UA * offset_size;
+    return offset_sign ? size : -size;
   endfunction
 
   real errors [4];
@@ -108,7 +120,8 @@ module unasteer_ctrl_tb #(
 
   // Comparator with mirror ratio (1 + m) on the CALB side and offset o
   // For the swapped order the comparator inputs are exchanged and its output inverted, so each mirror input
-  // carries X first in the other phase while DECIDE keeps its meaning.
+  // carries X first in the other phase while DECIDE keeps its meaning. The controller's offset current counts
+  // for the CALA side of the decision in both orders.
   function automatic bit comparator();
     real cala = 0.0;
     real calb = 0.0;
@@ -124,6 +137,7 @@ module unasteer_ctrl_tb #(
       difference = cala - ((1.0 + mirror_error) * calb + offset_lsb * lsb_ua());
     else
       difference = ((1.0 + mirror_error) * cala + offset_lsb * lsb_ua()) - calb;
+    difference += trim_current_ua();
     if (random_ties && (difference < TIE_BAND_UA) && (difference > -TIE_BAND_UA))
       return $urandom(tie_seed) & 1;
     return swap_inputs ? (difference >= 0.0) : (difference > 0.0);
@@ -149,12 +163,12 @@ module unasteer_ctrl_tb #(
   int          clocks_since_change;
   int          strobe_high_clocks;
   logic        last_strobe;
-  logic [37:0] last_switches;
+  logic [38 + OFFSET_BITS:0] last_switches;
 
   always @(posedge clk) begin
     bit changed;
     #1;
-    changed = {sw_data, sw_cal} !== last_switches;
+    changed = {sw_data, sw_cal, offset_sign, offset_size} !== last_switches;
     if (timing_watch) begin
       clocks_since_change = changed ? 0 : clocks_since_change + 1;
       if (strobe && !last_strobe && clocks_since_change != 4)
@@ -169,7 +183,7 @@ module unasteer_ctrl_tb #(
     end
     strobe_high_clocks = strobe ? strobe_high_clocks + 1 : 0;
     last_strobe   = strobe;
-    last_switches = {sw_data, sw_cal};
+    last_switches = {sw_data, sw_cal, offset_sign, offset_size};
   end
 
   function automatic real output_current();
@@ -181,7 +195,8 @@ module unasteer_ctrl_tb #(
   endfunction
 
   // Search tracking from the pins
-  // A calibration makes the SUB decisions (one phase, then the other), then those of each MSB step.
+  // A calibration makes the offset decisions, the SUB decisions (one phase, then the other), then those of each
+  // MSB step. The offset results are not kept.
   int decision_count;
   int trial_a [5];
   int trial_b [5];
@@ -199,15 +214,20 @@ module unasteer_ctrl_tb #(
   always @(negedge strobe) begin
     int step, bit_in_phase, final_trial;
     bit second;
-    if (decision_count < SUB_DECISIONS) begin
+    if (decision_count < OFFSET_DECISIONS) begin
+      step         = 5;
+      second       = 1'b0;
+      bit_in_phase = 0;
+      final_trial  = 0;
+    end else if (decision_count < OFFSET_DECISIONS + SUB_DECISIONS) begin
       step         = 0;
-      second       = decision_count >= SUB_SEARCH_BITS;
-      bit_in_phase = decision_count % SUB_SEARCH_BITS;
+      second       = decision_count - OFFSET_DECISIONS >= SUB_SEARCH_BITS;
+      bit_in_phase = (decision_count - OFFSET_DECISIONS) % SUB_SEARCH_BITS;
       final_trial  = seen_sub_trial - (seen_decide ? 1 : 0);
     end else begin
-      step         = 1 + (decision_count - SUB_DECISIONS) / MSB_STEP_DECISIONS;
-      second       = ((decision_count - SUB_DECISIONS) % MSB_STEP_DECISIONS) >= MSB_SEARCH_BITS;
-      bit_in_phase = (decision_count - SUB_DECISIONS) % MSB_SEARCH_BITS;
+      step         = 1 + (decision_count - OFFSET_DECISIONS - SUB_DECISIONS) / MSB_STEP_DECISIONS;
+      second       = ((decision_count - OFFSET_DECISIONS - SUB_DECISIONS) % MSB_STEP_DECISIONS) >= MSB_SEARCH_BITS;
+      bit_in_phase = (decision_count - OFFSET_DECISIONS - SUB_DECISIONS) % MSB_SEARCH_BITS;
       final_trial  = seen_msb_trial - (seen_decide ? 1 : 0);
     end
     if (step <= 4 && bit_in_phase == (step == 0 ? SUB_SEARCH_BITS : MSB_SEARCH_BITS) - 1) begin
@@ -219,10 +239,10 @@ module unasteer_ctrl_tb #(
 
   // Bits are checked one at a time because Icarus 13 returned 1 from $isunknown on some known concatenations of nets
   function automatic int count_unknown_outputs();
-    logic [43:0] outputs;
+    logic [44 + OFFSET_BITS:0] outputs;
     int unknown = 0;
-    outputs = {ready, cal_err, enable, strobe, drive_clk, capture_clk, sw_data, sw_cal};
-    for (int i = 0; i < 44; i++)
+    outputs = {ready, cal_err, enable, strobe, drive_clk, capture_clk, sw_data, sw_cal, offset_sign, offset_size};
+    for (int i = 0; i < 45 + OFFSET_BITS; i++)
       if ($isunknown(outputs[i]))
         unknown++;
     return unknown;
@@ -632,20 +652,37 @@ module unasteer_ctrl_tb #(
            $sformatf("%0d decisions in 3 calibrations, %0d timing errors", timed_decisions, timing_errors));
 
     // SUB step with a dummy error and an offset that together pass the SUBDAC span (second review, R2-1)
-    // A known miss of the present design: the search clips, so the dummy keeps about 1.25 LSB of error.
-    begin
-      real dummy_trimmed;
-      range_sel = 1'b0;
+    // Offsets are in LSB of the range on the CALB side, so +3 LSB at 0.5 mA is 1.46 uA. The offset search covers
+    // the offset plus or minus the dummy error, so -65 LSB at 0.5 mA (31.7 uA) lies past its 31.5 uA.
+    for (int run = 0; run < 7; run++) begin
+      real dummy_error, offset, dummy_trimmed;
+      bit  low_range, expect_error, pass;
+      string name;
+      case (run)
+        0: begin dummy_error = 3.0;  offset = 3.0;   low_range = 1'b1; expect_error = 1'b0; end
+        1: begin dummy_error = -3.0; offset = -20.0; low_range = 1'b1; expect_error = 1'b0; end
+        2: begin dummy_error = 1.0;  offset = 25.0;  low_range = 1'b1; expect_error = 1'b0; end
+        3: begin dummy_error = -1.5; offset = 6.0;   low_range = 1'b0; expect_error = 1'b0; end
+        4: begin dummy_error = 2.5;  offset = -7.5;  low_range = 1'b0; expect_error = 1'b0; end
+        5: begin dummy_error = 0.5;  offset = -65.0; low_range = 1'b1; expect_error = 1'b1; end
+        default: begin dummy_error = 5.0; offset = 0.0; low_range = 1'b1; expect_error = 1'b1; end
+      endcase
+      name = $sformatf("R2-1 SUB step, dummy %+.1f LSB, offset %+.1f LSB, %s", dummy_error, offset,
+                       low_range ? "0.5 mA" : "2 mA");
+      range_sel = !low_range;
       set_errors(0.0, 0.0, 0.0, 0.0);
-      set_array(3.0, 0.0, 3.0, 1'b0);
+      set_array(dummy_error, 0.0, offset, 1'b0);
       calibrate(edges);
       read_results();
-      dummy_trimmed = trimmed_dummy_error(trim);
-      report("R2-1 SUB step, dummy +3 LSB, offset +3 LSB, 0.5 mA",
-             ready === 1'b1 && 0.25 * (dummy_trimmed < 0.0 ? -dummy_trimmed : dummy_trimmed) <= 0.25,
-             $sformatf("%s, trimmed dummy %+.2f LSB", results_text(), 0.25 * dummy_trimmed));
-      range_sel = 1'b1;
+      dummy_trimmed = 0.25 * trimmed_dummy_error(trim);
+      if (expect_error)
+        pass = ready === 1'b1 && cal_err === 1'b1;
+      else
+        pass = ready === 1'b1 && cal_err === 1'b0 && (dummy_trimmed < 0.0 ? -dummy_trimmed : dummy_trimmed) <= 0.25;
+      report(name, pass, $sformatf("%s, trimmed dummy %+.2f LSB, offset current %+.1f uA, cal_err %b (expected %b)",
+                                   results_text(), dummy_trimmed, trim_current_ua(), cal_err, expect_error));
     end
+    range_sel = 1'b1;
 
     // DR-4: corrections at their limit and a magnitude sum past 32 LSB
     for (int run = 0; run < 4; run++) begin
@@ -746,7 +783,7 @@ module unasteer_ctrl_tb #(
           // Middle of SUB, then of each MSB step
           if (run == 0) name = "RANGE edge in SUB";
           else          name = $sformatf("RANGE edge in MSB%0d", run - 1);
-          wait (decision_count == (run == 0 ? SUB_DECISIONS / 2
+          wait (decision_count == OFFSET_DECISIONS + (run == 0 ? SUB_DECISIONS / 2
                                    : SUB_DECISIONS + MSB_STEP_DECISIONS * (run - 1) + MSB_STEP_DECISIONS / 2));
           @(negedge clk);
           range_sel = !range_sel;
@@ -760,7 +797,7 @@ module unasteer_ctrl_tb #(
         end
         6: begin
           name = "reset in MSB2";
-          wait (decision_count == SUB_DECISIONS + 2 * MSB_STEP_DECISIONS + MSB_STEP_DECISIONS / 2);
+          wait (decision_count == OFFSET_DECISIONS + SUB_DECISIONS + 2 * MSB_STEP_DECISIONS + MSB_STEP_DECISIONS / 2);
           repeat (3) @(negedge clk);
           assert_reset(ready_low_after);
           decision_count = 0;
@@ -825,7 +862,7 @@ module unasteer_ctrl_tb #(
         repeat (3) @(negedge clk);
         decision_count = 0;
         rst_n = 1'b1;
-        wait (decision_count == SUB_DECISIONS + MSB_STEP_DECISIONS + MSB_STEP_DECISIONS / 2);
+        wait (decision_count == OFFSET_DECISIONS + SUB_DECISIONS + MSB_STEP_DECISIONS + MSB_STEP_DECISIONS / 2);
       end
 
       ready_low_after = 0;

@@ -185,32 +185,39 @@ def search_log(results):
 
 
 def test_search_limits():
-    inside = [(0, "a", 7), (0, "b", 9)] + [(step, phase, 60) for step in (1, 2, 3, 4) for phase in "ab"]
+    inside = [(5, "a", 70), (5, "b", 50), (0, "a", 7), (0, "b", 9)] + [(step, phase, 60) for step in (1, 2, 3, 4)
+                                                                       for phase in "ab"]
     assert search_limits(search_log(inside), 7) == 0
-    railed = [(0, "a", 15), (0, "b", 0)] + [(step, phase, 127 if step == 4 else 1) for step in (1, 2, 3, 4)
-                                           for phase in "ab"]
-    assert search_limits(search_log(railed), 7) == 4
-    # 127 is the top of a 7-bit search but not of an 8-bit one
-    assert search_limits(search_log(railed), 8) == 2
+    railed = [(5, "a", 127), (5, "b", 64), (0, "a", 15), (0, "b", 0)] + [
+        (step, phase, 127 if step == 4 else 1) for step in (1, 2, 3, 4) for phase in "ab"]
+    assert search_limits(search_log(railed), 7) == 5
+    # 127 is the top of a 7-bit search but not of an 8-bit one, and the offset step always has 7 bits
+    assert search_limits(search_log(railed), 8) == 3
 
 
 def test_search_limits_fail_on_bad_logs():
+    whole = [(5, "a", 70), (5, "b", 50), (0, "a", 7), (0, "b", 9)] + [(1, "a", 60)] * 8
+    assert search_limits(search_log(whole), 7) == 0
     with pytest.raises(MeasureError):
         search_limits("no searches here", 7)
     with pytest.raises(MeasureError):
         search_limits(search_log([(0, "a", 7)]), 7)
     with pytest.raises(MeasureError):
-        search_limits(search_log([(0, "a", 16), (0, "b", 9)] + [(1, "a", 60)] * 8), 7)
+        search_limits(search_log([(5, "a", 70), (5, "b", 50), (0, "a", 16), (0, "b", 9)] + [(1, "a", 60)] * 8), 7)
+    with pytest.raises(MeasureError):
+        search_limits(search_log([(5, "a", 128), (5, "b", 50), (0, "a", 7), (0, "b", 9)] + [(1, "a", 60)] * 8), 7)
+    with pytest.raises(MeasureError):
+        search_limits(search_log([(6, "a", 70), (5, "b", 50), (0, "a", 7), (0, "b", 9)] + [(1, "a", 60)] * 8), 7)
 
 
 def test_ready_edge_matches_the_controller():
     from stimulus import CLOCK, READY_EDGES, ready_edge, rising_edge
 
-    # the controller testbench sees READY 885 edges after a release between two edges
-    assert READY_EDGES == 885
+    # the controller testbench sees READY 1025 edges after a release between two edges
+    assert READY_EDGES == 1025
     release = rising_edge(3) + CLOCK / 2
-    assert ready_edge(release) == pytest.approx(rising_edge(3 + 885))
-    assert ready_edge(release + CLOCK) == pytest.approx(rising_edge(4 + 885))
+    assert ready_edge(release) == pytest.approx(rising_edge(3 + 1025))
+    assert ready_edge(release + CLOCK) == pytest.approx(rising_edge(4 + 1025))
 
 
 def test_power_from_a_log():
@@ -287,3 +294,14 @@ def test_run_fails_without_an_options_line(monkeypatch, tmp_path):
     with pytest.raises(whole_circuit.BenchError):
         whole_circuit.run("bench", ["* title", ".end"])
     assert decks == []
+
+
+def test_corrections_line():
+    from dac_bench import corrections
+
+    line = "unasteer_ctrl: corrections c1=-6 c2=12 c3=0 c4=-33 s=7 err=1 offset=-19"
+    assert corrections("noise\n" + line) == ([-1.5, 3.0, 0.0, -8.25], 7, 1, -19)
+    with pytest.raises(MeasureError):
+        corrections("unasteer_ctrl: corrections c1=-6 c2=12 c3=0 c4=-33 s=7 err=1")
+    with pytest.raises(MeasureError):
+        corrections("unasteer_ctrl: corrections c1=-6 c2=12 c3=x c4=-33 s=7 err=1 offset=2")
