@@ -399,7 +399,8 @@ module unasteer_ctrl #(
     end
   end
 
-  // Offset current for the next clock: the trial code while the offset step searches, else the stored one
+  // Offset current for the next clock: the trial code while the offset step searches, else the stored one.
+  // Zero goes out with the sign low, as in reset, so that no output moves at the start of a simulation.
   logic signed [7:0]      offset_drive;
   logic [OFFSET_BITS-1:0] offset_magnitude;
 
@@ -421,10 +422,10 @@ module unasteer_ctrl #(
       strobe  <= 1'b0;
       sw_data <= '0;
       sw_cal  <= '0;
-      offset_sign <= 1'b1;
+      offset_sign <= 1'b0;
       offset_size <= '0;
     end else begin
-      offset_sign <= !offset_drive[7];
+      offset_sign <= offset_drive > 0;
       offset_size <= offset_magnitude;
       ready  <= (state_next == CONVERT);
       enable <= (state_next != CONVERT);
