@@ -66,10 +66,11 @@ module unasteer_ctrl #(
   localparam int         OFFSET_LIMIT = (1 << OFFSET_BITS) - 1;
   localparam logic [7:0] OFFSET_TOP   = 8'((2 << OFFSET_BITS) - 1);
 
-  // A shorter MSB search covers the middle of the trial range, t = MSB_BASE + u, with u found bit by bit.
-  // delta = t_B - t_A does not see the base.
+  // A shorter MSB search covers a window of the trial range, t = base + u, with u found bit by bit.
+  // delta = t_B - t_A does not see the base. The first MSB step's window sits in the middle.
   localparam logic [7:0] MSB_FIRST = 8'(1 << (MSB_SEARCH_BITS - 1));
   localparam logic [7:0] MSB_BASE  = 8'((256 - (1 << MSB_SEARCH_BITS)) / 2);
+  localparam int         MSB_SPAN  = 1 << MSB_SEARCH_BITS;
 
   // Corrections are limited to +-16 LSB and their magnitudes to 32 LSB in all
   localparam int CORRECTION_LIMIT = 64;
@@ -339,6 +340,49 @@ module unasteer_ctrl #(
     end
   end
 
+  // MSB search window
+  // The sum of both phases' results, S = t_A + t_B, does not see the MSB error but follows the comparator
+  // offset, and a mirror ratio error moves it in proportion to the routed current. That current grows by
+  // 128, 256 and 512 LSB from one MSB step to the next, so S of the next step is predicted as
+  // S_k + 2 (S_k - S_k-1), or S_1 after the first step, and its window is centred there.
+  logic [7:0]         base, base_next;
+  logic [8:0]         sum_last;
+  logic [8:0]         sum_now;
+  logic signed [11:0] sum_predicted;
+  logic signed [11:0] base_predicted;
+  logic               msb_end;
+
+  assign msb_end        = phase_end && phase_b && step != STEP_SUB && step != STEP_OFFSET;
+  assign sum_now        = {base, 1'b0} + {1'b0, trial_a} + {1'b0, trial_kept};
+  assign sum_predicted  = (step == 3'd1) ? $signed({3'b000, sum_now})
+                                         : 12'sd3 * $signed({3'b000, sum_now}) - 12'sd2 * $signed({3'b000, sum_last});
+  assign base_predicted = (sum_predicted >>> 1) - 12'sd1 * (MSB_SPAN / 2);
+
+  always_comb begin
+    base_next = base;
+    if (state == START)
+      base_next = MSB_BASE;
+    else if (msb_end) begin
+      if (base_predicted < 0)
+        base_next = '0;
+      else if (base_predicted > 256 - MSB_SPAN)
+        base_next = 8'(256 - MSB_SPAN);
+      else
+        base_next = 8'(base_predicted);
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      base     <= MSB_BASE;
+      sum_last <= '0;
+    end else begin
+      base <= base_next;
+      if (msb_end)
+        sum_last <= sum_now;
+    end
+  end
+
   // Input register
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n)
@@ -391,7 +435,7 @@ module unasteer_ctrl #(
         end
       end
       search_data[DM]   = !x_side;
-      search_data[13:6] = trial_next + MSB_BASE;
+      search_data[13:6] = trial_next + base_next;
       search_data[4:1]  = {4{x_side}} ^ trim_next;
       search_data[SU]   = x_side;
       search_cal[DM:0]  = '1;

@@ -200,6 +200,7 @@ module unasteer_ctrl_tb #(
   int decision_count;
   int trial_a [5];
   int trial_b [5];
+  int window_base [5];
   int seen_sub_trial;
   int seen_msb_trial;
   bit seen_decide;
@@ -230,6 +231,9 @@ module unasteer_ctrl_tb #(
       bit_in_phase = (decision_count - OFFSET_DECISIONS - SUB_DECISIONS) % MSB_SEARCH_BITS;
       final_trial  = seen_msb_trial - (seen_decide ? 1 : 0);
     end
+    // The first trial of an MSB phase is the middle of its window
+    if (step >= 1 && step <= 4 && bit_in_phase == 0)
+      window_base[step] = seen_msb_trial - (1 << (MSB_SEARCH_BITS - 1));
     if (step <= 4 && bit_in_phase == (step == 0 ? SUB_SEARCH_BITS : MSB_SEARCH_BITS) - 1) begin
       if (second) trial_b[step] = final_trial;
       else        trial_a[step] = final_trial;
@@ -569,7 +573,9 @@ module unasteer_ctrl_tb #(
     end
 
     // DR-1: known MSB errors, offset, mirror ratio and both phase orders
-    for (int run = 0; run < 32; run++) begin
+    // Runs 32 to 39 (CR-2): a mirror ratio error of 7 %, which moves the MSB 512 step's balance by about 12 LSB
+    // and takes it out of a window fixed in the middle, with errors on every MSB.
+    for (int run = 0; run < 40; run++) begin
       real error_lsb, offset, mirror, truth [5], worst, measured;
       int  msb;
       bit  swap, rail, pass;
@@ -578,7 +584,15 @@ module unasteer_ctrl_tb #(
       mirror    = ((run / 8) % 2) ? -0.01 : 0.01;
       swap      = (run / 16) % 2;
       msb       = (run + run / 4) % 4;
+      range_sel = 1'b1;
+      if (run >= 32) begin
+        mirror    = (run % 2) ? -0.07 : 0.07;
+        swap      = (run / 2) % 2;
+        range_sel = run < 36 ? 1'b0 : 1'b1;
+      end
       set_errors(0.0, 0.0, 0.0, 0.0);
+      if (run >= 32)
+        set_errors(-error_lsb, 2.0, -4.0, error_lsb);
       errors[msb] = error_lsb;
       set_array(0.0, mirror, offset, swap);
       calibrate(edges);
@@ -587,8 +601,8 @@ module unasteer_ctrl_tb #(
       rail  = 1'b0;
       for (int step = 0; step < 5; step++) begin
         int bottom, top;
-        bottom = (step == 0) ? 0 : MSB_BASE;
-        top    = (step == 0) ? 15 : MSB_BASE + (1 << MSB_SEARCH_BITS) - 1;
+        bottom = (step == 0) ? 0 : window_base[step];
+        top    = (step == 0) ? 15 : window_base[step] + (1 << MSB_SEARCH_BITS) - 1;
         truth[step] = step_truth(step, trim);
         measured    = 0.25 * (trial_b[step] - trial_a[step]);
         if ((measured - truth[step]) > worst)  worst = measured - truth[step];
@@ -598,8 +612,8 @@ module unasteer_ctrl_tb #(
       end
       measured = 0.25 * (trial_b[msb + 1] - trial_a[msb + 1]);
       pass = ready === 1'b1 && edges == READY_AFTER_RESET && worst <= 0.25 && !rail && cal_err === 1'b0;
-      report($sformatf("DR-1 m%0d %+.0f LSB, o %+.1f LSB, mirror %+.0f%%, order %s", msb, error_lsb, offset,
-                       100.0 * mirror, swap ? "BA" : "AB"), pass,
+      report($sformatf("%s m%0d %+.0f LSB, o %+.1f LSB, mirror %+.0f%%, order %s, %s", run >= 32 ? "CR-2" : "DR-1",
+                       msb, error_lsb, offset, 100.0 * mirror, swap ? "BA" : "AB", range_sel ? "2 mA" : "0.5 mA"), pass,
              $sformatf("delta %+.2f LSB (truth %+.2f), worst step error %.2f LSB, t_a %0d t_b %0d, rail %b, cal_err %b",
                        measured, truth[msb + 1], worst, trial_a[msb + 1], trial_b[msb + 1], rail, cal_err));
     end
