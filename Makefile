@@ -5,8 +5,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/unasteer.toml
 RTL := rtl/unasteer_sync.sv rtl/unasteer_clock_gate.sv rtl/unasteer_adder.sv rtl/unasteer_ctrl.sv
 COSIM := rtl/unasteer_ctrl_cosim.sv
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all ctrl stimulus convert dac dac-05 power logic test pytest signoff clean
+.PHONY: all ctrl layout layout-png stimulus convert dac dac-05 power logic test pytest signoff signoff-msb clean
 
 all: ctrl convert dac
 
@@ -16,6 +18,22 @@ ctrl: build/ctrl/unasteer_ctrl.vvp
 build/ctrl/unasteer_ctrl.vvp: $(RTL) $(COSIM)
 	mkdir -p build/ctrl
 	iverilog -g2012 -s unasteer_ctrl_cosim -o $@ $(RTL) $(COSIM)
+
+# drawn MSB array, from its Magic script, and its extracted netlist with the fingers merged
+layout: build/layout/unasteer_msb_array.gds build/layout/unasteer_msb_array.spice
+
+build/layout/unasteer_msb_array.gds: layout/unasteer_msb_array.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/unasteer_msb_array.tcl > magic.log 2>&1
+	test -s $@
+
+build/layout/unasteer_msb_array.spice: build/layout/unasteer_msb_array.gds analog/unasteer_msb_array.spice scripts/merge_fingers.py
+	$(SIGNOFF) extract -D merged= signoff/msb_array.toml unasteer_msb_array
+	$(PYTHON) scripts/merge_fingers.py build/extracted/unasteer_msb_array.spice $@
+
+# picture of the array for the documentation
+layout-png: build/layout/unasteer_msb_array.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/msb_array.png 800
 
 # generated stimulus of the convert, power and comparator benches
 stimulus:
@@ -48,11 +66,14 @@ build/ctrl/tb.vvp: $(RTL) tb/unasteer_ctrl_tb.sv
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl layout
 	$(SIGNOFF) run $(CONFIG)
 
+signoff-msb: layout
+	$(SIGNOFF) run signoff/msb_array.toml
+
 # what CI runs
-test: pytest logic signoff
+test: pytest logic signoff-msb signoff
 
 clean:
 	rm -rf build spec

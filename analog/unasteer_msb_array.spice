@@ -9,8 +9,6 @@ XSWP OUTP SP COM VSS sg13_lv_nmos w=24u l=0.13u ng=6     $ wide for a high commo
 XSWN OUTN SN COM VSS sg13_lv_nmos w=24u l=0.13u ng=6     $ same as XSWP
 XSWA CALA SA COM VSS sg13_lv_nmos w=24u l=0.13u ng=6     $ same as XSWP, so calibration sees conversion bias
 XSWB CALB SB COM VSS sg13_lv_nmos w=24u l=0.13u ng=6     $ same as XSWP
-XCWC COM VSS cparasitic c=6f
-XCWS SRC VSS cparasitic c=4f
 .ends unasteer_msb_unit
 
 * MSB 64
@@ -38,33 +36,5 @@ XU14 OUTP OUTN CALA CALB VBN VBC SP3 SN3 SA3 SB3 VSS unasteer_msb_unit
 
 * dummy
 XU15 OUTP OUTN CALA CALB VBN VBC SPD SND SAD SBD VSS unasteer_msb_unit
-
-* wiring
-XCWOUTP OUTP VSS cparasitic c=60f
-XCWOUTN OUTN VSS cparasitic c=60f
-XCWCALA CALA VSS cparasitic c=60f
-XCWCALB CALB VSS cparasitic c=60f
-XCWVBN VBN VSS cparasitic c=40f
-XCWVBC VBC VSS cparasitic c=40f
-XCWG0 SP0 VSS cparasitic c=8f
-XCWG0N SN0 VSS cparasitic c=8f
-XCWG0A SA0 VSS cparasitic c=8f
-XCWG0B SB0 VSS cparasitic c=8f
-XCWG1 SP1 VSS cparasitic c=12f
-XCWG1N SN1 VSS cparasitic c=12f
-XCWG1A SA1 VSS cparasitic c=12f
-XCWG1B SB1 VSS cparasitic c=12f
-XCWG2 SP2 VSS cparasitic c=20f
-XCWG2N SN2 VSS cparasitic c=20f
-XCWG2A SA2 VSS cparasitic c=20f
-XCWG2B SB2 VSS cparasitic c=20f
-XCWG3 SP3 VSS cparasitic c=36f
-XCWG3N SN3 VSS cparasitic c=36f
-XCWG3A SA3 VSS cparasitic c=36f
-XCWG3B SB3 VSS cparasitic c=36f
-XCWGD SPD VSS cparasitic c=8f
-XCWGDN SND VSS cparasitic c=8f
-XCWGDA SAD VSS cparasitic c=8f
-XCWGDB SBD VSS cparasitic c=8f
 
 .ends unasteer_msb_array
