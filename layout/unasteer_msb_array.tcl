@@ -104,7 +104,8 @@ proc place_device {name use x y} {
     foreach column $columns k [lsearch -all $columns *] {
         if {$k % 2 == 0} {lappend drains $column} else {lappend sources $column}
     }
-    # contact rows sit 95 nm below the centre when only the top gate contact is drawn
+    # With the gate contacted on top only, the diffusion sits 95 nm below the device's centre, and the
+    # drain and source bars are kept inside the generator's M2 stripes over it.
     return [dict create x $x y $y drains $drains sources $sources \
         left [expr {$x - $width / 2.0}] right [expr {$x + $width / 2.0}] \
         bottom [expr {$y - $height / 2.0}] top [expr {$y + $height / 2.0}] \
