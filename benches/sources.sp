@@ -1,102 +1,103 @@
-* unasteer sources: bias and both arrays at full scale, group currents, ratio error g and headroom
+* sources bench: bias and both arrays at full scale, group currents, ratio error g, headroom and bias power
 .include ../analog/unasteer_bias.spice
 .include ../analog/unasteer_msb_array.spice
 .include ../analog/unasteer_lsb_array.spice
 .option reltol=1e-4
 
-* supply, reference and range (rangeset 1 = 2 mA, 0 = 0.5 mA)
-.param rangeset=1
+* supply, reference and range
+.param full_scale_ma=2
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IREF vdd iref 50u
-RREF vdd iref 1Meg
-VRANGE rangein 0 {vdd*rangeset}
-RRANGE rangein range 1k
+RREF vdd iref 10meg
+VRANGE range_s 0 {full_scale_ma > 1 ? vdd : 0}
+RRANGE range_s range 1k
+VFS fs 0 {full_scale_ma}
 
-* output loads, and the mirror inputs on the calibration lines, which carry no current here
-RLOADP vdd outp 25
-CLOADP outp 0 1p
-RLOADN vdd outn 25
-CLOADN outn 0 1p
+* line terminations, and the mirror inputs on the calibration lines, which carry no current here
+VMP vdd outp_r 0
+RLP outp_r outp 25
+CLP outp 0 1p
+VMN vdd outn_r 0
+RLN outn_r outn 25
+CLN outn 0 1p
 RCALA vdd cala 120
 RCALB vdd calb 120
 
-* every group steered to OUTP
-X1 iref range vbn vbc vbp vddb 0 unasteer_bias
-X2 outp outn cala calb vbn vbc vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 0 unasteer_msb_array
-X3 outp outn cala calb vbn vbc
+* Every source is on OUTP. A driver holds a static code at its rails, so the switch gates are tied to
+* the supply and ground, and the DC state is found without the drivers' latches.
+XBIAS iref range vbn vbc vbp vddb 0 unasteer_bias
+XMSB outp outn cala calb vbn vbc vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 0 unasteer_msb_array
+XLSB outp outn cala calb vbn vbc
 + vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0
 + vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 0 unasteer_lsb_array
 
-* VBP check device
+* VBP load check
 XVBPCHECK vbpcheck vbp vdd vdd sg13_lv_pmos w=2u l=1u
 VVBPCHECK vbpcheck 0 0.6
 
 .control
-set num_threads=1
 op
-let vsupply = v(vdd)
-let lsb = 0.5e-3/1024
-if v(range) > vsupply/2
-  let lsb = 2e-3/1024
-end
+let supply = v(vdd)
+let fs_ma = v(fs)
+let lsb = fs_ma * 1e-3 / 1024
 
 * group currents in LSB, taken at the cascodes
-let m0 = @n.x2.xu0.xcas.nsg13_lv_nmos[ids]/lsb
-let m1 = (@n.x2.xu1.xcas.nsg13_lv_nmos[ids] + @n.x2.xu2.xcas.nsg13_lv_nmos[ids])/lsb
-let m2 = (@n.x2.xu3.xcas.nsg13_lv_nmos[ids] + @n.x2.xu4.xcas.nsg13_lv_nmos[ids] + @n.x2.xu5.xcas.nsg13_lv_nmos[ids] + @n.x2.xu6.xcas.nsg13_lv_nmos[ids])/lsb
-let m3 = 0
-let units = m0 + m1 + m2
-foreach unit 7 8 9 10 11 12 13 14
-  let m3 = m3 + @n.x2.xu{$unit}.xcas.nsg13_lv_nmos[ids]/lsb
+let unit = vector(16)
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let unit[{$index}] = @n.xmsb.xu{$index}.xcas.nsg13_lv_nmos[ids] / lsb
 end
-let dm = @n.x2.xu15.xcas.nsg13_lv_nmos[ids]/lsb
-let units = (units + m3 + dm)/16
+let m0 = unit[0]
+let m1 = unit[1] + unit[2]
+let m2 = unit[3] + unit[4] + unit[5] + unit[6]
+let m3 = unit[7] + unit[8] + unit[9] + unit[10] + unit[11] + unit[12] + unit[13] + unit[14]
+let dm = unit[15]
 foreach source l0 l1 l2 l3 l4 l5 k0 k1 ka s0 s1 s2 s3 su
-  let i_{$source} = @n.x3.x{$source}.xcas.nsg13_lv_nmos[ids]/lsb
+  let i_{$source} = @n.xlsb.x{$source}.xcas.nsg13_lv_nmos[ids] / lsb
 end
 let lsbpath = i_l0 + i_l1 + i_l2 + i_l3 + i_l4 + i_l5 + i_k0 + i_k1 + i_ka
-let g_percent = (m0 - lsbpath)/64*100
-let gmean_percent = (units - lsbpath)/64*100
-let dummy_error = dm - lsbpath
-let unit_error_percent = (units - 64)/64*100
 
-* headroom of source and cascode, worst MSB unit and worst LSB source
-let msb_source_margin = 1
-let msb_cascode_margin = 1
-foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let margin = v(x2.xu{$unit}.src) - @n.x2.xu{$unit}.xsrc.nsg13_lv_nmos[vdss]
-  if margin < msb_source_margin
-    let msb_source_margin = margin
-  end
-  let margin = v(x2.xu{$unit}.com) - v(x2.xu{$unit}.src) - @n.x2.xu{$unit}.xcas.nsg13_lv_nmos[vdss]
-  if margin < msb_cascode_margin
-    let msb_cascode_margin = margin
-  end
+* g as the dac bench fits it: every MSB k is (1 + g) times its weight in LSB-path units
+let ruler = lsbpath / 64
+let fit = (64 * (m0 / ruler - 64) + 128 * (m1 / ruler - 128) + 256 * (m2 / ruler - 256) + 512 * (m3 / ruler - 512)) / (64 * 64 + 128 * 128 + 256 * 256 + 512 * 512)
+let g_pct = fit * 100
+let unit_error_pct = (mean(unit) - 64) / 64 * 100
+let dummy_error_lsb = dm - lsbpath
+
+* headroom of source and cascode (Vds - Vdsat), worst MSB unit and worst LSB source
+let msb_source_margin_mv = 1e3
+let msb_cascode_margin_mv = 1e3
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let msb_source_margin_mv = min(msb_source_margin_mv, @n.xmsb.xu{$index}.xsrc.nsg13_lv_nmos[vsat] * 1e3)
+  let msb_cascode_margin_mv = min(msb_cascode_margin_mv, @n.xmsb.xu{$index}.xcas.nsg13_lv_nmos[vsat] * 1e3)
 end
-let lsb_source_margin = 1
-let lsb_cascode_margin = 1
+* A stack of four fingers saturates where one finger of four times the length does, so an LSB source
+* is held to the Vdsat of an MSB finger at the same gate voltage.
+let finger_vdsat = @n.xmsb.xu0.xsrc.nsg13_lv_nmos[vdss]
+let lsb_source_margin_mv = 1e3
+let lsb_cascode_margin_mv = 1e3
 foreach source l0 l1 l2 l3 l4 l5 k0 k1 ka s0 s1 s2 s3 su
-  let margin = v(x3.x{$source}.src) - @n.x3.x{$source}.xsrc4.nsg13_lv_nmos[vdss]
-  if margin < lsb_source_margin
-    let lsb_source_margin = margin
-  end
-  let margin = v(x3.x{$source}.com) - v(x3.x{$source}.src) - @n.x3.x{$source}.xcas.nsg13_lv_nmos[vdss]
-  if margin < lsb_cascode_margin
-    let lsb_cascode_margin = margin
-  end
+  let lsb_source_margin_mv = min(lsb_source_margin_mv, (v(xlsb.x{$source}.src) - finger_vdsat) * 1e3)
+  let lsb_cascode_margin_mv = min(lsb_cascode_margin_mv, @n.xlsb.x{$source}.xcas.nsg13_lv_nmos[vsat] * 1e3)
 end
+let source_margin_mv = min(msb_source_margin_mv, lsb_source_margin_mv)
+let cascode_margin_mv = min(msb_cascode_margin_mv, lsb_cascode_margin_mv)
+let vbn_cascode_margin_mv = @n.xbias.xcd.nsg13_lv_nmos[vsat] * 1e3
 
-let bias_power_mw = -i(vddb)*vsupply*1000
-let vbp_current_ua = i(vvbpcheck)*1e6
-print m0 m1 m2 m3 dm units
-print i_l0 i_l1 i_l2 i_l3 i_l4 i_l5 i_k0 i_k1 i_ka i_s0 i_s1 i_s2 i_s3 i_su
-print lsbpath g_percent gmean_percent dummy_error unit_error_percent
-print msb_source_margin msb_cascode_margin lsb_source_margin lsb_cascode_margin
+* levels and bias power
 let out_v = v(outp)
+let com_v = v(xmsb.xu7.com)
+let src_v = v(xmsb.xu7.src)
 let vbn_v = v(vbn)
 let vbc_v = v(vbc)
-let vbp_v = v(vbp)
-print out_v vbn_v vbc_v vbp_v vbp_current_ua bias_power_mw
+let bias_power_mw = -i(vddb) * supply * 1e3
+let vbp_current_ua = i(vvbpcheck) * 1e6
+print m0 m1 m2 m3 dm mean(unit)
+print i_l0 i_l1 i_l2 i_l3 i_l4 i_l5 i_k0 i_k1 i_ka i_s0 i_s1 i_s2 i_s3 i_su
+print lsbpath g_pct unit_error_pct dummy_error_lsb
+print msb_source_margin_mv msb_cascode_margin_mv lsb_source_margin_mv lsb_cascode_margin_mv
+print source_margin_mv cascode_margin_mv vbn_cascode_margin_mv
+print out_v com_v src_v vbn_v vbc_v
+print bias_power_mw vbp_current_ua
 .endc
 .end
