@@ -17,7 +17,7 @@ XPK VH PB VDD VDD sg13_lv_pmos w=2u l=1u                   $ one more finger for
 * 0.1 V above the source drain voltage and the cascode would run in triode.
 XCD VH VBC XD VSS sg13_lv_nmos w=8u l=0.3u                 $ array cascode density, 31.25 uA
 XBD XD VBN VSS VSS sg13_lv_nmos w=6u l=2.5u ng=4           $ 4 array fingers, 7.8 uA each at 2 mA
-XRS VH VBN VSS rppd w=0.5u l=38u                           $ 20 kohm: 0.16 V shift at 2 mA, 0.04 V at 0.5 mA
+XRS VH VBN VSS rppd w=0.5u l=48u                           $ 25 kohm: 0.2 V shift at 2 mA, 0.05 V at 0.5 mA
 XBK VBN VBN VSS VSS sg13_lv_nmos w=1.5u l=2.5u             $ one array finger sinks the shift current
 XCW1 VBN VSS cparasitic c=40f
 XCW4 VH VSS cparasitic c=10f
@@ -29,15 +29,19 @@ XVDC VDD VBP VDD VDD sg13_lv_pmos w=10u l=5u               $ 0.7 pF decoupling t
 XCW2 VBP VSS cparasitic c=20f
 
 * VBC, a replica of the array cascode on a reference for the source drain voltage
-* The reference is a triode finger at VBN, which tracks the sources' Vdsat over temperature and not
-* the threshold, plus a poly resistor. The resistor is longer in the 0.5 mA range, where the ratio
-* between an MSB unit and the series fingers of the LSB array is best just above Vdsat.
+* The reference is a triode finger, which tracks the sources' Vdsat over temperature and not the
+* threshold, plus a poly resistor. The resistor is longer in the 0.5 mA range, where the ratio between
+* an MSB unit and the series fingers of the LSB array is best just above Vdsat. The triode finger has
+* its own diode finger (VBR), because with its gate on VBN the VBC reference and the VBN diode's drain
+* formed a positive loop that stretched the start-up to 830 ns at fast.
 XCPR VBC PB VDD VDD sg13_lv_pmos w=2u l=1u                 $ one finger of the range mirror, 7.8 or 1.95 uA
 XCR VBC VBC XY VSS sg13_lv_nmos w=2u l=0.3u                $ array cascode density at 7.8 uA
 XRA XY XZ VSS rppd w=0.5u l=34u                            $ 18 kohm
-XRB XZ XW VSS rppd w=0.5u l=30u                            $ 16 kohm more in the 0.5 mA range
+XRB XZ XW VSS rppd w=0.5u l=20u                            $ 10 kohm more in the 0.5 mA range
 XRBS XZ RANGE XW VSS sg13_lv_nmos w=4u l=0.13u             $ shorts XRB in the 2 mA range
-XMT XW VBN VSS VSS sg13_lv_nmos w=1.8u l=2.5u              $ 1.2 array fingers: triode, 0.6 of Vdsat at 2 mA
+XMT XW VBR VSS VSS sg13_lv_nmos w=1.8u l=2.5u              $ 1.2 array fingers: triode, 0.6 of Vdsat at 2 mA
+XPR VBR PB VDD VDD sg13_lv_pmos w=2u l=1u                  $ one finger of the range mirror
+XBR VBR VBR VSS VSS sg13_lv_nmos w=1.5u l=2.5u             $ one array finger
 XCDC VSS VBC VSS VSS sg13_lv_nmos w=10u l=5u               $ 0.7 pF against switch kickback
 XCW3 VBC VSS cparasitic c=40f
 

@@ -5,15 +5,16 @@
 * Every source is four array fingers in series, so its ratio to an MSB unit holds over corners.
 * At 0.5 mA the top finger of a stack is at the edge of triode, so the stack current rises with its
 * drain voltage more than an MSB unit's does. The cascodes are twice the MSB cascode density to lift
-* the stack, and the fingers are 1.495 um wide against 1.5 um in an MSB finger (0.3 % less current).
-* Together they keep the ratio error within about 0.5 % in both ranges. The switches are twice the
-* MSB switch density, which lifts the common source so that the raised stack keeps its cascode headroom.
+* the stack, and the fingers are 10 nm longer than an MSB finger, which lowers the stack current more
+* in the 0.5 mA range than in the 2 mA range. Together they keep the ratio error within about 0.5 %
+* in both ranges. The switches are twice the MSB switch density, which lifts the common source so
+* that the raised stack keeps its cascode headroom.
 .subckt unasteer_lsb_source OUTP OUTN CALA CALB VBN VBC SP SN SA SB VSS
-+ wsrc=1.495u ngsrc=1 wcas=1u lcas=0.3u ngcas=1 wsw=0.75u ngsw=1
-XSRC1 SRC1 VBN VSS VSS sg13_lv_nmos w=wsrc l=2.5u ng=ngsrc
-XSRC2 SRC2 VBN SRC1 VSS sg13_lv_nmos w=wsrc l=2.5u ng=ngsrc
-XSRC3 SRC3 VBN SRC2 VSS sg13_lv_nmos w=wsrc l=2.5u ng=ngsrc
-XSRC4 SRC VBN SRC3 VSS sg13_lv_nmos w=wsrc l=2.5u ng=ngsrc
++ wsrc=1.5u ngsrc=1 wcas=1u lcas=0.3u ngcas=1 wsw=0.75u ngsw=1
+XSRC1 SRC1 VBN VSS VSS sg13_lv_nmos w=wsrc l=2.51u ng=ngsrc
+XSRC2 SRC2 VBN SRC1 VSS sg13_lv_nmos w=wsrc l=2.51u ng=ngsrc
+XSRC3 SRC3 VBN SRC2 VSS sg13_lv_nmos w=wsrc l=2.51u ng=ngsrc
+XSRC4 SRC VBN SRC3 VSS sg13_lv_nmos w=wsrc l=2.51u ng=ngsrc
 XCAS COM VBC SRC VSS sg13_lv_nmos w=wcas l=lcas ng=ngcas
 XSWP OUTP SP COM VSS sg13_lv_nmos w=wsw l=0.13u ng=ngsw
 XSWN OUTN SN COM VSS sg13_lv_nmos w=wsw l=0.13u ng=ngsw
@@ -23,12 +24,12 @@ XCWC COM VSS cparasitic c=2f
 .ends unasteer_lsb_source
 
 * LSB array
-XL0 OUTP OUTN CALA CALB VBN VBC SPL0 SNL0 SAL0 SBL0 VSS unasteer_lsb_source wsrc=1.495u ngsrc=1 wcas=1u lcas=0.3u ngcas=1 wsw=0.75u ngsw=1   $ 1 LSB: 15 um2 per LSB, the calibration ruler
-XL1 OUTP OUTN CALA CALB VBN VBC SPL1 SNL1 SAL1 SBL1 VSS unasteer_lsb_source wsrc=2.99u ngsrc=2 wcas=2u lcas=0.3u ngcas=1 wsw=1.5u ngsw=1   $ 2 LSB: array density
-XL2 OUTP OUTN CALA CALB VBN VBC SPL2 SNL2 SAL2 SBL2 VSS unasteer_lsb_source wsrc=5.98u ngsrc=4 wcas=4u lcas=0.3u ngcas=1 wsw=3u ngsw=1   $ 4 LSB: array density
-XL3 OUTP OUTN CALA CALB VBN VBC SPL3 SNL3 SAL3 SBL3 VSS unasteer_lsb_source wsrc=11.96u ngsrc=8 wcas=8u lcas=0.3u ngcas=1 wsw=6u ngsw=1   $ 8 LSB: array density
-XL4 OUTP OUTN CALA CALB VBN VBC SPL4 SNL4 SAL4 SBL4 VSS unasteer_lsb_source wsrc=23.92u ngsrc=16 wcas=16u lcas=0.3u ngcas=2 wsw=12u ngsw=4   $ 16 LSB: array density
-XL5 OUTP OUTN CALA CALB VBN VBC SPL5 SNL5 SAL5 SBL5 VSS unasteer_lsb_source wsrc=47.84u ngsrc=32 wcas=32u lcas=0.3u ngcas=4 wsw=24u ngsw=6   $ 32 LSB: 32 carry sigma 0.1 LSB at 0.5 mA
+XL0 OUTP OUTN CALA CALB VBN VBC SPL0 SNL0 SAL0 SBL0 VSS unasteer_lsb_source wsrc=1.5u ngsrc=1 wcas=1u lcas=0.3u ngcas=1 wsw=0.75u ngsw=1   $ 1 LSB: 15 um2 per LSB, the calibration ruler
+XL1 OUTP OUTN CALA CALB VBN VBC SPL1 SNL1 SAL1 SBL1 VSS unasteer_lsb_source wsrc=3u ngsrc=2 wcas=2u lcas=0.3u ngcas=1 wsw=1.5u ngsw=1   $ 2 LSB: array density
+XL2 OUTP OUTN CALA CALB VBN VBC SPL2 SNL2 SAL2 SBL2 VSS unasteer_lsb_source wsrc=6u ngsrc=4 wcas=4u lcas=0.3u ngcas=1 wsw=3u ngsw=1   $ 4 LSB: array density
+XL3 OUTP OUTN CALA CALB VBN VBC SPL3 SNL3 SAL3 SBL3 VSS unasteer_lsb_source wsrc=12u ngsrc=8 wcas=8u lcas=0.3u ngcas=1 wsw=6u ngsw=1   $ 8 LSB: array density
+XL4 OUTP OUTN CALA CALB VBN VBC SPL4 SNL4 SAL4 SBL4 VSS unasteer_lsb_source wsrc=24u ngsrc=16 wcas=16u lcas=0.3u ngcas=2 wsw=12u ngsw=4   $ 16 LSB: array density
+XL5 OUTP OUTN CALA CALB VBN VBC SPL5 SNL5 SAL5 SBL5 VSS unasteer_lsb_source wsrc=48u ngsrc=32 wcas=32u lcas=0.3u ngcas=4 wsw=24u ngsw=6   $ 32 LSB: 32 carry sigma 0.1 LSB at 0.5 mA
 
 * CALDAC
 XK0 OUTP OUTN CALA CALB VBN VBC SPK0 SNK0 SAK0 SBK0 VSS unasteer_lsb_source wsrc=0.375u ngsrc=1 wcas=0.3u lcas=0.36u ngcas=1 wsw=0.3u ngsw=1   $ 0.25 LSB: quarter LSB, narrow fingers
@@ -38,8 +39,8 @@ XKA OUTP OUTN CALA CALB VBN VBC SPKA SNKA SAKA SBKA VSS unasteer_lsb_source wsrc
 * SUBDAC
 XS0 OUTP OUTN CALA CALB VBN VBC SPS0 SNS0 SAS0 SBS0 VSS unasteer_lsb_source wsrc=0.375u ngsrc=1 wcas=0.3u lcas=0.36u ngcas=1 wsw=0.3u ngsw=1   $ 0.25 LSB: quarter LSB
 XS1 OUTP OUTN CALA CALB VBN VBC SPS1 SNS1 SAS1 SBS1 VSS unasteer_lsb_source wsrc=0.75u ngsrc=1 wcas=0.75u lcas=0.3u ngcas=1 wsw=0.375u ngsw=1   $ 0.5 LSB: half LSB, wider cascode for a stack that sat lowest with mismatch
-XS2 OUTP OUTN CALA CALB VBN VBC SPS2 SNS2 SAS2 SBS2 VSS unasteer_lsb_source wsrc=1.495u ngsrc=1 wcas=1u lcas=0.3u ngcas=1 wsw=0.75u ngsw=1   $ 1 LSB: one LSB, as L0
-XS3 OUTP OUTN CALA CALB VBN VBC SPS3 SNS3 SAS3 SBS3 VSS unasteer_lsb_source wsrc=2.99u ngsrc=2 wcas=2u lcas=0.3u ngcas=1 wsw=1.5u ngsw=1   $ 2 LSB: two LSB, as L1
+XS2 OUTP OUTN CALA CALB VBN VBC SPS2 SNS2 SAS2 SBS2 VSS unasteer_lsb_source wsrc=1.5u ngsrc=1 wcas=1u lcas=0.3u ngcas=1 wsw=0.75u ngsw=1   $ 1 LSB: one LSB, as L0
+XS3 OUTP OUTN CALA CALB VBN VBC SPS3 SNS3 SAS3 SBS3 VSS unasteer_lsb_source wsrc=3u ngsrc=2 wcas=2u lcas=0.3u ngcas=1 wsw=1.5u ngsw=1   $ 2 LSB: two LSB, as L1
 XSU OUTP OUTN CALA CALB VBN VBC SPSU SNSU SASU SBSU VSS unasteer_lsb_source wsrc=0.375u ngsrc=1 wcas=0.3u lcas=0.36u ngcas=1 wsw=0.3u ngsw=1   $ 0.25 LSB: quarter LSB
 
 * wiring
