@@ -16,12 +16,36 @@ Ratio error g of 5.5 to 7.5% in the 0.5 mA range
    The single-device MSB unit gains current with drain voltage (DIBL), while the four series fingers of an
    LSB source barely do. A sweep of VBC moved g by 1 to 2.5% per 100 mV and could not bring it under 1.35%.
    The VBC branch current now drops to about 40% in the 0.5 mA range, which gives g of 1.6 to 3.5% in that
-   range (0.8% at tt in the 2 mA range, 1.4% at fast). Still open: the budget is +-1%, and at the fast
-   corner in the 0.5 mA range the MSB 512 correction (-512 g) passes the +-16 LSB limit.
+   range (0.8% at tt in the 2 mA range, 1.4% at fast). The budget is +-1%, and at the fast corner in the
+   0.5 mA range the MSB 512 correction (-512 g) passed the +-16 LSB limit. Fixed by the replica VBC below.
+
+Triode VBC reference rose with temperature
+   The triode reference drop rose from 0.27 V at -40 C to 0.42 V at 85 C with mobility, which pushed the
+   cascodes into triode at slow, 85 C (-44 and -50 mV) and moved g with temperature. VBC now comes from a
+   replica of the array cascode (2u/0.3u at 7.8 uA) on an 18 kohm poly resistor in series with a triode
+   finger at VBN. The finger follows the sources' Vdsat over temperature, not the threshold, so the source
+   drain voltage barely moves between corners. 16 kohm more, shorted by a RANGE switch in the 2 mA range,
+   sets it just above Vdsat in the 0.5 mA range, where the MSB unit and the LSB stacks ratio best. The LSB
+   stacks got cascodes and switches at twice the MSB density, so the top finger of each stack stays out of
+   triode, and their fingers are 10 nm longer than the MSB's, which moved the 0.5 mA range about 0.2% more
+   than the 2 mA range and balanced the two. g is now -0.41 to +0.35% without mismatch and -0.50 to +0.75%
+   with 3 samples, at tt, slow and fast, -40 and 85 C, both ranges (signoff sim of sources, schematic).
+
+Start-up of the replica VBC took 833 ns at fast
+   With the triode finger's gate on VBN, VBC and the VBN diode's drain formed a positive loop. The finger
+   got its own diode (VBR), which broke the loop: startup settled in 571 ns at fast (signoff sim of startup,
+   schematic).
 
 VBN diode cascode in triode at the fast corner, 0.5 mA
    VBN is only 0.31 V there, below the cascode's source plus its Vdsat, so the unit current reads 10 to 17%
-   high. Still open: the diode needs its own lower cascode bias.
+   high. The cascode's drain now sits a level shift above VBN (25 kohm carrying one finger's current, sunk
+   by a diode finger: 0.2 V at 2 mA, 0.05 V at 0.5 mA), and its margin is at least 19 mV over every corner
+   and sample (-129 mV before). A narrower diode cascode was tried first; it pulled the diode drain low,
+   which fed back through VBC, and the bias settled with VBC at 0.1 V.
+
+Sources bench spent its time in the operating point
+   Built on the analog core, the sources bench cost 66 s per run, all of it in source stepping. It is now a
+   DC deck with the switch gates at the rails, where the drivers hold them, and runs in about 4 s.
 
 Switch drivers
 --------------
@@ -251,6 +275,25 @@ Testbench out of step with the 7-bit MSB searches
    The capture flip-flop of the testbench, which had been clocked on every edge, now runs on capture_clk as
    the kit flip-flop does, so a capture pulse on the wrong edge gives wrong decisions.
 
+SUB search railed by the comparator offset
+   The SUB step's trial span is 3.75 LSB, and the comparator and mirror offset at the SUB currents
+   (5 uA sigma at 0.5 mA, 7.4 uA at 2 mA) moves both phases' balance by half of it, so most mismatch
+   samples railed the SUB search and left the dummy up to 1.5 LSB wrong where v crosses 64. An offset step
+   now runs first: the dummy goes to one side with the SUBDAC at mid code, a 7-bit search finds the offset
+   current that balances the comparator, the dummy goes to the other side, and the mean of the two results
+   nulls the offset alone. The offset current holds to the end of the calibration. Repeating the SUB step
+   until it stopped railing was tried first in the testbench. It worked, but each repeat moved READY by
+   400 ns, while every bench schedules its codes from a fixed READY edge.
+
+MSB 512 search clipped in the 0.5 mA range
+   The CI dac runs of mismatch sample 1 at 0.5 mA ended the MSB 512 search at 0 in both phases at every
+   corner, so its correction was clipped and dnl_cal_05ma reached 0.598 LSB at slow. The sum of the two
+   phases' results moved from 33 to 27 to 16 to below 0 over the four MSB steps: a mirror ratio error of
+   about 4% moves the balance in proportion to the routed current, which doubles from step to step. Each
+   MSB window is now centred on the sum that the previous steps predict, S_k + 2 (S_k - S_k-1). Hand runs
+   of the dac bench at slow, 0.5 mA (signoff sim, schematic) then gave 0.395 LSB for sample 1 and 0.280 LSB
+   for sample 2, against 0.598 and 0.603 LSB before.
+
 Testbenches
 -----------
 
@@ -268,6 +311,37 @@ Sources bench tied to one kit install
    VDD from signoff and prints its figures by name. The calibration lines were held by ideal sources,
    which are now resistors to VDD (no current flows there with every group on OUTP). At tt it gives
    g_percent 0.81 and unit_error_percent 4.6 in the 2 mA range (signoff sim of sources, schematic).
+
+Drawn MSB array
+---------------
+
+LVS found 220 devices against 96
+   In the edge units the VSS via landed on the centre drain column of the source and cascode, and the script
+   skipped that column's own via, so the column floated. The VSS track moved 0.34 um off centre and the
+   via-skip distance went down to 0.25 um.
+
+404 via spacing errors
+   Magic's ``load`` read back the previous run's file, so every shape was drawn twice, slightly offset. The
+   script deletes the old files before it loads.
+
+Each finger extracted as its own transistor
+   Magic extracts the array as 1,584 single-finger devices. ngspice then evaluated each finger as a lone
+   device, which gave 6% less current than the schematic's multi-finger devices (2.066 against 2.194 mA)
+   and took about 7 times as long (190 s against 25 s for one msb_step run at tt). ``make layout`` merges
+   the parallel fingers back into the schematic's 96 devices and keeps every extracted capacitor, and that
+   netlist is what the benches simulate.
+
+Clock feedthrough counted as settling
+   The first msb_step window ran past the falling clock edge, where feedthrough (4.95 uA on the schematic,
+   3.7 uA extracted) crosses the 3.9 uA band, so the schematic missed 2 ns (2.6 ns) while the extracted
+   array passed. The step is now judged until the clock falls, and the feedthrough is printed apart. The
+   settle bench of the whole core still counts it: 2.64 ns at tt, -40 C on the extracted array, against
+   1.13 ns on the schematic, with the step within 1.6 uA of its final value 1.1 ns after retiming.
+
+Operating point of msb_step failed at slow
+   A driver's slave node floats while its clock is low, and the fallback transient start was still running
+   after 7 minutes. The deck sets an initial condition on each slave node and runs with the project's
+   chgtol and rshunt.
 
 Simulation time
 ---------------

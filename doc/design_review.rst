@@ -106,9 +106,14 @@ first circuit as described below.
        mirror error (0.5 mA range) clips t_B at 3.75 and leaves the dummy 1.25 LSB wrong. The jump shows
        where v crosses 64, not at the major carries, so the DNL rows can't see it.
      - high
-     - Still open. The fix we intend is a selectable offset current in the comparator, held through both
-       phases, with the SUB step repeated while a search ends at a rail, and CAL_ERR when no setting works.
-     - Controller testbench case ``R2-1`` (exists, a listed miss).
+     - Fixed in the controller. An offset step runs ahead of the SUB step and searches a 6-bit offset
+       current (0.5 uA steps, +-31.5 uA) once with the dummy on each side. The mean of the two results
+       nulls the offset alone, and it is held to the end of the calibration. A SUB or offset search that
+       still ends at its limit sets CAL_ERR. We took a fixed-length search in place of repeating the SUB
+       step, because a repeat would move READY by up to 2 us and every bench schedules its codes from a
+       fixed READY edge. It costs 14 decisions per calibration.
+     - Controller testbench, seven ``R2-1`` cases, two of them expecting CAL_ERR (exist, pass). The
+       comparator's offset current source and a dac run at 0.5 mA with mismatch (``dummy_dnl_lsb``).
    * - R2-2
      - Calibration noise at the MSB 512 step in the 0.5 mA range (about 0.15 LSB rms) is not in the DNL
        budget. With it, the 3-sigma DNL reaches 0.56 LSB. Transient runs are noiseless, so no row sees it.
@@ -161,14 +166,30 @@ mirror ratios. A second reading covered the change of the clocking and its CPU b
      - In the SUB step the comparator's input-referred offset (5.0 uA sigma at 31 uA, slow) rails the SUB
        search in most samples at 0.5 mA. The error shows where v crosses 64, which the DNL rows do not see.
      - high
-     - Open, on the pending list (``sub_offset_trim``).
-     - Controller testbench case ``R2-1`` (exists, a listed miss). Model INL (not built).
+     - Controller side fixed with R2-1. Hand runs of the dac bench at slow, 0.5 mA, samples 1 and 2, before
+       the comparator had its offset current, showed the search railed without it (``dummy_dnl_lsb`` 0.89
+       to 1.18 LSB). A related case was found in the same runs: a mirror ratio error moves the balance of
+       later MSB steps in proportion to the routed current, and it clipped the MSB 512 search of sample 1
+       at 0.5 mA in every corner. Each MSB search window is now centred where the previous steps predict
+       the balance, and those two runs went from 0.598 and 0.603 LSB to 0.395 and 0.280 LSB.
+       The offset current source in the comparator is on the pending list (``sub_offset_trim``).
+     - Controller testbench cases ``R2-1`` and ``CR-2`` (a 7% mirror ratio error, which fails with the
+       window fixed in the middle; exist, pass). dac prints ``dummy_dnl_lsb``, ``offset_steps`` and
+       ``search_limits`` (exist). Model INL (not built).
    * - CR-4
      - The ratio error g is 1.6 to 3.5% in the 0.5 mA range, and at fast, 85 C, 0.5 mA the MSB 512
        correction passes its limit. The VBN diode's cascode is in triode there.
      - high
-     - Open, on the pending list with its figures.
-     - dac bench prints ``g_pct`` and c_1 to c_4 at every corner (exists). sources bench (exists).
+     - Fixed. An MSB finger's current rises about 30%/V with its drain voltage and a four-finger LSB stack's
+       hardly at all, so g followed the source drain voltage. VBC now comes from a replica of the array
+       cascode on a poly resistor and a triode finger, which holds the source drain voltage near 0.28 to
+       0.35 V at 2 mA and 0.17 to 0.22 V at 0.5 mA, following Vdsat over temperature. The LSB stacks got
+       twice-density cascodes and fingers 10 nm longer, which balance the two ranges. The VBN diode's
+       cascode drain sits a level shift above VBN. g is -0.41 to +0.35% at every corner, both temperatures
+       and both ranges, and -0.50 to +0.75% over 3 mismatch samples; the VBN cascode keeps at least 19 mV
+       (sources bench, hand runs of signoff sim, schematic).
+     - sources bench, rows ``ratio_error``, ``ratio_error_mismatch`` and ``vbn_cascode_margin`` (exist).
+       dac bench prints ``g_pct`` and c_1 to c_4 at every corner (exists).
    * - CR-5
      - At slow, 85 C, 2 mA the cascodes leave saturation (margins -44 and -50 mV).
      - medium
