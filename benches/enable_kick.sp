@@ -1,7 +1,8 @@
 * enable kick bench: the array current after the calibration mirror and comparator are disabled, analog core
 * The drivers hold a code near full scale in conversion, the clock is stopped, and only EN falls, as it
-* does when READY rises. What moves OUTP then comes through the bias lines that the array shares with the
-* switched blocks.
+* does 40 clocks (200 ns) before READY rises. What moves OUTP from READY on comes through the bias lines
+* that the array shares with the switched blocks, and from CALA and CALB through the off calibration
+* switches. EN falls at 1 us, once the bias has settled from the supply step.
 .include ../analog/unasteer_core.spice
 
 * supply, reference and two clock pulses that load the code into the drivers
@@ -12,7 +13,7 @@ VCLK clk_s 0 pwl(0 0 10n 0 10.1n {vdd} 12.5n {vdd} 12.6n 0 20n 0 20.1n {vdd} 22.
 RCLK clk_s clk 50
 VRANGE range_s 0 {full_scale_ma > 1 ? vdd : 0}
 RRANGE range_s range 1k
-VEN en_s 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
+VEN en_s 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
 REN en_s en 1k
 VFS fs 0 {full_scale_ma}
 VSTB strobe_s 0 0
@@ -37,16 +38,20 @@ XDUT vdd 0 iref range clk en strobe decide outp outn
 + one zero zero zero zero zero one zero one zero zero zero zero zero zero zero zero zero unasteer_core
 
 .save v(vdd) v(en) v(fs) i(vmp)
-.tran 1n 1.1u
+.tran 1n 1.8u
 .control
 run
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran t_en when v(en)=$&half fall=1
-let from = t_en + 10e-9
-meas tran i_final avg i(vmp) from=1u to=1.1u
+* conversion starts at READY, 200 ns after EN falls
+let from = t_en + 200e-9
+let to = t_en + 700e-9
+let final_from = t_en + 700e-9
+let final_to = t_en + 800e-9
+meas tran i_final avg i(vmp) from=$&final_from to=$&final_to
 let shift = abs(i(vmp) - i_final)
-meas tran shift_max max shift from=$&from to=1u
+meas tran shift_max max shift from=$&from to=$&to
 * one LSB of the range, single-ended
 meas tran fs_ma find v(fs) at=1n
 let lsb = fs_ma * 1e-3 / 1023

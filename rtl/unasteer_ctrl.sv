@@ -54,6 +54,11 @@ module unasteer_ctrl #(
   localparam int DECISION_CLOCKS = 10;
   localparam int STROBE_START    = 4;
 
+  // The mirror and comparator are disabled this many clocks before READY. CALA and CALB then rise to VDD,
+  // and the drain-source capacitance of the off calibration switches couples that edge into the outputs
+  // (up to 16 LSB at 0.5 mA on the extracted array) and into VBN, which takes about 200 ns to recover.
+  localparam int RELEASE_CLOCKS = 40;
+
   localparam logic [2:0] STEP_SUB    = 3'd0;
   localparam logic [2:0] STEP_MSB3   = 3'd4;
   localparam logic [2:0] STEP_OFFSET = 3'd5;
@@ -82,6 +87,7 @@ module unasteer_ctrl #(
     SEARCH,
     STORE,
     CHECK,
+    RELEASE,
     CONVERT
   } state_t;
 
@@ -187,8 +193,19 @@ module unasteer_ctrl #(
           end
         end
 
-      STORE:   state_next = CHECK;
-      CHECK:   state_next = CONVERT;
+      STORE: state_next = CHECK;
+
+      CHECK: begin
+        state_next = RELEASE;
+        count_next = '0;
+      end
+
+      RELEASE:
+        if (count == 9'(RELEASE_CLOCKS - 3))
+          state_next = CONVERT;
+        else
+          count_next = count + 1'b1;
+
       CONVERT: ;
       default: state_next = START;
     endcase
@@ -472,7 +489,7 @@ module unasteer_ctrl #(
       offset_sign <= offset_drive > 0;
       offset_size <= offset_magnitude;
       ready  <= (state_next == CONVERT);
-      enable <= (state_next != CONVERT);
+      enable <= (state_next == START) || (state_next == SETTLE) || (state_next == SEARCH);
       strobe <= (state_next == SEARCH) && (count_next >= STROBE_START);
       if (state_next == SEARCH) begin
         sw_data <= search_data;
@@ -486,12 +503,13 @@ module unasteer_ctrl #(
 
   // Clock gates
   // drive_enable names the edges that apply a trial code (leaving the wait, and a decision end that starts
-  // another decision) and every edge from READY on. capture_enable names the edge two clocks before a
-  // decision ends, where the kit flip-flop takes DECIDE for the controller to read one clock later.
+  // another decision), the last decision's end, which takes every source off CALA and CALB as the mirror
+  // is disabled, and every edge from READY on. capture_enable names the edge two clocks before a decision
+  // ends, where the kit flip-flop takes DECIDE for the controller to read one clock later.
   logic drive_enable;
   logic capture_enable;
 
-  assign drive_enable   = (state_next == CONVERT)
+  assign drive_enable   = (state_next == CONVERT) || (decision_end && state_next == STORE)
                         || ((state_next == SEARCH) && (state != SEARCH || decision_end));
   assign capture_enable = (state == SEARCH) && (count == DECISION_CLOCKS - 2) && !restart;
 

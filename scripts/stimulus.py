@@ -11,9 +11,11 @@ DECISION_CLOCKS = 10
 DECISIONS = 2 * (OFFSET_BITS + 1) + 2 * 4 + 4 * 2 * MSB_SEARCH_BITS
 CARRIES = (64, 128, 256, 512)
 
+RELEASE_CLOCKS = 40     # the controller's RELEASE_CLOCKS, from the mirror's disable to READY
+
 # READY rises on this rising edge after a release of reset that falls between two edges: two synchroniser
-# clocks, START, the wait, the decisions, STORE, CHECK and the output register.
-READY_EDGES = WAIT_CLOCKS + DECISION_CLOCKS * DECISIONS + 5
+# clocks, START, the wait, the decisions, the release (STORE, CHECK and the rest) and the output register.
+READY_EDGES = WAIT_CLOCKS + DECISION_CLOCKS * DECISIONS + RELEASE_CLOCKS + 3
 
 # A RANGE edge passes the pin synchroniser (two clocks) and restarts the sequence one clock later.
 RANGE_READY_EDGES = READY_EDGES + 1

@@ -19,7 +19,8 @@ module unasteer_ctrl_tb #(
   localparam int  DECISIONS          = OFFSET_DECISIONS + SUB_DECISIONS + 4 * MSB_STEP_DECISIONS;
   localparam int  MSB_BASE           = (256 - (1 << MSB_SEARCH_BITS)) / 2;
 
-  localparam int  SEQUENCE_CLOCKS = 1 + WAIT_CLOCKS + DECISIONS * DECISION_CLOCKS + 2;
+  localparam int  RELEASE_CLOCKS  = 40;
+  localparam int  SEQUENCE_CLOCKS = 1 + WAIT_CLOCKS + DECISIONS * DECISION_CLOCKS + RELEASE_CLOCKS;
   localparam int  READY_AFTER_RESET = SEQUENCE_CLOCKS + 2;
   localparam int  READY_AFTER_RANGE = SEQUENCE_CLOCKS + 3;
   localparam int  TIMEOUT_CLOCKS  = 3000;
@@ -264,8 +265,8 @@ module unasteer_ctrl_tb #(
 
   // Gated clock checks
   // The expected pulses follow from the pins. drive_clk pulses on the edge where the calibration switches
-  // first appear (leaving the wait), on a decision's last edge that keeps them (the next trial code) and on
-  // every edge with READY high. capture_clk pulses on the last edge of STROBE high before the decision ends.
+  // first appear (leaving the wait), on a decision's last edge that keeps them (the next trial code), on the
+  // last decision's end, which takes them away, and on every edge with READY high. capture_clk pulses on the last edge of STROBE high before the decision ends.
   // Every failed check counts as a failure of its own.
   localparam int STROBE_EDGES = DECISION_CLOCKS - STROBE_START;
   localparam int GATE_REPORTS = 20;
@@ -322,7 +323,9 @@ module unasteer_ctrl_tb #(
     strobe_edges  = (strobe === 1'b1) ? strobe_edges + 1 : 0;
     restart_edges++;
 
-    drive_expected   = ready === 1'b1 || (searching && (first_trial || decision_end));
+    // The last decision's end applies the conversion routing too, unless a RANGE edge restarts the sequence
+    drive_expected   = ready === 1'b1 || (searching && (first_trial || decision_end))
+                       || (normal_end && in_calibration && calibration_decisions == DECISIONS - 1 && restart_edges > 5);
     capture_expected = strobe_edges == STROBE_EDGES;
 
     if (gate_watch) begin
@@ -359,7 +362,7 @@ module unasteer_ctrl_tb #(
         ready_rises++;
         if (in_calibration) begin
           checked_calibrations++;
-          if (calibration_decisions != DECISIONS || calibration_drive_pulses != DECISIONS
+          if (calibration_decisions != DECISIONS || calibration_drive_pulses != DECISIONS + 1
               || calibration_capture_pulses != DECISIONS)
             gate_fail($sformatf("calibration of %0d decisions had %0d drive and %0d capture pulses (expected %0d)",
                                 calibration_decisions, calibration_drive_pulses, calibration_capture_pulses,
@@ -379,6 +382,33 @@ module unasteer_ctrl_tb #(
     gate_searching = searching;
     gate_strobe    = strobe === 1'b1;
     gate_ready     = ready === 1'b1;
+  end
+
+  // Release: ENABLE falls with the calibration switches gone, RELEASE_CLOCKS edges before READY rises
+  int release_checks;
+  int release_errors;
+  int edges_since_disable = -1;
+  logic last_enable;
+  logic last_ready;
+
+  always @(posedge clk) begin
+    #1;
+    if (last_enable === 1'b1 && enable === 1'b0 && ready !== 1'b1) begin
+      edges_since_disable = 0;
+      if (sw_cal !== '0)
+        release_errors++;
+    end else if (edges_since_disable >= 0)
+      edges_since_disable++;
+    if (ready === 1'b1 && last_ready !== 1'b1 && edges_since_disable >= 0) begin
+      release_checks++;
+      if (edges_since_disable != RELEASE_CLOCKS || enable !== 1'b0)
+        release_errors++;
+      edges_since_disable = -1;
+    end
+    if (rst_n !== 1'b1)
+      edges_since_disable = -1;
+    last_enable = enable;
+    last_ready  = ready;
   end
 
   // Pulse shape: each pulse rises with clk and lasts its whole high phase
@@ -980,6 +1010,10 @@ module unasteer_ctrl_tb #(
              $sformatf("%0d of 6 codes wrong (0 63 64 511 512 1023), %0d latency errors, %s", mismatches,
                        latency_errors, results_text()));
     end
+
+    report("RELEASE mirror and comparator disabled before READY", release_errors == 0 && release_checks > 0,
+           $sformatf("%0d READY rises checked, %0d errors (ENABLE must fall %0d edges before READY with no source on CALA or CALB)",
+                     release_checks, release_errors, RELEASE_CLOCKS));
 
     // Gated clock checks over the whole run
     // A gate failure has already been counted on its own, so this line adds one more.

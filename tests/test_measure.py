@@ -213,11 +213,11 @@ def test_search_limits_fail_on_bad_logs():
 def test_ready_edge_matches_the_controller():
     from stimulus import CLOCK, READY_EDGES, ready_edge, rising_edge
 
-    # the controller testbench sees READY 1025 edges after a release between two edges
-    assert READY_EDGES == 1025
+    # the controller testbench sees READY 1063 edges after a release between two edges
+    assert READY_EDGES == 1063
     release = rising_edge(3) + CLOCK / 2
-    assert ready_edge(release) == pytest.approx(rising_edge(3 + 1025))
-    assert ready_edge(release + CLOCK) == pytest.approx(rising_edge(4 + 1025))
+    assert ready_edge(release) == pytest.approx(rising_edge(3 + 1063))
+    assert ready_edge(release + CLOCK) == pytest.approx(rising_edge(4 + 1063))
 
 
 def test_power_from_a_log():
