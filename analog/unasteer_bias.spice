@@ -33,13 +33,15 @@ XCW2 VBP VSS cparasitic c=20f
 * threshold, plus a poly resistor. The resistor is longer in the 0.5 mA range, where the ratio between
 * an MSB unit and the series fingers of the LSB array is best just above Vdsat. The triode finger has
 * its own diode finger (VBR), because with its gate on VBN the VBC reference and the VBN diode's drain
-* formed a positive loop that stretched the start-up to 830 ns at fast.
-XCPR VBC PB VDD VDD sg13_lv_pmos w=2u l=1u                 $ one finger of the range mirror, 7.8 or 1.95 uA
-XCR VBC VBC XY VSS sg13_lv_nmos w=2u l=0.3u                $ array cascode density at 7.8 uA
-XRA XY XZ VSS rppd w=0.5u l=34u                            $ 18 kohm
-XRB XZ XW VSS rppd w=0.5u l=20u                            $ 10 kohm more in the 0.5 mA range
-XRBS XZ RANGE XW VSS sg13_lv_nmos w=4u l=0.13u             $ shorts XRB in the 2 mA range
-XMT XW VBR VSS VSS sg13_lv_nmos w=1.8u l=2.5u              $ 1.2 array fingers: triode, 0.6 of Vdsat at 2 mA
+* formed a positive loop that stretched the start-up to 830 ns at fast. The replica runs four fingers at
+* four times the current, because a single finger's mismatch moved VBC by up to 10 mV, and with it the
+* split of headroom between source and cascode.
+XCPR VBC PB VDD VDD sg13_lv_pmos w=8u l=1u ng=4           $ four fingers of the range mirror, 31.25 or 7.8 uA
+XCR VBC VBC XY VSS sg13_lv_nmos w=8u l=0.3u ng=4           $ array cascode density at 31.25 uA
+XRA XY XZ VSS rppd w=2u l=39u                              $ 5 kohm: source and cascode margins even at slow, 85 C
+XRB XZ XW VSS rppd w=2u l=16u                              $ 2 kohm more in the 0.5 mA range
+XRBS XZ RANGE XW VSS sg13_lv_nmos w=16u l=0.13u ng=4       $ shorts XRB in the 2 mA range
+XMT XW VBR VSS VSS sg13_lv_nmos w=7.2u l=2.5u ng=4         $ 4.8 array fingers: triode, 0.6 of Vdsat at 2 mA
 XPR VBR PB VDD VDD sg13_lv_pmos w=2u l=1u                  $ one finger of the range mirror
 XBR VBR VBR VSS VSS sg13_lv_nmos w=1.5u l=2.5u             $ one array finger
 XCDC VSS VBC VSS VSS sg13_lv_nmos w=10u l=5u               $ 0.7 pF against switch kickback

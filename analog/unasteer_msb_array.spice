@@ -5,10 +5,10 @@
 .subckt unasteer_msb_unit OUTP OUTN CALA CALB VBN VBC SP SN SA SB VSS
 XSRC SRC VBN VSS VSS sg13_lv_nmos w=24u l=2.5u ng=16     $ 60 um2: unit sigma 0.5 LSB at 0.5 mA
 XCAS COM VBC SRC VSS sg13_lv_nmos w=32u l=0.3u ng=4      $ weak inversion, Vdsat near 0.12 V at slow
-XSWP OUTP SP COM VSS sg13_lv_nmos w=24u l=0.13u ng=6     $ wide for a high common source at slow
-XSWN OUTN SN COM VSS sg13_lv_nmos w=24u l=0.13u ng=6     $ same as XSWP
-XSWA CALA SA COM VSS sg13_lv_nmos w=24u l=0.13u ng=6     $ same as XSWP, so calibration sees conversion bias
-XSWB CALB SB COM VSS sg13_lv_nmos w=24u l=0.13u ng=6     $ same as XSWP
+XSWP OUTP SP COM VSS sg13_lv_nmos w=48u l=0.13u ng=6      $ 8 um fingers: narrow ones have a higher threshold and a lower common source
+XSWN OUTN SN COM VSS sg13_lv_nmos w=48u l=0.13u ng=6      $ same as XSWP
+XSWA CALA SA COM VSS sg13_lv_nmos w=48u l=0.13u ng=6      $ same as XSWP, so calibration sees conversion bias
+XSWB CALB SB COM VSS sg13_lv_nmos w=48u l=0.13u ng=6      $ same as XSWP
 .ends unasteer_msb_unit
 
 * MSB 64

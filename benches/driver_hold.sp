@@ -41,10 +41,10 @@ XDRV_L2 bd_l2 bc_l2 clkb sp_l2 sn_l2 sa_l2 sb_l2 vdd 0 unasteer_driver size=0.1
 XBIAS iref range vbn vbc vbp vdd 0 unasteer_bias
 XSRC_M3 src_m3 vbn 0 0 sg13_lv_nmos w=24u l=2.5u ng=16 m=8
 XCAS_M3 com_m3 vbc src_m3 0 sg13_lv_nmos w=32u l=0.3u ng=4 m=8
-XSWP_M3 outp sp_m3 com_m3 0 sg13_lv_nmos w=24u l=0.13u ng=6 m=8
-XSWN_M3 outn sn_m3 com_m3 0 sg13_lv_nmos w=24u l=0.13u ng=6 m=8
-XSWA_M3 cala sa_m3 com_m3 0 sg13_lv_nmos w=24u l=0.13u ng=6 m=8
-XSWB_M3 calb sb_m3 com_m3 0 sg13_lv_nmos w=24u l=0.13u ng=6 m=8
+XSWP_M3 outp sp_m3 com_m3 0 sg13_lv_nmos w=48u l=0.13u ng=6 m=8
+XSWN_M3 outn sn_m3 com_m3 0 sg13_lv_nmos w=48u l=0.13u ng=6 m=8
+XSWA_M3 cala sa_m3 com_m3 0 sg13_lv_nmos w=48u l=0.13u ng=6 m=8
+XSWB_M3 calb sb_m3 com_m3 0 sg13_lv_nmos w=48u l=0.13u ng=6 m=8
 XCWC_M3 com_m3 0 cparasitic c=48f
 XCWS_M3 src_m3 0 cparasitic c=32f
 XCWP_M3 sp_m3 0 cparasitic c=36f
@@ -55,11 +55,11 @@ XSRC1_L2 src1_l2 vbn 0 0 sg13_lv_nmos w=6u l=2.5u ng=4
 XSRC2_L2 src2_l2 vbn src1_l2 0 sg13_lv_nmos w=6u l=2.5u ng=4
 XSRC3_L2 src3_l2 vbn src2_l2 0 sg13_lv_nmos w=6u l=2.5u ng=4
 XSRC4_L2 src_l2 vbn src3_l2 0 sg13_lv_nmos w=6u l=2.5u ng=4
-XCAS_L2 com_l2 vbc src_l2 0 sg13_lv_nmos w=2u l=0.3u
-XSWP_L2 outp sp_l2 com_l2 0 sg13_lv_nmos w=1.5u l=0.13u
-XSWN_L2 outn sn_l2 com_l2 0 sg13_lv_nmos w=1.5u l=0.13u
-XSWA_L2 cala sa_l2 com_l2 0 sg13_lv_nmos w=1.5u l=0.13u
-XSWB_L2 calb sb_l2 com_l2 0 sg13_lv_nmos w=1.5u l=0.13u
+XCAS_L2 com_l2 vbc src_l2 0 sg13_lv_nmos w=4u l=0.3u
+XSWP_L2 outp sp_l2 com_l2 0 sg13_lv_nmos w=6u l=0.13u
+XSWN_L2 outn sn_l2 com_l2 0 sg13_lv_nmos w=6u l=0.13u
+XSWA_L2 cala sa_l2 com_l2 0 sg13_lv_nmos w=6u l=0.13u
+XSWB_L2 calb sb_l2 com_l2 0 sg13_lv_nmos w=6u l=0.13u
 XCWC_L2 com_l2 0 cparasitic c=2f
 
 * line terminations

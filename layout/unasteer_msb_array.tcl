@@ -9,7 +9,7 @@ set src_rows 2
 set cas_w 32
 set cas_l 0.3
 set cas_ng 4
-set sw_w 24
+set sw_w 48
 set sw_l 0.13
 set sw_ng 6
 
