@@ -25,9 +25,33 @@ RCALA vdd cala 120
 RCALB vdd calb 120
 
 * Every source is on OUTP. A driver holds a static code at its rails, so the switch gates are tied to
-* the supply and ground, and the DC state is found without the drivers' latches.
+* the supply and ground, and the DC state is found without the drivers' latches. The MSB gates have
+* sources of their own, so that each MSB group can be steered to OUTN and its current read there; the
+* extracted array has no device inside it to probe.
 XBIAS iref range vbn vbc vbp vddb 0 unasteer_bias
-XMSB outp outn cala calb vbn vbc vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 0 unasteer_msb_array
+VSP0 sp0 0 {vdd}
+VSN0 sn0 0 0
+VSP1 sp1 0 {vdd}
+VSN1 sn1 0 0
+VSP2 sp2 0 {vdd}
+VSN2 sn2 0 0
+VSP3 sp3 0 {vdd}
+VSN3 sn3 0 0
+VSPD spd 0 {vdd}
+VSND snd 0 0
+XMSB outp outn cala calb vbn vbc sp0 sn0 0 0 sp1 sn1 0 0 sp2 sn2 0 0 sp3 sn3 0 0 spd snd 0 0 0 unasteer_msb_array
+
+* Replicas of an MSB source and cascode for their Vdsat, at the gate voltages and terminal voltages of
+* MSB 64 (XU0) and the dummy (XU15), the two units whose inner nodes keep their names after extraction.
+* The controlled sources are bench probes only.
+EREPS0 reps0 0 xmsb.xu0.src 0 1
+XREPS0 reps0 vbn 0 0 sg13_lv_nmos w=24u l=2.5u ng=16
+EREPC0 repc0 0 xmsb.xu0.com 0 1
+XREPC0 repc0 vbc reps0 0 sg13_lv_nmos w=32u l=0.3u ng=4
+EREPS15 reps15 0 xmsb.xu15.src 0 1
+XREPS15 reps15 vbn 0 0 sg13_lv_nmos w=24u l=2.5u ng=16
+EREPC15 repc15 0 xmsb.xu15.com 0 1
+XREPC15 repc15 vbc reps15 0 sg13_lv_nmos w=32u l=0.3u ng=4
 XLSB outp outn cala calb vbn vbc
 + vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0
 + vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 0 unasteer_lsb_array
@@ -42,38 +66,18 @@ let supply = v(vdd)
 let fs_ma = v(fs)
 let lsb = fs_ma * 1e-3 / 1024
 
-* group currents in LSB, taken at the cascodes
-let unit = vector(16)
-foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let unit[{$index}] = @n.xmsb.xu{$index}.xcas.nsg13_lv_nmos[ids] / lsb
-end
-let m0 = unit[0]
-let m1 = unit[1] + unit[2]
-let m2 = unit[3] + unit[4] + unit[5] + unit[6]
-let m3 = unit[7] + unit[8] + unit[9] + unit[10] + unit[11] + unit[12] + unit[13] + unit[14]
-let dm = unit[15]
+* LSB-array currents in LSB, taken at the cascodes
 foreach source l0 l1 l2 l3 l4 l5 k0 k1 ka s0 s1 s2 s3 su
   let i_{$source} = @n.xlsb.x{$source}.xcas.nsg13_lv_nmos[ids] / lsb
 end
 let lsbpath = i_l0 + i_l1 + i_l2 + i_l3 + i_l4 + i_l5 + i_k0 + i_k1 + i_ka
 
-* g as the dac bench fits it: every MSB k is (1 + g) times its weight in LSB-path units
-let ruler = lsbpath / 64
-let fit = (64 * (m0 / ruler - 64) + 128 * (m1 / ruler - 128) + 256 * (m2 / ruler - 256) + 512 * (m3 / ruler - 512)) / (64 * 64 + 128 * 128 + 256 * 256 + 512 * 512)
-let g_pct = fit * 100
-let unit_error_pct = (mean(unit) - 64) / 64 * 100
-let dummy_error_lsb = dm - lsbpath
-
-* headroom of source and cascode (Vds - Vdsat), worst MSB unit and worst LSB source
-let msb_source_margin_mv = 1e3
-let msb_cascode_margin_mv = 1e3
-foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let msb_source_margin_mv = min(msb_source_margin_mv, @n.xmsb.xu{$index}.xsrc.nsg13_lv_nmos[vsat] * 1e3)
-  let msb_cascode_margin_mv = min(msb_cascode_margin_mv, @n.xmsb.xu{$index}.xcas.nsg13_lv_nmos[vsat] * 1e3)
-end
+* headroom of source and cascode (Vds - Vdsat), worse of the two named MSB units and worst LSB source
+let msb_source_margin_mv = min(@n.xreps0.nsg13_lv_nmos[vsat], @n.xreps15.nsg13_lv_nmos[vsat]) * 1e3
+let msb_cascode_margin_mv = min(@n.xrepc0.nsg13_lv_nmos[vsat], @n.xrepc15.nsg13_lv_nmos[vsat]) * 1e3
 * A stack of four fingers saturates where one finger of four times the length does, so an LSB source
 * is held to the Vdsat of an MSB finger at the same gate voltage.
-let finger_vdsat = @n.xmsb.xu0.xsrc.nsg13_lv_nmos[vdss]
+let finger_vdsat = @n.xreps0.nsg13_lv_nmos[vdss]
 let lsb_source_margin_mv = 1e3
 let lsb_cascode_margin_mv = 1e3
 foreach source l0 l1 l2 l3 l4 l5 k0 k1 ka s0 s1 s2 s3 su
@@ -86,13 +90,41 @@ let vbn_cascode_margin_mv = @n.xbias.xcd.nsg13_lv_nmos[vsat] * 1e3
 
 * levels and bias power
 let out_v = v(outp)
-let com_v = v(xmsb.xu7.com)
-let src_v = v(xmsb.xu7.src)
+let com_v = v(xmsb.xu0.com)
+let src_v = v(xmsb.xu0.src)
 let vbn_v = v(vbn)
 let vbc_v = v(vbc)
 let bias_power_mw = -i(vddb) * supply * 1e3
 let vbp_current_ua = i(vvbpcheck) * 1e6
-print m0 m1 m2 m3 dm mean(unit)
+
+* MSB group currents in LSB: each group in turn is steered to OUTN, the rest stay on OUTP
+set base_plot = $curplot
+set supply_value = $&supply
+set lsb_value = $&lsb
+foreach group 0 1 2 3 d
+  alter vsp{$group} = 0
+  alter vsn{$group} = $supply_value
+  op
+  let group_current = i(vmn) / $lsb_value
+  set m{$group}_value = $&group_current
+  alter vsp{$group} = $supply_value
+  alter vsn{$group} = 0
+end
+setplot $base_plot
+let m0 = $m0_value
+let m1 = $m1_value
+let m2 = $m2_value
+let m3 = $m3_value
+let dm = $md_value
+
+* g as the dac bench fits it: every MSB k is (1 + g) times its weight in LSB-path units
+let ruler = lsbpath / 64
+let fit = (64 * (m0 / ruler - 64) + 128 * (m1 / ruler - 128) + 256 * (m2 / ruler - 256) + 512 * (m3 / ruler - 512)) / (64 * 64 + 128 * 128 + 256 * 256 + 512 * 512)
+let g_pct = fit * 100
+let unit_error_pct = ((m0 + m1 + m2 + m3 + dm) / 16 - 64) / 64 * 100
+let dummy_error_lsb = dm - lsbpath
+
+print m0 m1 m2 m3 dm
 print i_l0 i_l1 i_l2 i_l3 i_l4 i_l5 i_k0 i_k1 i_ka i_s0 i_s1 i_s2 i_s3 i_su
 print lsbpath g_pct unit_error_pct dummy_error_lsb
 print msb_source_margin_mv msb_cascode_margin_mv lsb_source_margin_mv lsb_cascode_margin_mv
