@@ -47,5 +47,5 @@ XOB_CAL_ERR CAL_ERR cal_err_a VDD VSS sg13g2_buf_2
 * analog core
 XCORE VDD VSS IREF range_i drive_clk enable strobe decide OUTP OUTN d_m3 c_m3 d_m2 c_m2 d_m1 c_m1 d_m0 c_m0 d_dm
 + c_dm d_l5 c_l5 d_l4 c_l4 d_l3 c_l3 d_l2 c_l2 d_l1 c_l1 d_l0 c_l0 d_k1 c_k1 d_k0 c_k0 d_ka c_ka d_s3 c_s3
-+ d_s2 c_s2 d_s1 c_s1 d_s0 c_s0 d_su c_su unasteer_core
++ d_s2 c_s2 d_s1 c_s1 d_s0 c_s0 d_su c_su VSS VSS VSS VSS VSS unasteer_core
 .ends unasteer

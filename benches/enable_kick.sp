@@ -34,7 +34,8 @@ CDEC decide 0 5f
 * near full scale: code 511 of the settle bench with MSB 512 on as well, CAL low for every group
 XDUT vdd 0 iref range clk en strobe decide outp outn
 + one zero one zero one zero one zero one zero one zero one zero one zero one zero one zero
-+ one zero zero zero zero zero one zero one zero zero zero zero zero zero zero zero zero unasteer_core
++ one zero zero zero zero zero one zero one zero zero zero zero zero zero zero zero zero
++ zero zero zero zero zero unasteer_core
 
 .save v(vdd) v(en) v(fs) i(vmp)
 .tran 1n 1.1u

@@ -18,7 +18,7 @@ Bcalb calb 0 I = 1e-3*(v(cm) - 0.5*v(dif))
 Ren vdd en 1k
 Rstb strobe 0 1k
 Xmirror cala calb ina inb en vbp vdd 0 unasteer_mirror
-Xcomp ina inb en strobe decide vbp vdd 0 unasteer_comparator
+Xcomp ina inb en strobe 0 0 0 0 0 decide vbp vdd 0 unasteer_comparator
 Cdec decide 0 5f
 
 .control

@@ -1,0 +1,162 @@
+* stability bench: loop gain of every feedback loop of the mirror and comparator, at 31 uA and 1.1 mA
+.include ../analog/unasteer_mirror.spice
+.include ../analog/unasteer_comparator.spice
+.include benches/stability_open.inc
+
+* Each loop is opened at a gate inside a generated copy of its block and closed again through a probe, so the
+* operating point and every load stay as built. A probe is an ammeter from the loop side into a junction, a
+* voltage source from the junction to the opened gates and a current source into the junction; two AC runs
+* inject voltage and current in turn (Middlebrook's double injection).
+
+Vdd vdd 0 {vdd}
+
+* VBP stand-in: bias diode fed by 10 uA
+Ibp vbp 0 10u
+XMBD vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
+
+* routed currents per side and switch-drain load, enabled, comparator in reset or strobed
+.param high=0 strobed=0
+.param icm={high > 0.5 ? 1.1m : 31u}
+Bcala cala 0 I = {icm}
+Bcalb calb 0 I = {icm}
+Ccala cala 0 0.5p
+Ccalb calb 0 0.5p
+Ren vdd en 1k
+Vstb strobe_s 0 {strobed*vdd}
+Rstb strobe_s strobe 1k
+Xmirror cala calb ina inb en vbp vdd 0 ya ya_o za za_o yb yb_o zb zb_o mirror_open
+Xcomp ina inb en strobe 0 0 0 0 0 decide vbp vdd 0 xa xa_o xb xb_o comparator_open
+Cdec decide 0 5f
+
+* Without these hints the operating point at 1.1 mA fails to converge (gmin and source stepping both fail).
+.nodeset v(cala)={vdd - 0.15} v(calb)={vdd - 0.15} v(ina)=0.25 v(inb)=0.25 v(xa)=0.5 v(xb)=0.5
+
+* probes
+Vxya ya jya 0
+Vvya jya ya_o dc 0 ac 0
+Iiya 0 jya dc 0 ac 0
+Vxza za jza 0
+Vvza jza za_o dc 0 ac 0
+Iiza 0 jza dc 0 ac 0
+Vxyb yb jyb 0
+Vvyb jyb yb_o dc 0 ac 0
+Iiyb 0 jyb dc 0 ac 0
+Vxzb zb jzb 0
+Vvzb jzb zb_o dc 0 ac 0
+Iizb 0 jzb dc 0 ac 0
+Vxxa xa jxa 0
+Vvxa jxa xa_o dc 0 ac 0
+Iixa 0 jxa dc 0 ac 0
+Vxxb xb jxb 0
+Vvxb jxb xb_o dc 0 ac 0
+Iixb 0 jxb dc 0 ac 0
+
+.control
+set worst = 180
+foreach strobed 0 1
+  foreach high 0 1
+    alterparam strobed = $strobed
+    alterparam high = $high
+    reset
+    foreach loop cal_a cal_b copy_a copy_b cm
+      * probe sites, the comparator's common-mode loop is driven at XA and XB together
+      set sites = ( xa xb )
+      strcmp differs $loop cal_a
+      if $differs eq 0
+        set sites = ( ya )
+      end
+      strcmp differs $loop cal_b
+      if $differs eq 0
+        set sites = ( yb )
+      end
+      strcmp differs $loop copy_a
+      if $differs eq 0
+        set sites = ( za )
+      end
+      strcmp differs $loop copy_b
+      if $differs eq 0
+        set sites = ( zb )
+      end
+      * voltage injection: returned over applied voltage
+      foreach site $sites
+        alter vv{$site} acmag = 1
+      end
+      set before = $curplot
+      ac dec 40 1k 20g
+      strcmp stale $curplot $before
+      let vret = 0*frequency
+      let vapp = 0*frequency
+      foreach site $sites
+        let vret = vret + v({$site})
+        let vapp = vapp + v({$site}_o)
+      end
+      let tv = -vret/vapp
+      set voltage_plot = $curplot
+      foreach site $sites
+        alter vv{$site} acmag = 0
+        alter ii{$site} acmag = 1
+      end
+
+      * current injection: current from the loop side over current into the opened gates
+      set before = $curplot
+      ac dec 40 1k 20g
+      strcmp stale_too $curplot $before
+      let iret = 0*frequency
+      let igat = 0*frequency
+      foreach site $sites
+        let iret = iret + i(vx{$site})
+        let igat = igat + i(vv{$site})
+      end
+      let ti = -iret/igat
+      let tv = {$voltage_plot}.tv
+      let loopgain = (tv*ti - 1)/(tv + ti + 2)
+      let gain_db = db(loopgain)
+      let phase = 180/pi*cph(loopgain)
+
+      * unity gain at the last downward crossing; a loop that never reaches 0 dB has no margin to lose
+      * A failed operating point leaves the previous plot in place, which counts as no margin at all.
+      let margin = 180
+      let unity_mhz = 0
+      if $stale eq 0
+        let margin = -999
+      end
+      if $stale_too eq 0
+        let margin = -999
+      end
+      if gain_db[0] > 0
+        let unity_hz = -1
+        let phase_at = -1000
+        meas ac unity_hz when gain_db=0 fall=last
+        meas ac phase_at find phase at=unity_hz
+        let margin = 180 + phase_at
+        let unity_mhz = unity_hz/1e6
+      end
+      set state = reset
+      if $strobed eq 1
+        set state = strobed
+      end
+      set level = i31u
+      if $high eq 1
+        set level = i1m1
+      end
+      set label = {$loop}_{$state}_{$level}
+      let pm_{$label}_deg = margin
+      let ugf_{$label}_mhz = unity_mhz
+      let dc_{$label}_db = real(gain_db[0])
+      print pm_{$label}_deg ugf_{$label}_mhz dc_{$label}_db
+      if margin < $worst
+        set worst = $&margin
+      end
+
+      foreach site $sites
+        alter ii{$site} acmag = 0
+      end
+      destroy $voltage_plot
+    end
+  end
+end
+
+let phase_margin_deg = $worst
+print phase_margin_deg
+.endc
+.end
