@@ -1,0 +1,85 @@
+* offset trim bench: input-referred shift of each OFS setting at 31 uA common mode, found by decisions
+.include ../analog/unasteer_mirror.spice
+.include ../analog/unasteer_comparator.spice
+
+Vdd vdd 0 {vdd}
+
+* VBP stand-in: bias diode fed by 10 uA
+Ibp vbp 0 10u
+XMBD vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
+
+* routed currents: 31 uA per side, CALA minus CALB in uA
+.param dif=0
+Bcala cala 0 I = {31e-6 + 0.5e-6*dif}
+Bcalb calb 0 I = {31e-6 - 0.5e-6*dif}
+Ccala cala 0 0.5p
+Ccalb calb 0 0.5p
+
+* trim setting through 1 kohm, held from the start
+.param sign=1 code=0
+Vsg sg_s 0 {sign*vdd}
+Vo3 o3_s 0 {floor(code/8)*vdd}
+Vo2 o2_s 0 {(floor(code/4) - 2*floor(code/8))*vdd}
+Vo1 o1_s 0 {(floor(code/2) - 2*floor(code/4))*vdd}
+Vo0 o0_s 0 {(code - 2*floor(code/2))*vdd}
+Rsg sg_s sg 1k
+Ro3 o3_s o3 1k
+Ro2 o2_s o2 1k
+Ro1 o1_s o1 1k
+Ro0 o0_s o0 1k
+
+* enabled from the start, one strobe at 20 ns
+Ren vdd en 1k
+Vstb stb_s 0 PWL(0 0 20n 0 20.1n {vdd})
+Rstb stb_s strobe 1k
+Xmirror cala calb ina inb en vbp vdd 0 unasteer_mirror
+Xcomp ina inb en strobe sg o3 o2 o1 o0 decide vbp vdd 0 unasteer_comparator
+Cdec decide 0 5f
+
+.control
+* CALA minus CALB at which DECIDE turns, by bisection over +-40 uA, 0.02 uA at the end
+set settings = ( 0 1 2 4 8 15 )
+foreach sign 1 0
+  foreach code $settings
+    alterparam sign = $sign
+    alterparam code = $code
+    set low = -40
+    set high = 40
+    repeat 12
+      let middle = ($low + $high)/2
+      alterparam dif = $&middle
+      reset
+      tran 0.1n 45n
+      let decided = v(decide)[length(v(decide)) - 1]/v(vdd)[0]
+      if decided > 0.5
+        set high = $&middle
+      else
+        set low = $&middle
+      end
+      destroy $curplot
+    end
+    let found = ($low + $high)/2
+    set balance_{$sign}_{$code} = $&found
+  end
+end
+
+* a setting on A's side lowers the CALA excess needed to turn DECIDE, so its shift is the drop
+let zero = $balance_1_0
+let trim_a1_ua = zero - $balance_1_1
+let trim_a2_ua = zero - $balance_1_2
+let trim_a4_ua = zero - $balance_1_4
+let trim_a8_ua = zero - $balance_1_8
+let trim_a15_ua = zero - $balance_1_15
+let trim_b15_ua = zero - $balance_0_15
+let trim_b1_ua = zero - $balance_0_1
+let step_1 = trim_a1_ua
+let step_2 = trim_a2_ua - trim_a1_ua
+let step_4 = trim_a4_ua - (trim_a2_ua + trim_a1_ua)
+let step_8 = trim_a8_ua - (trim_a4_ua + trim_a2_ua + trim_a1_ua)
+let trim_step_max_ua = max(max(trim_a1_ua, step_2), max(step_4, step_8))
+let trim_step_min_ua = min(min(trim_a1_ua, step_2), min(step_4, step_8))
+let trim_range_ua = min(trim_a15_ua, -trim_b15_ua)
+print trim_a1_ua trim_a2_ua trim_a4_ua trim_a8_ua trim_a15_ua trim_b1_ua trim_b15_ua
+print trim_step_max_ua trim_step_min_ua trim_range_ua
+.endc
+.end
