@@ -17,10 +17,11 @@ build/ctrl/unasteer_ctrl.vvp: $(RTL) $(COSIM)
 	mkdir -p build/ctrl
 	iverilog -g2012 -s unasteer_ctrl_cosim -o $@ $(RTL) $(COSIM)
 
-# generated stimulus of the convert, power and comparator benches
+# generated stimulus of the convert, power and comparator benches, and the stability bench's opened blocks
 stimulus:
 	$(PYTHON) scripts/make_benches.py
 	$(PYTHON) scripts/comparator_stimulus.py
+	$(PYTHON) scripts/stability_netlist.py
 
 # typical-corner conversion and the major-carry figures, without mismatch
 convert: ctrl
