@@ -35,10 +35,11 @@ build/layout/unasteer_msb_array.spice: build/layout/unasteer_msb_array.gds analo
 layout-png: build/layout/unasteer_msb_array.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/msb_array.png 800
 
-# generated stimulus of the convert, power and comparator benches
+# generated stimulus of the convert, power and comparator benches, and the stability bench's opened blocks
 stimulus:
 	$(PYTHON) scripts/make_benches.py
 	$(PYTHON) scripts/comparator_stimulus.py
+	$(PYTHON) scripts/stability_netlist.py
 
 # typical-corner conversion and the major-carry figures, without mismatch
 convert: ctrl
