@@ -1,5 +1,5 @@
 * Current comparator: common-gate input, split-sink common-mode feedback, regenerative latch
-.subckt unasteer_comparator INA INB EN STROBE OFS_SIGN OFS3 OFS2 OFS1 OFS0 DECIDE VBP VDD VSS
+.subckt unasteer_comparator INA INB EN STROBE OFS_SIGN OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 DECIDE VBP VDD VSS
 
 * enable and strobe inverters
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -80,23 +80,30 @@ XMVE OB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMDN DECIDE OA VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMDP DECIDE OA VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* offset trim, binary 1 uA units steered to either input
-XMT0 T0 VBP VDD VDD sg13_lv_pmos w=2u l=10u
-XMT1 T1 VBP VDD VDD sg13_lv_pmos w=2u l=10u m=2
-XMT2 T2 VBP VDD VDD sg13_lv_pmos w=2u l=10u m=4
-XMT3 T3 VBP VDD VDD sg13_lv_pmos w=2u l=10u m=8
+* offset trim, binary 0.5 uA steps steered to either input, 31.5 uA in all
+XMT0A N0 VBP VDD VDD sg13_lv_pmos w=2u l=10u  $ two 1 uA units in series: 0.5 uA
+XMT0B T0 VBP N0 VDD sg13_lv_pmos w=2u l=10u
+XMT1 T1 VBP VDD VDD sg13_lv_pmos w=2u l=10u  $ 1 uA unit, a tenth of the VBP device's density
+XMT2 T2 VBP VDD VDD sg13_lv_pmos w=2u l=10u m=2
+XMT3 T3 VBP VDD VDD sg13_lv_pmos w=2u l=10u m=4
+XMT4 T4 VBP VDD VDD sg13_lv_pmos w=2u l=10u m=8
+XMT5 T5 VBP VDD VDD sg13_lv_pmos w=2u l=10u m=16
 XIT0 OB0 OFS0 VDD VSS sg13g2_inv_1
 XIT1 OB1 OFS1 VDD VSS sg13g2_inv_1
 XIT2 OB2 OFS2 VDD VSS sg13g2_inv_1
 XIT3 OB3 OFS3 VDD VSS sg13g2_inv_1
+XIT4 OB4 OFS4 VDD VSS sg13g2_inv_1
+XIT5 OB5 OFS5 VDD VSS sg13g2_inv_1
 XMS0 TS OB0 T0 VDD sg13_lv_pmos w=1u l=0.13u
 XMS1 TS OB1 T1 VDD sg13_lv_pmos w=1u l=0.13u
 XMS2 TS OB2 T2 VDD sg13_lv_pmos w=1u l=0.13u
 XMS3 TS OB3 T3 VDD sg13_lv_pmos w=1u l=0.13u
-XMTE TE ENB TS VDD sg13_lv_pmos w=2u l=0.13u
+XMS4 TS OB4 T4 VDD sg13_lv_pmos w=2u l=0.13u
+XMS5 TS OB5 T5 VDD sg13_lv_pmos w=4u l=0.13u
+XMTE TE ENB TS VDD sg13_lv_pmos w=4u l=0.13u
 XISG SGB OFS_SIGN VDD VSS sg13g2_inv_1
-XMTA INA SGB TE VDD sg13_lv_pmos w=2u l=0.13u
-XMTB INB OFS_SIGN TE VDD sg13_lv_pmos w=2u l=0.13u
+XMTA INA SGB TE VDD sg13_lv_pmos w=4u l=0.13u
+XMTB INB OFS_SIGN TE VDD sg13_lv_pmos w=4u l=0.13u
 
 * wiring
 XCIA INA VSS cparasitic c=30f

@@ -26,7 +26,7 @@ Rclk clk_s clk 1k
 
 * devices under test, DECIDE captured as in the top
 Xmirror cala calb ina inb en vbp vddm 0 unasteer_mirror
-Xcomp ina inb en strobe 0 0 0 0 0 decide vbp vddc 0 unasteer_comparator
+Xcomp ina inb en strobe 0 0 0 0 0 0 0 decide vbp vddc 0 unasteer_comparator
 Xcapture q clk decide vddf vddf 0 sg13g2_dfrbpq_1
 
 * checking: a wrong rail at capture adds 1000 ns to the case's time

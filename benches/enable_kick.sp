@@ -36,7 +36,7 @@ CDEC decide 0 5f
 XDUT vdd 0 iref range clk en strobe decide outp outn
 + one zero one zero one zero one zero one zero one zero one zero one zero one zero one zero
 + one zero zero zero zero zero one zero one zero zero zero zero zero zero zero zero zero
-+ zero zero zero zero zero unasteer_core
++ zero zero zero zero zero zero zero unasteer_core
 
 .save v(vdd) v(en) v(fs) i(vmp)
 .tran 1n 1.8u

@@ -20,7 +20,7 @@ Ren vdd en 1k
 Vstb stb_s 0 PWL(0 0 20n 0 20.1n {vdd})
 Rstb stb_s strobe 1k
 Xmirror cala calb ina inb en vbp vdd 0 unasteer_mirror
-Xcomp ina inb en strobe 0 0 0 0 0 decide vbp vdd 0 unasteer_comparator
+Xcomp ina inb en strobe 0 0 0 0 0 0 0 decide vbp vdd 0 unasteer_comparator
 Cdec decide 0 5f
 
 * The operating point at 1.1 mA needs these hints.

@@ -18,11 +18,15 @@ Ccalb calb 0 0.5p
 * trim setting through 1 kohm, held from the start
 .param sign=1 code=0
 Vsg sg_s 0 {sign*vdd}
-Vo3 o3_s 0 {floor(code/8)*vdd}
+Vo5 o5_s 0 {floor(code/32)*vdd}
+Vo4 o4_s 0 {(floor(code/16) - 2*floor(code/32))*vdd}
+Vo3 o3_s 0 {(floor(code/8) - 2*floor(code/16))*vdd}
 Vo2 o2_s 0 {(floor(code/4) - 2*floor(code/8))*vdd}
 Vo1 o1_s 0 {(floor(code/2) - 2*floor(code/4))*vdd}
 Vo0 o0_s 0 {(code - 2*floor(code/2))*vdd}
 Rsg sg_s sg 1k
+Ro5 o5_s o5 1k
+Ro4 o4_s o4 1k
 Ro3 o3_s o3 1k
 Ro2 o2_s o2 1k
 Ro1 o1_s o1 1k
@@ -33,12 +37,12 @@ Ren vdd en 1k
 Vstb stb_s 0 PWL(0 0 20n 0 20.1n {vdd})
 Rstb stb_s strobe 1k
 Xmirror cala calb ina inb en vbp vdd 0 unasteer_mirror
-Xcomp ina inb en strobe sg o3 o2 o1 o0 decide vbp vdd 0 unasteer_comparator
+Xcomp ina inb en strobe sg o5 o4 o3 o2 o1 o0 decide vbp vdd 0 unasteer_comparator
 Cdec decide 0 5f
 
 .control
 * CALA minus CALB at which DECIDE turns, by bisection over +-40 uA, 0.02 uA at the end
-set settings = ( 0 1 2 4 8 15 )
+set settings = ( 0 1 2 4 8 16 32 63 )
 foreach sign 1 0
   foreach code $settings
     alterparam sign = $sign
@@ -69,17 +73,21 @@ let trim_a1_ua = zero - $balance_1_1
 let trim_a2_ua = zero - $balance_1_2
 let trim_a4_ua = zero - $balance_1_4
 let trim_a8_ua = zero - $balance_1_8
-let trim_a15_ua = zero - $balance_1_15
-let trim_b15_ua = zero - $balance_0_15
+let trim_a16_ua = zero - $balance_1_16
+let trim_a32_ua = zero - $balance_1_32
+let trim_a63_ua = zero - $balance_1_63
+let trim_b63_ua = zero - $balance_0_63
 let trim_b1_ua = zero - $balance_0_1
-let step_1 = trim_a1_ua
+* the step onto each bit, from all lower bits set to that bit alone
 let step_2 = trim_a2_ua - trim_a1_ua
 let step_4 = trim_a4_ua - (trim_a2_ua + trim_a1_ua)
 let step_8 = trim_a8_ua - (trim_a4_ua + trim_a2_ua + trim_a1_ua)
-let trim_step_max_ua = max(max(trim_a1_ua, step_2), max(step_4, step_8))
-let trim_step_min_ua = min(min(trim_a1_ua, step_2), min(step_4, step_8))
-let trim_range_ua = min(trim_a15_ua, -trim_b15_ua)
-print trim_a1_ua trim_a2_ua trim_a4_ua trim_a8_ua trim_a15_ua trim_b1_ua trim_b15_ua
+let step_16 = trim_a16_ua - (trim_a8_ua + trim_a4_ua + trim_a2_ua + trim_a1_ua)
+let step_32 = trim_a32_ua - (trim_a16_ua + trim_a8_ua + trim_a4_ua + trim_a2_ua + trim_a1_ua)
+let trim_step_max_ua = max(max(max(trim_a1_ua, step_2), max(step_4, step_8)), max(step_16, step_32))
+let trim_step_min_ua = min(min(min(trim_a1_ua, step_2), min(step_4, step_8)), min(step_16, step_32))
+let trim_range_ua = min(trim_a63_ua, -trim_b63_ua)
+print trim_a1_ua trim_a2_ua trim_a4_ua trim_a8_ua trim_a16_ua trim_a32_ua trim_a63_ua trim_b1_ua trim_b63_ua
 print trim_step_max_ua trim_step_min_ua trim_range_ua
 .endc
 .end

@@ -24,7 +24,7 @@ CDEC decide 0 5f
 * routing as in the SUB step: the dummy on CALA, the LSB path on CALB, the rest on OUTN
 XDUT vdd 0 iref range lo en lo decide outp outn
 + lo lo lo lo lo lo lo lo hi hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo unasteer_core
++ lo lo lo lo lo lo lo lo lo lo lo lo unasteer_core
 
 .tran 1n 2.5u
 .save v(vdd) v(xdut.vbn) v(xdut.vbc) v(xdut.vbp) v(xdut.cala) v(xdut.calb) v(xdut.xmir.ya) v(xdut.xmir.yb) v(xdut.xmir.za) v(xdut.xmir.zb) v(xdut.ina) v(xdut.inb)

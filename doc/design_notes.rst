@@ -31,6 +31,18 @@ Triode VBC reference rose with temperature
    than the 2 mA range and balanced the two. g is now -0.41 to +0.35% without mismatch and -0.50 to +0.75%
    with 3 samples, at tt, slow and fast, -40 and 85 C, both ranges (signoff sim of sources, schematic).
 
+Headroom at slow, 85 C
+   With the replica VBC the MSB unit's source and cascode margins at slow, 85 C, 2 mA still added up to
+   only about 70 mV (41 and 33 mV, LSB 43 and 24 mV), whatever VBC was. The MSB switches went from 24u
+   to 48u, each finger 8 um: 48u in twelve 4 um fingers gave 14 mV less, because narrow fingers have a
+   higher threshold. The LSB switches are at twice their density, and below 2 LSB the switches and
+   cascodes are wider still, because the smallest sources lost up to 17 mV with mismatch. The VBC
+   replica runs four fingers at four times the current, since one finger's mismatch moved VBC by up to
+   10 mV and with it the split between source and cascode. Lengthening the reference resistor also
+   raised VBC in the 0.5 mA range and g to +0.93%, so the range resistor was shortened to keep the total
+   there. Source and cascode margins at slow, 2 mA are now at least 62 mV at 85 C and 95 mV at -40 C
+   (sources bench on the extracted array, signoff sim).
+
 Start-up of the replica VBC took 833 ns at fast
    With the triode finger's gate on VBN, VBC and the VBN diode's drain formed a positive loop. The finger
    got its own diode (VBR), which broke the loop: startup settled in 571 ns at fast (signoff sim of startup,
@@ -218,6 +230,44 @@ Comparator figures after the repair
 
    The current is that of mirror and comparator together. With EN low it is at most 1.3 uA (fast, 85 C).
 
+Comparator rebuilt with a common-gate input
+   The threshold of the first comparator was set by 0.36 fF on INB, and it had no common-mode loop. The
+   new one feeds each input into a common-gate NMOS at 100 uA whose drain drives large sinks on the input,
+   each split in two halves gated by both drains, so the sinks see only the common mode. That is the
+   voltage-current feedback and the common-mode feedback at once. On the way there:
+
+   - A flipped voltage follower and a regulated common-gate input had 7 to 23 deg of loop margin at
+     1.1 mA, because the sink's gm is large against the gate node's capacitance, and a PMOS common-gate
+     input does not fit above the NMOS load in 1.08 V. 150 fF from each drain to its input gives one
+     dominant pole and 80 to 118 deg.
+   - A PMOS-only latch failed the 1 mA decisions at slow, where the gain nodes sit at 0.64 V, and an
+     NMOS-only pair starves at 0.27 V (fast, 31 uA). Both pairs are used, each with its own tail.
+   - An NMOS switch alone between the gain nodes barely conducts at 0.7 V, and decisions repeated the
+     previous one. It is a transmission gate now.
+   - With EN low the block drew 47 uA through the PMOS latch head; the head has an EN switch in series
+     and parks low.
+   - At 85 C the sinks went into triode at slow and took the difference current. The common-gate bias
+     went up to 100 uA and the sinks got wider.
+   - A stronger latch (60 and 40 uA tails) cut slow, 85 C to 10.7 ns but decided -0.1 uA wrong at fast,
+     85 C, 1 mA, because OB swings as a diode and OA does not, which gives about 0.06 uA of systematic
+     offset. The 20 and 10 uA latch was kept.
+
+   The old offset bench swept INA against INB in reset, which the shorted reset no longer allows. It now
+   bisects on real decisions.
+
+Offset current in 0.5 uA steps
+   The first offset current had four 1 uA units. At 0.5 mA a 1 uA step moves both SUB balances by about
+   4 quarter LSB, more than the window that a dummy error of 3 LSB leaves, and the offset at the SUB
+   currents reaches 7.4 uA sigma at 2 mA. It has six bits of 0.5 uA now (31.5 uA), the smallest unit two
+   1 uA devices in series.
+
+Stability bench opens the loops in copies
+   The loops are inside the mirror and comparator, so a deck cannot open them in the real subcircuits.
+   ``scripts/stability_netlist.py`` writes copies of both blocks with each loop's gate brought out to a
+   port, and the bench injects at that port (double injection, so each loop keeps its own operating
+   point and load). Its operating point at 1.1 mA needed node hints. The copies are checked against the
+   blocks by a test, and the bench must be regenerated when either block changes.
+
 EN start-up past 160 ns at slow, -40 C
    The startup bench at slow (signoff sim, schematic) gives 168 ns from EN to the last mirror or comparator
    node within 1% (204 ns in the first cut of the servo). The last node is the cascode gate ZB, which ends
@@ -293,6 +343,17 @@ MSB 512 search clipped in the 0.5 mA range
    MSB window is now centred on the sum that the previous steps predict, S_k + 2 (S_k - S_k-1). Hand runs
    of the dac bench at slow, 0.5 mA (signoff sim, schematic) then gave 0.395 LSB for sample 1 and 0.280 LSB
    for sample 2, against 0.598 and 0.603 LSB before.
+
+Conversion started while CALA and CALB were still rising
+   On the extracted array the enable_kick row read 1.1 to 5.5 LSB at tt (0.05 to 0.08 LSB on the
+   schematic array). When the mirror is disabled, CALA and CALB rise from about 1.07 V to VDD within
+   20 ns, and each off calibration switch couples that edge into its unit's common source through 8 fF of
+   drain-source metal, 130 fF per line over the array. The output dipped by 11.6 uA and VBN took about
+   200 ns to recover. The controller now disables the mirror and comparator 40 clocks before READY, on
+   the last decision's end, where a drive pulse takes every source off CALA and CALB, and conversion
+   starts after it. The enable_kick bench lets the bias settle for 1 us before EN falls and judges the
+   output from READY on: 0.002 to 0.15 LSB at tt, slow and fast, -40 and 85 C, both ranges (signoff sim,
+   extracted array). With the doubled switches of the headroom fix, tt and slow gave 0.008 to 0.17 LSB.
 
 Testbenches
 -----------

@@ -193,18 +193,37 @@ mirror ratios. A second reading covered the change of the clocking and its CPU b
    * - CR-5
      - At slow, 85 C, 2 mA the cascodes leave saturation (margins -44 and -50 mV).
      - medium
-     - Open, on the pending list.
-     - dac prints both margins (exists).
+     - Fixed. With the replica VBC of CR-4 the MSB unit's two margins still added up to only about 70 mV at
+       slow, 85 C. The MSB switches are now 48u ng=6 (twice as wide, 8 um fingers, which have a lower
+       threshold than narrow ones), the LSB switches are at twice their density and wider below 2 LSB, and
+       the VBC replica runs four fingers at four times the current, so that its mismatch no longer moves the
+       split between source and cascode. At slow, 2 mA the least source and cascode margins are 62 and 62 mV
+       at 85 C and 99 and 95 mV at -40 C (sources bench on the extracted array, hand runs of signoff sim),
+       and over 3 mismatch samples on the schematic they stayed at 56 mV or more.
+     - sources bench, rows ``source_margin`` and ``cascode_margin`` at -40 and 85 C (exist). dac prints both
+       margins at its corners (exists).
    * - CR-6
      - The comparator threshold is set by 0.36 fF of extra load on INB, tuned at tt.
      - medium
-     - Open, on the pending list.
-     - comparator bench at every corner and temperature (exists); with mismatch (not built).
+     - Fixed. The comparator was rebuilt with common-gate inputs, split sinks that close the
+       voltage-current feedback and the common-mode loop together, a reset that shorts both inputs and both
+       gain nodes, and a complementary latch. No device is sized to set a threshold. Its offset over 3
+       samples is at most 3.8 uA at 31 uA and 31 uA at 1.1 mA (fast), which the offset step of R2-1 and the
+       MSB search window of CR-3 absorb. resolve_05_ns is 8.4 to 24.3 ns at every corner and temperature,
+       24.3 ns at slow, 85 C, where the first case still meets the mirror's start-up (hand runs of signoff
+       sim, schematic).
+     - comparator bench at every corner and temperature (exists). offset bench over 3 samples and
+       offset_trim bench (exist). The comparator bench itself runs without mismatch
+       (``comparator_mismatch`` on the pending list).
    * - CR-7
      - The comparator has no common-mode feedback, and no loop's stability is shown.
      - medium
-     - Open, on the pending list (``stability``).
-     - stability bench (not built).
+     - Fixed. The common-mode loop of the new comparator has one dominant pole set by 150 fF from each gain
+       node to its input. Every loop is opened by double injection at its gate in generated copies of the
+       mirror and comparator: the mirror input loops, the copy-cascode servos and the comparator's loop, at
+       31 uA and 1.1 mA. The worst phase margin is 55.2 deg at tt, 52.4 deg at slow and 63.4 deg at fast,
+       all on the mirror input loop at 31 uA (hand runs of signoff sim, schematic).
+     - stability bench, locked row ``stability`` (exists).
    * - CR-8
      - The startup bench reused ``meas`` results in a loop, the sources deck named a fixed kit path, and the
        README named hand runs otherwise.
