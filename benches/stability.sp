@@ -25,7 +25,7 @@ Ren vdd en 1k
 Vstb strobe_s 0 {strobed*vdd}
 Rstb strobe_s strobe 1k
 Xmirror cala calb ina inb en vbp vdd 0 ya ya_o za za_o yb yb_o zb zb_o mirror_open
-Xcomp ina inb en strobe 0 0 0 0 0 decide vbp vdd 0 xa xa_o xb xb_o comparator_open
+Xcomp ina inb en strobe 0 0 0 0 0 0 0 decide vbp vdd 0 xa xa_o xb xb_o comparator_open
 Cdec decide 0 5f
 
 * Without these hints the operating point at 1.1 mA fails to converge (gmin and source stepping both fail).
