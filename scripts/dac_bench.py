@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, carry_dnl, decide_margin, ratio_error, read_values, search_limits  # noqa: E402
 from stimulus import (CARRIES, CLOCK, DECISION_CLOCKS, EDGE, MSB_SEARCH_BITS, falling_edge_after,  # noqa: E402
-                      pwl_bits, pwl_lines, ready_edge, sine_clock)
+                      pwl_bits, pwl_lines, ramp, ready_edge, sine_clock)
 from whole_circuit import main, preamble, run, top_text  # noqa: E402
 
 # The supply and reference ramp up from zero before reset is released. An operating point at full supply
@@ -30,13 +30,30 @@ WINDOW = 10e-9
 DUMMY_CARRY = 32
 CODES = [0, 1023, DUMMY_CARRY - 1, DUMMY_CARRY] + [carry + step for carry in CARRIES for step in (-1, 0)]
 
-# Devices probed inside the arrays: a unit of MSB 512, and the bottom device of each LSB-array source.
-UNIT = "xdut.xcore.xmsb.xu7"
+# The bottom device of each LSB-array source is probed. The MSB array may be the extracted one, whose
+# devices are renumbered, so the headroom of MSB 64 (XU0, a unit whose inner nets keep their names) is read
+# from replicas of its source and cascode that controlled sources hold at its node voltages.
 LSB_SOURCES = {name: f"xdut.xcore.xlsb.x{name}.xsrc1" for name in ("l0", "l1", "l2", "l3", "l4", "l5", "k0", "k1")}
+MSB_SOURCE = "sg13_lv_nmos w=24u l=2.5u ng=16"
+MSB_CASCODE = "sg13_lv_nmos w=32u l=0.3u ng=4"
 
 
 def device(path, quantity):
     return f"@n.{path}.nsg13_lv_nmos[{quantity}]"
+
+
+def unit_node(netlist_text, name):
+    """Node of MSB 64 inside the array, as the schematic (xu0.src) or the extraction (xu0_src) names it."""
+    extracted = f"xu0_{name}" in netlist_text
+    return f"xdut.xcore.xmsb.xu0{'_' if extracted else '.'}{name}"
+
+
+def replicas(netlist_text):
+    """Replica source and cascode at the gate and terminal voltages of MSB 64, and their headroom probes."""
+    src, com = unit_node(netlist_text, "src"), unit_node(netlist_text, "com")
+    lines = [f"EREPS reps 0 {src} 0 1", f"XREPS reps xdut.xcore.vbn 0 0 {MSB_SOURCE}",
+             f"EREPC repc 0 {com} 0 1", f"XREPC repc xdut.xcore.vbc reps 0 {MSB_CASCODE}"]
+    return lines, [device("xreps", "vsat"), device("xrepc", "vsat")]
 
 
 def schedule(slow_from):
@@ -68,8 +85,8 @@ def deck(full_scale_ma, vdd):
     lines = preamble(f"* dac bench, {full_scale_ma} mA range") + [top_text(), ""]
 
     # supply, reference, clock and pins
-    lines += [f"VSUP VDD 0 pwl(0 0 {SUPPLY_RAMP:.6g} {{vdd}})",
-              f"IREF VDD iref pwl(0 0 {SUPPLY_RAMP:.6g} 50u)", "RREF VDD iref 10meg",
+    lines += [f"VSUP VDD 0 pwl({ramp(SUPPLY_RAMP, 'vdd')})",
+              f"IREF VDD iref pwl({ramp(SUPPLY_RAMP, 50e-6)})", "RREF VDD iref 10meg",
               sine_clock("clk", slow_from=slow_from, slow_period=SLOW_PERIOD), "RCLK clk_s clk 50",
               f"VRST rst_s 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + EDGE:.6g} {{vdd}})", "RRST rst_s rst_n 1k",
               f"VRANGE range_s 0 {{vdd}}" if full_scale_ma >= 1 else "VRANGE range_s 0 0", "RRANGE range_s range 1k",
@@ -83,7 +100,9 @@ def deck(full_scale_ma, vdd):
               "CRDY ready 0 5f", "CERR cal_err 0 5f"]
     lines += ["XDUT VDD 0 iref clk rst_n range bypass d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready cal_err outp outn unasteer", ""]
 
-    probes = [device(f"{UNIT}.xsrc", "vsat"), device(f"{UNIT}.xcas", "vsat")] + [device(path, "ids") for path in LSB_SOURCES.values()]
+    replica_lines, margin_probes = replicas(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    lines += ["* headroom probes of MSB 64"] + replica_lines + [""]
+    probes = margin_probes + [device(path, "ids") for path in LSB_SOURCES.values()]
     lines += [".save i(vmp) i(vmn) v(ready) v(outp) v(outn) v(xdut.decide) v(xdut.strobe) v(xdut.capture_clk)",
               ".save v(xdut.xcore.cala) v(xdut.xcore.calb) " + " ".join(probes),
               f".tran 1n {stop:.6g}", ".control", "run", "rusage all"]

@@ -37,6 +37,23 @@ def sine_clock(node, vdd="{vdd}", slow_from=None, slow_period=None):
     return f"BCLK {node}_s 0 V = {expression}"
 
 
+def ramp(stop, final, steps=20):
+    """PWL points of a linear ramp from zero to final over stop, with a corner every stop / steps.
+
+    final is a number, or a parameter name such as "vdd". Each corner is a breakpoint, so the simulator takes
+    short steps all along the ramp. A two-point ramp let it take 1 ns steps at half supply, where one
+    mismatch sample then ended on a time step too small.
+    """
+    if steps < 1 or stop <= 0:
+        raise ValueError("a ramp needs a positive length and at least one step")
+    points = []
+    for index in range(steps + 1):
+        fraction = index / steps
+        level = f"{{{final}*{fraction:.4g}}}" if isinstance(final, str) else f"{final * fraction:.6g}"
+        points.append(f"{stop * fraction:.6g} {level}")
+    return " ".join(points)
+
+
 def rising_edge(index):
     """Time of the index-th rising crossing of the fast bench clock, counted from 0."""
     return CLOCK / 4 + index * CLOCK

@@ -305,3 +305,24 @@ def test_corrections_line():
         corrections("unasteer_ctrl: corrections c1=-6 c2=12 c3=0 c4=-33 s=7 err=1")
     with pytest.raises(MeasureError):
         corrections("unasteer_ctrl: corrections c1=-6 c2=12 c3=x c4=-33 s=7 err=1 offset=2")
+
+
+def test_unit_node_follows_the_netlist():
+    from dac_bench import replicas, unit_node
+
+    assert unit_node("XM3 xu0_src VBN VSS VSS sg13_lv_nmos", "src") == "xdut.xcore.xmsb.xu0_src"
+    assert unit_node(".subckt unasteer_msb_unit OUTP OUTN", "src") == "xdut.xcore.xmsb.xu0.src"
+    lines, probes = replicas("xu0_com xu0_src")
+    assert "EREPC repc 0 xdut.xcore.xmsb.xu0_com 0 1" in lines
+    assert probes == ["@n.xreps.nsg13_lv_nmos[vsat]", "@n.xrepc.nsg13_lv_nmos[vsat]"]
+
+
+def test_ramp_points():
+    from stimulus import ramp
+
+    assert ramp(10e-9, 50e-6, 2) == "0 0 5e-09 2.5e-05 1e-08 5e-05"
+    assert ramp(10e-9, "vdd", 2) == "0 {vdd*0} 5e-09 {vdd*0.5} 1e-08 {vdd*1}"
+    with pytest.raises(ValueError):
+        ramp(10e-9, "vdd", 0)
+    with pytest.raises(ValueError):
+        ramp(0, "vdd")

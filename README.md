@@ -10,8 +10,9 @@ Current-Steering D/A-Converters without Calibration ADC" (IEICE Trans. Electron.
 
 This repository holds the whole circuit: every analog block as hand-written transistor netlists, the
 calibration controller with its clock gates and the correction adder in SystemVerilog, and the benches,
-which run the whole circuit at every corner inside CI. Only the MSB array is drawn, by a Magic script, and
-the figures below come from runs on the schematic. The design is not signed off: see "Status".
+which run the whole circuit at every corner inside CI. The MSB array with its dummy and switch quads is
+drawn by a Magic script as one common-centroid array (doc/msb_array.png); the benches simulate its
+extracted netlist and the schematics of the other blocks. The design is not signed off: see "Status".
 
 ## Block diagram
 
@@ -46,14 +47,25 @@ MSBs (quarter-LSB resolution) drives the dummy, the LSB array and the CALDAC. Th
 Each source has four switches (OUTP, OUTN, CALA, CALB), and its driver retimes them on the falling edge of
 the gated clock, half a cycle after the controller's registered outputs change.
 
+![MSB array](doc/msb_array.png)
+
 The controller gates the drivers' clock. In conversion it passes every cycle. In calibration it passes one
 pulse per decision, on the edge that applies the next trial code, and the flip-flop that captures DECIDE
 gets one pulse per decision too. While the comparator resolves, nothing in the analog netlist switches at
 the clock rate, which keeps switching charge off CALA and CALB and keeps the whole-circuit runs inside
-CI's time. A calibration makes 64 decisions of 10 clocks: two 4-bit searches for the dummy (SUB step) and
-two 7-bit searches for each MSB, 3.2 us in all, after a wait of 240 clocks (1.2 us) for the bias, the
-mirror and the comparator to settle. READY rises 885 clocks after the release of reset or a RANGE edge
-(886 after a RANGE edge, which passes one more synchroniser clock).
+CI's time. A calibration makes 78 decisions of 10 clocks, 3.9 us in all, after a wait of 240 clocks
+(1.2 us) for the bias, the mirror and the comparator to settle:
+
+| step | searches | what it finds |
+|---|---|---|
+| offset | two 7-bit searches, the dummy on CALA and then on CALB, SUBDAC at mid code | the comparator's offset current (6 bits of 0.5 uA and a sign), set to the mean of the two results and held to the end |
+| SUB | two 4-bit searches | the dummy's trim against the LSB path |
+| MSB 64 to 512 | two 7-bit searches each | the correction c_k; each window is centred where the previous steps predict the balance |
+
+The mirror and comparator are disabled on the last decision's end, when every source leaves CALA and CALB,
+and READY rises 40 clocks later, once the edge of CALA and CALB rising to VDD has left the outputs. READY
+rises 1063 clocks after the release of reset (1064 after a RANGE edge, which passes one more synchroniser
+clock).
 
 ## Results
 
