@@ -355,6 +355,21 @@ Conversion started while CALA and CALB were still rising
    output from READY on: 0.002 to 0.15 LSB at tt, slow and fast, -40 and 85 C, both ranges (signoff sim,
    extracted array). With the doubled switches of the headroom fix, tt and slow gave 0.008 to 0.17 LSB.
 
+MSB headroom read as zero on the extracted array
+   The dac bench probed the source and cascode of an MSB 512 unit by device name. The extracted array's
+   devices are renumbered, and ngspice measured the missing vectors as 0 V without an error, so the first
+   hand runs on the extracted array printed source and cascode margins of exactly zero. The dac and
+   sources benches now read MSB 64's source and cascode nodes, which keep their names after extraction,
+   and take Vdsat from replicas that controlled sources hold at those node voltages. The sources bench
+   reads each MSB group's current by steering that group alone to OUTN.
+
+Comparator cases began while the mirror was starting
+   The comparator bench enabled both blocks at 5 ns and strobed its first case at 75 ns, while the copy
+   servo of the mirror was still settling (about 70 ns). At slow, 85 C that first case took 24.3 ns with
+   the first offset current and just over 25 ns with the six-bit one. The controller waits 1.2 us after
+   enabling them, so the first case now starts at 300 ns: 12.4 and 16.8 ns at slow, -40 and 85 C (signoff
+   sim of comparator, schematic).
+
 Testbenches
 -----------
 
@@ -514,6 +529,16 @@ Convert runs ended on a time step too small
    In the same CI run the dac run at slow, 0.5 mA, mismatch sample 2 ended on a time step too small in
    both attempts (4.65 us at 1e-12, 2.56 us at 1e-13), so the row had no value there. Its deck, run by hand
    with chgtol=3e-12, passed in 781 s, and 3e-12 is now the third and last attempt of every bench.
+
+A time step too small during the supply ramp
+   With the new comparator and mirror both in the netlist, one mismatch sample (slow, 0.5 mA, sample 2)
+   ended on a time step too small at 5 ns, half-way up the 10 ns supply ramp, with chgtol 1e-12 and
+   1e-13; removing either block from the netlist let it pass. The simulator had taken 1 ns steps along the
+   two-point ramp. The dac and power benches now ramp the supply and the reference with a corner every
+   0.5 ns, and each corner is a breakpoint, which keeps the steps short until the supply is up. The same
+   deck then passed the ramp at the first setting. Two other hand runs stopped later, at 2.1 us (a SUB
+   phase swap) and 4.5 us (a latch decision of the MSB 512 step) after 1,414 Newton iterations at the last
+   time point; their cause is not found yet, and the next attempt of the runner is what carries them.
 
 KLU fails the operating point of mismatch samples
    The first CI run with ``klu gminsteps=0`` failed the operating point of every mismatch sample of the dac
