@@ -5,11 +5,13 @@
 * switches. EN falls at 1 us, once the bias has settled from the supply step.
 .include ../analog/unasteer_core.spice
 
-* supply, reference and two clock pulses that load the code into the drivers
+* supply, reference and clock pulses that load the code into the drivers and refresh it every 100 ns
+* until 900 ns. The drivers hold it by charge, which at ff, 1.08 V, 85 C leaks away after about 1.7 us
+* without a clock, far longer than any hold in operation.
 VSUP vdd 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 10meg
-VCLK clk_s 0 pwl(0 0 10n 0 10.1n {vdd} 12.5n {vdd} 12.6n 0 20n 0 20.1n {vdd} 22.5n {vdd} 22.6n 0)
+VCLK clk_s 0 pwl(0 0 10n 0 10.1n {vdd} 12.5n {vdd} 12.6n 0 20n 0 20.1n {vdd} 22.5n {vdd} 22.6n 0 100n 0 100.1n {vdd} 102.5n {vdd} 102.6n 0 200n 0 200.1n {vdd} 202.5n {vdd} 202.6n 0 300n 0 300.1n {vdd} 302.5n {vdd} 302.6n 0 400n 0 400.1n {vdd} 402.5n {vdd} 402.6n 0 500n 0 500.1n {vdd} 502.5n {vdd} 502.6n 0 600n 0 600.1n {vdd} 602.5n {vdd} 602.6n 0 700n 0 700.1n {vdd} 702.5n {vdd} 702.6n 0 800n 0 800.1n {vdd} 802.5n {vdd} 802.6n 0 900n 0 900.1n {vdd} 902.5n {vdd} 902.6n 0)
 RCLK clk_s clk 50
 VRANGE range_s 0 {full_scale_ma > 1 ? vdd : 0}
 RRANGE range_s range 1k

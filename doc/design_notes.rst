@@ -370,6 +370,14 @@ Comparator cases began while the mirror was starting
    enabling them, so the first case now starts at 300 ns: 12.4 and 16.8 ns at slow, -40 and 85 C (signoff
    sim of comparator, schematic).
 
+Drivers lost a held code after 1.7 us at ff, 1.08 V, 85 C
+   The enable_kick bench loads a code into the drivers with two clock pulses and then stops the clock.
+   With EN moved to 1 us the run lasts 1.8 us, and at the crossed corner ff, 1.08 V, 85 C the 0.1-size
+   driver of L0 lost its state from about 1.75 us (SP from 1.08 to 0.90 V), so the figure read 3.1 and
+   5.2 LSB. In operation a driver holds for at most 200 ns (the release). The bench now refreshes the
+   code every 100 ns up to 900 ns, and the same corner gives 0.02 and 0.13 LSB (scratch configuration of
+   crossed corners, signoff sim, extracted array).
+
 Testbenches
 -----------
 
@@ -607,3 +615,20 @@ Codes off the line at 200 MS/s: the bias moved after READY (fixed)
    keep this case: the same core with EN falling gives 0.05 to 0.08 LSB at tt on the mended bias and 1.5 to
    4.7 LSB on the earlier one (signoff sim at tt, both ranges, -40 and 85 C). In the CI run of 4328c94
    the convert bench found no wrong code at tt, slow or fast, and enable_kick gave 0.048 to 0.097 LSB.
+
+Open findings
+-------------
+
+The 256 carry after the comparator was rebuilt
+   In every dac run since the new comparator, the calibrated 256 carry reads +0.17 to
+   +0.64 LSB while the 64, 128 and 512 carries stay within 0.33 LSB (CI, dac, extracted array). Before
+   the rebuild the same carry read -0.11 to +0.18 LSB. Both phases of the MSB 256 step end well inside
+   their window, so the error is not a clipped search; a phase-dependent error of about 2 quarter LSB in
+   that step would explain it. It puts dnl_cal_05ma past 0.5 LSB at tt, sample 1 (0.636 LSB).
+
+Time steps too small in calibration
+   Hand runs and CI runs still stop on a time step too small in calibration, after the last time point
+   took over 1,400 Newton iterations: a dac run at tt, 2 mA at 4.5 us (a latch decision of the MSB 512
+   step) and the convert runs at slow and fast at 4.0 and 4.2 us (the MSB 256 step) with chgtol 1e-13. The
+   runner's next attempt carries the dac run. The cause is not found.
+

@@ -69,63 +69,36 @@ clock).
 
 ## Results
 
-Every figure is from the schematic (estimated wire loads, kit junction areas), with the controller in
-d_cosim where the bench needs it. "CI" figures come from `signoff run` in one run of `.ci/run` on a fresh
-clone of commit 4328c94 with an empty HOME, made on 2026-12-20 on this machine (8 cores); later commits
-added a third attempt for whole-circuit runs and changed the pending list and documents. "Hand runs" were
-made with `signoff sim`, or with ngspice on the decks that the benches write, from the same netlists on the
-same day.
+The MSB array is simulated as extracted (capacitance only, fingers merged back into the schematic's
+devices); every other block is the schematic (estimated wire loads, kit junction areas), with the controller
+in d_cosim where the bench needs it. "CI" figures come from `signoff run` in one run of `.ci/run` on a fresh
+clone of commit 3230dea with an empty HOME, made on 2026-12-20 on this machine (8 cores). "Hand runs" were
+made with `signoff sim` from the same netlists on the same day; "crossed" runs used a scratch configuration
+with the corners named under "Status".
 
 | figure | limit | value | corners | run |
 |---|---|---|---|---|
-| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.115 to 0.292 LSB (raw 0.47 to 1.07 LSB) | tt, slow, fast, 3 mismatch samples each | CI, dac |
-| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.104 to 0.470 LSB at tt and fast; 0.598 and 0.551 LSB at slow, samples 1 and 3; the run at slow, sample 2 ended on a time step too small in both attempts (raw 0.75 to 1.66 LSB) | tt, slow, fast, 3 samples each | CI, dac |
-| wrong_codes, convert bench | 0 | 0 at tt, slow and fast, in both ranges | tt, slow, fast | CI, convert |
-| power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.94 mW | tt | CI, power |
-| settle_ns, 511 to 512, 2 mA | 4 ns at slow | 0.94 to 2.82 ns | tt, slow, fast at -40 and 85 C | CI, settle |
-| resolve_ns, comparator at +-0.1 uA | 25 ns at slow | 5.40 to 8.47 ns | tt, slow, fast at -40 and 85 C | CI, comparator |
-| startup settle_ns, supply ramp and EN | 2000 ns | 425 to 568 ns | tt, slow, fast | CI, startup |
-| enable kick, array current after EN falls | 0.25 LSB (own row) | 0.048 to 0.097 LSB (1.5 to 4.7 LSB on the bias before 7083eb2, hand run at tt) | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
-| driver hold, droop after one pulse over 145 ns | 250 mV (own row) | 181 mV, no wrong state | fast | CI, driver_hold |
-| logic failures, controller testbench | 0 | 1 (case R2-1, a listed miss) | Icarus | CI, logic |
-| logic reset_unknown_outputs | 0 | 0 | Icarus | CI, logic |
-| mirror copy gain, 31 uA to 1.1 mA | none | 0.94 to 1.07 | tt, slow, fast at -40 and 85 C | CI, mirror |
-| mirror copy saturation margin | none | +31 to +126 mV | tt, slow, fast at -40 and 85 C | CI, mirror |
-| CALA drop below VDD, DC | 0.2 V | 117 to 192 mV | tt, slow, fast at -40 and 85 C | CI, mirror |
-| mirror settling after a trial step | 15 ns | 7.3 to 11.8 ns | tt, slow, fast at -40 and 85 C | CI, mirror |
-| input-referred offset, mirror and comparator | none | 1.0, 6.4 and 12.2 uA | tt, 3 samples | CI, offset |
-| c_1 to c_4, g | +-16 LSB, +-1% | c_1 -0.75 to +0.75, c_4 -8.75 to +1.75 LSB; g from -0.34 to +1.71% | every dac run | CI, dac |
-| CALA below the OUTN level in the MSB 512 step | 0.2 V | 0.23 to 0.29 V at 2 mA, 0.17 to 0.19 V at 0.5 mA | every dac run | CI, dac |
-| source and cascode margin above Vdsat, full scale | 50 mV at slow | 61 to 64 mV and 75 to 76 mV at slow, -40 C, 2 mA | every dac run | CI, dac |
-| DECIDE settled before its capture | positive | 14.1 to 20.1 ns | every dac run | CI, dac |
-| searches that ended at a limit | none | 0 to 2 per run at 2 mA, 1 to 4 per run at 0.5 mA | every dac run that finished | CI, dac |
+| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.196 to 0.466 LSB, the worst carry the 256 one in 7 of 9 runs (raw 0.43 to 1.87 LSB) | tt, slow, fast, 3 mismatch samples each | CI, dac |
+| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.174 to 0.636 LSB; missed at tt, sample 1 (0.636 LSB at the 256 carry) | tt, slow, fast, 3 samples each | CI, dac |
+| g, ratio error from c_1 to c_4 | +-1% | -0.62 to +0.43% | every dac run | CI, dac |
+| g, sources bench | +-1% (own rows) | -0.06 to +0.46% without mismatch, -0.35 to +0.31% with 3 samples | tt, slow, fast at -40 and 85 C, both ranges | hand run, sources |
+| source and cascode margin above Vdsat, full scale, 2 mA | 50 mV (own rows) | at least 62 and 62 mV (slow, 85 C); 95 mV or more at -40 C | tt, slow, fast at -40 and 85 C | hand run, sources |
+| VBN diode cascode margin | 0 (own row) | 26 mV or more | tt, slow, fast at -40 and 85 C, both ranges | hand run, sources |
+| dummy step where v crosses 64, after the trim | none | -0.55 to -0.02 LSB | every dac run | CI, dac |
+| offset current found by the offset step | +-31.5 uA | -2.5 to -11 uA; no SUB or MSB search ended at a limit | every dac run | CI, dac |
+| resolve_ns, comparator at +-0.1 uA | 25 ns at slow | 12.4 and 16.8 ns at slow, -40 and 85 C | slow | hand run, comparator |
+| comparator offset, 3 samples | none | at most 3.8 uA at 31 uA and 31.0 uA at 1.1 mA | tt, slow, fast | hand run, offset |
+| offset current step and range | 1.5 uA step (own stretch row) | 0.55 uA largest step, 31.6 uA range | tt | hand run, offset_trim |
+| phase_margin_deg, worst loop | 45 deg | 55.1 (tt), 52.4 (slow), 63.4 (fast), the mirror input loop at 31 uA | tt, slow, fast | hand run, stability |
+| enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.002 to 0.17 LSB | tt, slow, fast, both ranges, -40 and 85 C | hand run, enable_kick |
+| msb_step, MSB 512 step settled within 1 LSB | 2 ns (own row, drawn array) | 1.64 ns worst (slow); DRC 0, LVS match, 29,603 um2, 3,047 fF of wiring, open-drain fault caught | tt, slow, fast | CI, msb_array |
+| CALA below the OUTN level in the MSB 512 step | 0.2 V | 0.25 to 0.33 V at 2 mA, 0.17 to 0.23 V at 0.5 mA | every dac run | CI, dac |
+| DECIDE settled before its capture | positive | 6.1 to 16.1 ns | every dac run | CI, dac |
 
 The dac bench calibrates at 200 MHz and then measures each code over 10 ns of a 20 ns window on a slowed
-clock, so dnl_cal is a static figure. The convert bench samples each code 4.5 ns after it is retimed, at
-200 MS/s. Until 7083eb2 the array's bias moved for 500 ns after READY and the convert bench found 27 to 45
-wrong codes at each corner (design notes, "Codes off the line at 200 MS/s").
-
-## Simulation cost
-
-The whole circuit holds about 1,100 PSP transistors and the controller in d_cosim, and ngspice evaluates
-every transistor at every time point. With the gated clocks a decision costs about 120 time points at tt,
-and the benches use gear integration with a charge tolerance of 1e-12 C (1e-13 C first for convert), and
-ramp the supply from zero so that the operating point needs no source stepping (design notes, "Simulation
-time"). CPU seconds printed by the benches in the CI run above:
-
-| bench | tt | slow | fast |
-|---|---|---|---|
-| dac, 2 mA (3 samples) | 1,188 to 1,365 (all three with the retry) | 790 to 1,655 | 745 to 1,323 |
-| dac, 0.5 mA (3 samples) | 739 to 794 | 781 to 789; sample 2 failed both attempts | 726 to 750 |
-| convert | 2,409 | 2,489 | 2,456 |
-| power | 1,355 (with the retry) | | |
-
-A run that ends on a time step too small is made again with another charge tolerance, up to three attempts
-in all (design notes, "Convert runs ended on a time step too small"). In the CI run, which still had two
-attempts, seven of the 22 whole-circuit runs took two and one failed both; the third attempt with
-chgtol=3e-12, added after that run, passed that deck by hand. The whole `.ci/run` took 78 minutes of wall
-time on 8 cores, and its whole-circuit runs alone used 25,127 s (7.0 core-hours) of ngspice CPU; signoff
-starts all 18 dac runs before the convert runs, which then set the end.
+clock, so dnl_cal is a static figure. Since the comparator was rebuilt, the 256 carry reads +0.17 to +0.64
+LSB in every run, while the others stay within 0.33 LSB; its cause is not found yet (design notes, "Open
+findings").
 
 ## Using it
 
