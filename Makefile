@@ -42,16 +42,16 @@ stimulus:
 	$(PYTHON) scripts/stability_netlist.py
 
 # typical-corner conversion and the major-carry figures, without mismatch
-convert: ctrl
+convert: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
-dac: ctrl
+dac: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) dac --corner tt --at full_scale_ma=2 --samples 0
 
-dac-05: ctrl
+dac-05: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) dac --corner tt --at full_scale_ma=0.5 --samples 0
 
-power: ctrl
+power: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
 
 long: convert dac dac-05 power

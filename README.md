@@ -100,12 +100,24 @@ clock, so dnl_cal is a static figure. Since the comparator was rebuilt, the 256 
 LSB in every run, while the others stay within 0.33 LSB; its cause is not found yet (design notes, "Open
 findings").
 
+## Simulation cost
+
+The whole circuit holds about 1,100 PSP transistors and the controller in d_cosim, and ngspice evaluates
+every transistor at every time point. With the gated clocks a decision costs about 120 time points at tt,
+and the benches use gear integration with a charge tolerance of 1e-12 C (1e-13 C first for convert), and
+ramp the supply from zero, with a corner every 0.5 ns, so that the operating point needs no source stepping
+(design notes, "Simulation time"). In the CI run above each dac run took 980 to 1,050 s of CPU for one
+attempt (17 of 18 runs); one needed a second attempt (1,622 s in all). The convert runs at slow and fast
+ended on a time step too small in their first attempts (after about 1,200 s each) and the one at slow in
+its second as well (design notes, "Open findings").
+
 ## Using it
 
 Two commands serve a fresh clone. `make` runs the main job: it builds the controller for ngspice and runs
 the convert bench and the 2 mA dac bench at the typical corner without mismatch (hand runs of
-`signoff sim`, about 25 and 10 minutes of CPU). `make test` runs what CI runs: the measurement tests, the
-controller testbench and `signoff run` on `signoff/unasteer.toml`, which took 78 minutes on 8 cores in the last run.
+`signoff sim`, about 50 and 17 minutes of CPU), after drawing and extracting the MSB array. `make test`
+runs what CI runs: the measurement tests, the controller testbench, `signoff run` on
+`signoff/msb_array.toml` and then on `signoff/unasteer.toml` (CI_WALL_TIME in the last CI run).
 `make dac-05` and `make power` run the 0.5 mA dac bench and the power bench at tt, and `make stimulus`
 writes the generated stimulus files again. `make layout` draws the MSB array into build/layout/ with
 Magic, extracts it and merges its fingers into the netlist that the whole-circuit benches simulate,
@@ -152,20 +164,28 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 
 ## Status
 
-The verdict of `signoff run` is `SIGNOFF OPEN`: everything that fails is on the pending list
-(`signoff/pending`). Met on the schematic at every corner: function (no wrong code), dnl_cal_2ma, settle,
-comparator_resolve and startup, and the project's enable_kick row; met at the fast corner, where it is
-judged: the project's driver_hold row; met at tt: function_tt and power; met in Icarus: logic_reset. Open:
+The design is not signed off. Open on the pending list (`signoff/pending`), which CI prints:
 
-- dnl_cal_05ma: 0.598 LSB at slow, sample 1, and 0.551 LSB at slow, sample 3 (whose LSB-array 32 carry is
-  0.50 LSB off); the run at slow, sample 2 ended on a time step too small in both attempts.
+- dnl_cal_05ma: 0.636 LSB at tt, sample 1, at the 256 carry (CI); the 256 carry reads +0.17 to +0.64 LSB in
+  every run since the comparator was rebuilt, and its cause is not found.
 - model_agreement, inl_cal and sfdr: the real-number model is not built.
-- stability: the loop-breaking bench is not built.
-- logic_bench: the controller testbench holds one listed miss, case R2-1 of the second review.
 - flow_routing, flow_slack_slow and flow_slack_fast: the flow script for the controller is not built.
-- The real-number model, the noise budget, the SUB-step offset trim, the full 1024-code sweep and three
-  of the four planted faults are not built yet, and several budgets are missed (ratio
-  error g, CALA level, offset at fast).
+- The real-number model, the noise estimate of the calibration (R2-2), the full 1024-code sweep, the
+  comparator bench with mismatch, and two of the four planted faults (one that moves a model figure, and
+  the logic fault) are not built yet. CALA sits 0.25 to 0.33 V below the output level in the MSB 512 step
+  at 2 mA, over its 0.2 V budget.
+
+The controller testbench passes every case, R2-1 included. The drawn MSB array passes DRC, LVS and its own
+row (`signoff/msb_array.toml`), and its planted open drain is caught by LVS. The planted circuit fault (the
+VBN diode's cascode on VBN) is caught by the row vbn_cascode_margin.
+
+Crossed corners were run once outside CI with every block's short bench (sources, driver_hold,
+comparator, mirror, startup, enable_kick, settle, stability): ss at 1.08 V and 85 C, ff at 1.32 V and
+-40 C, ff at 1.08 V and 85 C, sf and fs at 1.2 V and 27 C, and the passive corners crossed with the
+transistors (ss with bcs passives, ff with wcs, tt with wcs). Two benches failed there, both for reasons
+of the bench: enable_kick at ff, 1.08 V, 85 C (a driver held its code by charge for 1.7 us, longer than
+any hold in operation; the bench now refreshes it) and the first comparator case at ss, 85 C (strobed
+while the mirror was still starting; the cases now start after 300 ns).
 
 The design review of the plan and of the first circuit, with the test that covers each finding, is in
 doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst.
