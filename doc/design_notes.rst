@@ -632,3 +632,9 @@ Time steps too small in calibration
    step) and the convert runs at slow and fast at 4.0 and 4.2 us (the MSB 256 step) with chgtol 1e-13. The
    runner's next attempt carries the dac run. The cause is not found.
 
+Start-up now longer than half the wait
+   The startup bench settles in 814 to 835 ns at tt, slow and fast (CI) and 736 to 904 ns at the crossed
+   corners, against 425 to 568 ns before the comparator and bias changed. The controller waits 240 clocks
+   (1.2 us) after reset or a RANGE edge, less than twice the slow start-up. The row (2 us) is met, but the
+   wait must grow to about 340 clocks, and the benches' READY schedule with it.
+
