@@ -86,11 +86,16 @@ with the corners named under "Status".
 | VBN diode cascode margin | 0 (own row) | 26 mV or more | tt, slow, fast at -40 and 85 C, both ranges | hand run, sources |
 | dummy step where v crosses 64, after the trim | none | -0.55 to -0.02 LSB | every dac run | CI, dac |
 | offset current found by the offset step | +-31.5 uA | -2.5 to -11 uA; no SUB or MSB search ended at a limit | every dac run | CI, dac |
-| resolve_ns, comparator at +-0.1 uA | 25 ns at slow | 12.4 and 16.8 ns at slow, -40 and 85 C | slow | hand run, comparator |
+| resolve_ns, comparator at +-0.1 uA | 25 ns at slow | 8.9 to 16.8 ns (+-0.05 uA: 9.7 to 18.1 ns) | tt, slow, fast at -40 and 85 C | CI, comparator |
 | comparator offset, 3 samples | none | at most 3.8 uA at 31 uA and 31.0 uA at 1.1 mA | tt, slow, fast | hand run, offset |
-| offset current step and range | 1.5 uA step (own stretch row) | 0.55 uA largest step, 31.6 uA range | tt | hand run, offset_trim |
-| phase_margin_deg, worst loop | 45 deg | 55.1 (tt), 52.4 (slow), 63.4 (fast), the mirror input loop at 31 uA | tt, slow, fast | hand run, stability |
-| enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.002 to 0.17 LSB | tt, slow, fast, both ranges, -40 and 85 C | hand run, enable_kick |
+| offset current step and range | 1.5 uA step (own stretch row) | 0.53 to 0.55 uA largest step; 31.6 uA range at tt | tt, slow, fast | CI, offset_trim |
+| phase_margin_deg, worst loop | 45 deg | 55.1 (tt), 52.4 (slow), 63.4 (fast), the mirror input loop at 31 uA | tt, slow, fast | CI, stability |
+| enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.009 to 0.17 LSB | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
+| settle_ns, 511 to 512, 2 mA | 4 ns at slow | 1.37 to 2.66 ns | tt, slow, fast at -40 and 85 C | CI, settle |
+| startup settle_ns, supply ramp and EN | 2000 ns | 814 to 835 ns | tt, slow, fast | CI, startup |
+| driver hold, droop after one pulse over 145 ns | 250 mV (own row) | 181 mV, no wrong state | fast | CI, driver_hold |
+| CALA drop below VDD, DC, mirror bench | 200 mV (own stretch row) | 117 to 191 mV | tt, slow, fast at -40 and 85 C | CI, mirror |
+| logic failures, controller testbench | 0 | 0 | Icarus | CI, logic |
 | msb_step, MSB 512 step settled within 1 LSB | 2 ns (own row, drawn array) | 1.64 ns worst (slow); DRC 0, LVS match, 29,603 um2, 3,047 fF of wiring, open-drain fault caught | tt, slow, fast | CI, msb_array |
 | CALA below the OUTN level in the MSB 512 step | 0.2 V | 0.25 to 0.33 V at 2 mA, 0.17 to 0.23 V at 0.5 mA | every dac run | CI, dac |
 | DECIDE settled before its capture | positive | 6.1 to 16.1 ns | every dac run | CI, dac |
