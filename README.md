@@ -113,8 +113,8 @@ and the benches use gear integration with a charge tolerance of 1e-12 C (1e-13 C
 ramp the supply from zero, with a corner every 0.5 ns, so that the operating point needs no source stepping
 (design notes, "Simulation time"). In the CI run above each dac run took 980 to 1,050 s of CPU for one
 attempt (17 of 18 runs); one needed a second attempt (1,622 s in all). The convert runs at slow and fast
-ended on a time step too small in their first attempts (after about 1,200 s each) and the one at slow in
-its second as well (design notes, "Open findings").
+ended on a time step too small in their first attempts (after about 1,200 s each), and the one at slow in
+its second and third as well (design notes, "Open findings"). The power run took 1,117 s.
 
 ## Using it
 
@@ -169,7 +169,11 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 
 ## Status
 
-The design is not signed off. Open on the pending list (`signoff/pending`), which CI prints:
+The design is not signed off, and the last CI run (commit 3230dea) does not pass: the convert run at the
+slow corner ended on a time step too small in all three of its attempts (at 4.0, 3.3 and 5.6 us, the last
+with "trouble with node iref" during the first conversion at 200 MS/s), so the function row has no value
+at slow and `signoff run` fails. This is the first thing to mend (design notes, "Open findings"). Open on
+the pending list (`signoff/pending`), which CI prints:
 
 - dnl_cal_05ma: 0.636 LSB at tt, sample 1, at the 256 carry (CI); the 256 carry reads +0.17 to +0.64 LSB in
   every run since the comparator was rebuilt, and its cause is not found.
