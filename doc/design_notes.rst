@@ -632,8 +632,8 @@ Time steps too small in calibration
    step) and the convert runs at slow and fast at 4.0 and 4.2 us (the MSB 256 step) with chgtol 1e-13. The
    runner's next attempt carried the dac run, but the convert run at slow also failed with 1e-12 (3.3 us)
    and 3e-12 (5.6 us, "trouble with node iref", in the first conversion at 200 MS/s), so the function row
-   had no value at slow in the CI run of 3230dea. The cause is not found. Such failures were rarer in the
-   CI run before the extracted array, the replica bias and the new comparator came in together.
+   had no value at slow in the CI run of 3230dea. The cause is not found. In the same run 17 of the 18 dac
+   runs needed one attempt only.
 
 Start-up now longer than half the wait
    The startup bench settles in 814 to 835 ns at tt, slow and fast (CI) and 736 to 904 ns at the crossed
