@@ -90,7 +90,7 @@ with the corners named under "Status".
 | comparator offset, 3 samples | none | at most 3.8 uA at 31 uA and 31.0 uA at 1.1 mA | tt, slow, fast | hand run, offset |
 | offset current step and range | 1.5 uA step (own stretch row) | 0.53 to 0.55 uA largest step; 31.6 uA range at tt | tt, slow, fast | CI, offset_trim |
 | phase_margin_deg, worst loop | 45 deg | 55.1 (tt), 52.4 (slow), 63.4 (fast), the mirror input loop at 31 uA | tt, slow, fast | CI, stability |
-| enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.009 to 0.17 LSB | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
+| enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.006 to 0.17 LSB | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
 | settle_ns, 511 to 512, 2 mA | 4 ns at slow | 1.37 to 2.66 ns | tt, slow, fast at -40 and 85 C | CI, settle |
 | startup settle_ns, supply ramp and EN | 2000 ns | 814 to 835 ns | tt, slow, fast | CI, startup |
 | driver hold, droop after one pulse over 145 ns | 250 mV (own row) | 181 mV, no wrong state | fast | CI, driver_hold |
