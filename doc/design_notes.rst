@@ -641,3 +641,9 @@ Start-up now longer than half the wait
    (1.2 us) after reset or a RANGE edge, less than twice the slow start-up. The row (2 us) is met, but the
    wait must grow to about 340 clocks, and the benches' READY schedule with it.
 
+Wrong codes at 0.5 mA in the convert bench
+   In the CI run of 3230dea the convert bench found 13 codes more than 1 LSB off the end-point line at tt
+   and 10 at fast, every one at tt in the 0.5 mA range after the RANGE edge and the second calibration,
+   and none at 2 mA. Before this change it found none. Whether it comes from the 256 carry above, the
+   offset step or the release before READY after a RANGE edge is not known yet.
+
