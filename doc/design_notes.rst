@@ -643,7 +643,7 @@ Start-up now longer than half the wait
 
 Wrong codes at 0.5 mA in the convert bench
    In the CI run of 3230dea the convert bench found 13 codes more than 1 LSB off the end-point line at tt
-   and 10 at fast, every one at tt in the 0.5 mA range after the RANGE edge and the second calibration,
+   and 10 at fast, every one in the 0.5 mA range after the RANGE edge and the second calibration,
    and none at 2 mA. Before this change it found none. Whether it comes from the 256 carry above, the
    offset step or the release before READY after a RANGE edge is not known yet.
 

@@ -80,7 +80,7 @@ with the corners named under "Status".
 |---|---|---|---|---|
 | dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.196 to 0.466 LSB, the worst carry the 256 one in 7 of 9 runs (raw 0.43 to 1.87 LSB) | tt, slow, fast, 3 mismatch samples each | CI, dac |
 | dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.174 to 0.636 LSB; missed at tt, sample 1 (0.636 LSB at the 256 carry) | tt, slow, fast, 3 samples each | CI, dac |
-| wrong_codes, convert bench | 0 | 13 at tt and 10 at fast, all at 0.5 mA at tt; no value at slow (time step too small in three attempts) | tt, slow, fast | CI, convert |
+| wrong_codes, convert bench | 0 | 13 at tt and 10 at fast, all in the 0.5 mA range; no value at slow (time step too small in three attempts) | tt, slow, fast | CI, convert |
 | power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.95 mW | tt | CI, power |
 | g, ratio error from c_1 to c_4 | +-1% | -0.62 to +0.43% | every dac run | CI, dac |
 | g, sources bench | +-1% (own rows) | -0.06 to +0.46% without mismatch, -0.35 to +0.31% with 3 samples | tt, slow, fast at -40 and 85 C, both ranges | hand run, sources |
@@ -174,7 +174,7 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 
 The design is not signed off, and the last CI run (commit 3230dea, 110 minutes on 8 cores) ended in
 SIGNOFF FAIL on two rows that were met before. function_tt found 13 wrong codes at tt, all of them in the
-0.5 mA range after the recalibration (none at 2 mA), and function found 10 at fast; at slow the convert
+0.5 mA range after the recalibration (none at 2 mA), and function found 10 at fast, also at 0.5 mA; at slow the convert
 run ended on a time step too small in all three of its attempts (at 4.0, 3.3 and 5.6 us, the last with
 "trouble with node iref"), so it had no value. These are the first things to mend (design notes, "Open
 findings"). Open on the pending list (`signoff/pending`), which CI prints:
