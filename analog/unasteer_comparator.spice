@@ -13,13 +13,13 @@ XMSTP STB STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMRU NR1 VBP VDD VDD sg13_lv_pmos w=2u l=1u  $ VBP unit, 10 uA
 XMRW VCG ENB NR1 VDD sg13_lv_pmos w=2u l=0.13u
 XMR2 VCG VCG NL VSS sg13_lv_nmos w=4u l=0.5u  $ replica of XMCA at its density
-XMR1 NL NL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=8
+XMR1 NL NL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=8  $ a fifth of the sinks' density at 10 uA sets INA near 0.1 to 0.3 V
 XMRO VCG ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * common-gate inputs, 100 uA each from ten VBP units
 * At 1.1 mA the sinks' output conductance takes part of the difference current, so XMCA needs a large gm.
-XMCA XA VCG INA VSS sg13_lv_nmos w=40u l=0.5u ng=4
-XMCB XB VCG INB VSS sg13_lv_nmos w=40u l=0.5u ng=4
+XMCA XA VCG INA VSS sg13_lv_nmos w=40u l=0.5u ng=4  $ common-gate input, 100 uA; just saturated at 31 uA, 85 C
+XMCB XB VCG INB VSS sg13_lv_nmos w=40u l=0.5u ng=4  $ as XMCA
 XMLA LA VBP VDD VDD sg13_lv_pmos w=2u l=1u m=10
 XMWA XA ENB LA VDD sg13_lv_pmos w=8u l=0.13u
 XMLB LB VBP VDD VDD sg13_lv_pmos w=2u l=1u m=10
@@ -29,16 +29,16 @@ XMWB XB ENB LB VDD sg13_lv_pmos w=8u l=0.13u
 * The halves see the common mode of XA and XB alone, so the sinks close the voltage-current loop for the
 * common mode and the difference current is left to the common-gate devices and their drains.
 XMNA1 INA XA VSS VSS sg13_lv_nmos w=40u l=0.25u ng=8  $ 1.1 mA with INA near 0.3 V at slow
-XMNA2 INA XB VSS VSS sg13_lv_nmos w=40u l=0.25u ng=8
-XMNB1 INB XB VSS VSS sg13_lv_nmos w=40u l=0.25u ng=8
-XMNB2 INB XA VSS VSS sg13_lv_nmos w=40u l=0.25u ng=8
+XMNA2 INA XB VSS VSS sg13_lv_nmos w=40u l=0.25u ng=8  $ as XMNA1
+XMNB1 INB XB VSS VSS sg13_lv_nmos w=40u l=0.25u ng=8  $ as XMNA1
+XMNB2 INB XA VSS VSS sg13_lv_nmos w=40u l=0.25u ng=8  $ as XMNA1
 
 * loop compensation, XA to INA feeds the sink current forward and keeps one dominant pole
-XCCA XA INA cap_cmim w=10u l=10u
-XCCB XB INB cap_cmim w=10u l=10u
+XCCA XA INA cap_cmim w=10u l=10u  $ 150 fF: 80 to 118 deg of loop margin, 49 to 59 deg without
+XCCB XB INB cap_cmim w=10u l=10u  $ as XCCA
 
 * reset while STROBE is low: inputs and gain nodes shorted, latch head cut
-XMSI INA STB INB VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMSI INA STB INB VSS sg13_lv_nmos w=10u l=0.13u ng=2  $ INA sits near 0.2 V, so an NMOS alone shorts it well
 XMSX XA STB XB VSS sg13_lv_nmos w=4u l=0.13u
 XMSP XA STROBE XB VDD sg13_lv_pmos w=8u l=0.13u  $ XA reaches 0.7 V at slow, where the NMOS alone is nearly off
 
@@ -49,7 +49,7 @@ XMHU HU VBP VDD VDD sg13_lv_pmos w=2u l=1u m=2  $ 20 uA
 XMHW HW ENB HU VDD sg13_lv_pmos w=4u l=0.13u
 XMHS HD STB HW VDD sg13_lv_pmos w=4u l=0.13u
 XMHE HD ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ parks HD low when off
-XMKA XA XB HD VDD sg13_lv_pmos w=8u l=0.25u
+XMKA XA XB HD VDD sg13_lv_pmos w=8u l=0.25u  $ 20 uA tail; a 60 uA latch decided -0.1 uA wrong at fast, 85 C
 XMKB XB XA HD VDD sg13_lv_pmos w=8u l=0.25u
 XMFU NU VBP VDD VDD sg13_lv_pmos w=2u l=1u  $ 10 uA into the foot mirror
 XMFW NF1 ENB NU VDD sg13_lv_pmos w=2u l=0.13u
@@ -57,7 +57,7 @@ XMFD NF1 NF1 VSS VSS sg13_lv_nmos w=2u l=1u
 XMFO NF1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMFT FT NF1 VSS VSS sg13_lv_nmos w=2u l=1u  $ 10 uA, well below the 100 uA of each common-gate device
 XMFS FD STROBE FT VSS sg13_lv_nmos w=4u l=0.13u
-XMJA XA XB FD VSS sg13_lv_nmos w=8u l=0.25u
+XMJA XA XB FD VSS sg13_lv_nmos w=8u l=0.25u  $ as XMKA, for gain nodes near 0.6 V at slow
 XMJB XB XA FD VSS sg13_lv_nmos w=8u l=0.25u
 
 * off state
