@@ -422,6 +422,27 @@ Clock feedthrough counted as settling
    settle bench of the whole core still counts it: 2.64 ns at tt, -40 C on the extracted array, against
    1.13 ns on the schematic, with the step within 1.6 uA of its final value 1.1 ns after retiming.
 
+Bias lines kicked by the gate and output wiring
+   With the drawn array in the benches, a static code sweep of the analog core (hand runs of a scratch
+   deck through ``signoff sim`` at tt, bypass codes held 80 ns each, no mismatch) bowed by -0.85 LSB at
+   511 in the 0.5 mA range and -0.16 LSB in the 2 mA range, and the sum of the two output currents rose
+   by 1.8 LSB from code 0 to 1023; with the schematic array the same deck gave -0.01 LSB and a flat sum.
+   The extraction had 11 fF from SP3 to VBC, where their M5 lines ran side by side, and 34 fF from OUTP to
+   VBN and 29 fF from OUTN to VBC, where the bias tracks ran beside the output buses down every column, but
+   well under 1 fF to the opposite gate and output. So every code change kicked VBC by up to 6 mV and VBN
+   by 0.5 mV, and at 0.5 mA both bias lines recover with a time constant of about 60 ns: the array current
+   moved by up to 2 LSB for a hundred nanoseconds after each change. That is the history-dependent
+   scatter of the convert bench at 0.5 mA (13 wrong codes at tt in the CI run of 3230dea), and the same
+   kick reached the slow-clock codes of the dac bench.
+
+   Fix: the bias lines now lie next to the array with the VSS line between them and the gate lines, and
+   in each column the VBN and VBC tracks run between VSS tracks, clear of the output buses, which moved
+   0.15 um outward to make room. The couplings became 2.6 and 2.3 fF (OUTP and OUTN to VBN), 1.8 and
+   1.6 fF (SP3 and SN3 to VBN) and 0.6 and 0.7 fF (SP3 and SN3 to VBC), so the opposite edges cancel. The
+   same sweep then gave -0.05 LSB at 511 (0.5 mA) and -0.02 LSB (2 mA), with the sum within 0.05 LSB.
+   DRC, LVS and msb_step still pass (signoff/msb_array.toml, hand run); the wiring grew from 3,047 to
+   3,385 fF, nearly all of it to VSS.
+
 Operating point of msb_step failed at slow
    A driver's slave node floats while its clock is low, and the fallback transient start was still running
    after 7 minutes. The deck sets an initial condition on each slave node and runs with the project's

@@ -165,18 +165,22 @@ proc unit_tracks {} {
         set c [expr {$w * (2 * $k + 1) / 8.0}]
         set ::switch_x($kind) $c
         if {$kind in {A P}} {
-            set ::bus_x($kind) [expr {$c + 1.2}]
+            set ::bus_x($kind) [expr {$c + 1.05}]
             set ::slot_x($kind) [list [expr {$c - 1.2}] [expr {$c - 0.4}] [expr {$c + 0.4}]]
         } else {
-            set ::bus_x($kind) [expr {$c - 1.2}]
+            set ::bus_x($kind) [expr {$c - 1.05}]
             set ::slot_x($kind) [list [expr {$c + 1.2}] [expr {$c + 0.4}] [expr {$c - 0.4}]]
         }
     }
+    # The bias tracks sit between VSS tracks, away from the output buses and the switch gate bars.
+    # Beside the OUTP and OUTN buses they took 34 and 29 fF, which kicked VBN and VBC on every code.
+    # VSS stays off the centre column of the source and cascode, whose stripe would have no room for
+    # its via2; the two shields carry no taps. The output buses moved 0.15 um out to make room.
     set mid [expr {$w / 2.0}]
-    set ::vbn_x [expr {$mid - 1.0}]
-    # off the centre column of the source and cascode, whose stripe would have no room for its via2
+    set ::shield_x [list [expr {$mid - 1.35}] [expr {$mid + 1.49}]]
+    set ::vbn_x [expr {$mid - 0.7}]
     set ::vss_x [expr {$mid + 0.34}]
-    set ::vbc_x [expr {$mid + 1.0}]
+    set ::vbc_x [expr {$mid + 0.98}]
     set ::com_x [expr {($::switch_x(A) + $::switch_x(P)) / 2.0}]
     set ::src_x [expr {($::switch_x(N) + $::switch_x(B)) / 2.0}]
 }
@@ -361,8 +365,11 @@ for {set j 0} {$j < $sites} {incr j} {
     }
 }
 
-# top lines: VSS, bias and switch gates
-set nets {VSS VBN VBC}
+# top lines: bias, VSS and switch gates
+# The bias lines sit next to the array and VSS lies between them and the gate lines. With VBC beside
+# SP3, each code change coupled 11 fF of full-swing gate into VBC, and at 0.5 mA the slow recovery of
+# VBC moved the array current by up to 2 LSB for a hundred nanoseconds.
+set nets {VBC VBN VSS}
 foreach group {3 2 1 0 D} {
     foreach kind {P N A B} {lappend nets S$kind$group}
 }
@@ -398,6 +405,9 @@ for {set j 0} {$j < $sites} {incr j} {
     set x0 [expr {$j * $unit_w}]
     up_track VSS [expr {$x0 + $vss_x}] [expr {-0.15}] $bus
     if {$j == 0 || $j == $sites - 1} continue
+    foreach x $shield_x {
+        up_track VSS [expr {$x0 + $x}] [expr {-0.15}] $track
+    }
     set column [expr {$j - 1}]
     set low $geometry(1,$j)
     up_track VBN [expr {$x0 + $vbn_x}] [expr {[dict get $low src_gate] - 0.15}] $track
