@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from stimulus import (CLOCK, EDGE, RANGE_READY_EDGES, convert_codes, falling_edge_after, pwl_bits, pwl_lines,  # noqa: E402
-                      ready_edge, sine_clock, sine_codes)
+                      ramp, ready_edge, sine_clock, sine_codes)
 
 ROOT = Path(__file__).resolve().parents[1]
 RAMP = 200e-9
@@ -26,6 +26,17 @@ def first_code_time(release, edges=None):
     return ready + CLOCK / 2
 
 
+def folded(line, width=110):
+    """One SPICE line folded into continuation lines at spaces."""
+    lines, current = [], ""
+    for word in line.split(" "):
+        if current and len(current) + len(word) > width:
+            lines.append(current.rstrip())
+            current = "+ "
+        current += word + " "
+    return lines + [current.rstrip()]
+
+
 def code_lines(schedule):
     lines = ["", "* codes, changed on falling clock edges"]
     for bit, words in enumerate(pwl_bits(schedule)):
@@ -33,27 +44,47 @@ def code_lines(schedule):
     return lines
 
 
-def convert_schedule():
-    """(release, RANGE edge, [(time presented, code)] of both ranges, stop time)."""
+# The two ranges run as two simulations side by side, because one run of both took over an hour of CPU.
+# Both start in the 2 mA range from reset. The second switches RANGE to 0.5 mA once the 2 mA bias has
+# settled (the startup bench settles within 0.9 us of the supply ramp at every corner), before the first
+# decision, and then recalibrates and converts; so the RANGE edge and the recalibration it starts are run,
+# but not a RANGE edge after a finished calibration.
+RANGE_SWITCH_AFTER = 800e-9
+
+
+def convert_schedule(part):
+    """(release, RANGE edge or None, [(time presented, code)], stop time) of the 2 mA or 0.5 mA part."""
     release = falling_edge_after(RAMP)
-    first = first_code_time(release)
-    first_codes = convert_codes(CONVERT_SEEDS[0])
-    range_edge = first + (len(first_codes) + 4) * CLOCK
-    second = first_code_time(range_edge, RANGE_READY_EDGES)
-    second_codes = convert_codes(CONVERT_SEEDS[1])
-    schedule = [(first + index * CLOCK, code) for index, code in enumerate(first_codes)]
-    schedule += [(second + index * CLOCK, code) for index, code in enumerate(second_codes)]
+    if part == "2ma":
+        range_edge = None
+        first = first_code_time(release)
+        codes = convert_codes(CONVERT_SEEDS[0])
+    elif part == "05ma":
+        range_edge = falling_edge_after(release + RANGE_SWITCH_AFTER)
+        first = first_code_time(range_edge, RANGE_READY_EDGES)
+        codes = convert_codes(CONVERT_SEEDS[1])
+    else:
+        raise ValueError(f"no convert part {part}")
+    schedule = [(first + index * CLOCK, code) for index, code in enumerate(codes)]
     stop = schedule[-1][0] + RETIME_DELAY + CLOCK
     return release, range_edge, schedule, stop
 
 
-def convert():
-    release, range_edge, schedule, stop = convert_schedule()
-    lines = ["* convert bench stimulus: clock, reset, RANGE and 128 codes", NOTICE, f"* stop time {stop:.6g}", "",
+def convert(part):
+    release, range_edge, schedule, stop = convert_schedule(part)
+    title = "2 mA range" if part == "2ma" else "RANGE to 0.5 mA before the first decision"
+    if range_edge is None:
+        range_line = f"VRANGE range_s 0 pwl(0 0 {RAMP:.6g} {{vdd}})"
+    else:
+        range_line = (f"VRANGE range_s 0 pwl(0 0 {RAMP:.6g} {{vdd}} {range_edge:.6g} {{vdd}} "
+                      f"{range_edge + EDGE:.6g} 0)")
+    lines = [f"* convert bench stimulus, {title}: clock, reset, RANGE and 64 codes", NOTICE,
+             f"* stop time {stop:.6g}", "",
+             "* supply and reference, ramped together with a corner every 10 ns",
+             *folded(f"VSUP vdd 0 pwl({ramp(RAMP, 'vdd')})"), *folded(f"IREF vdd iref pwl({ramp(RAMP, 50e-6)})"), "",
              sine_clock("clk"), "RCLK clk_s clk 50",
              f"VRST rst_s 0 pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vdd}})", "RRST rst_s rst_n 1k",
-             f"VRANGE range_s 0 pwl(0 0 {RAMP:.6g} {{vdd}} {range_edge:.6g} {{vdd}} {range_edge + EDGE:.6g} 0)",
-             "RRANGE range_s range 1k"]
+             range_line, "RRANGE range_s range 1k"]
     lines += code_lines(schedule)
     lines += ["", "* every code sampled just before the drivers take the next one"]
     for index, (time, _) in enumerate(schedule):
@@ -88,7 +119,7 @@ def power():
 
 
 def main():
-    for name, lines in (("convert", convert()), ("power", power())):
+    for name, lines in (("convert_2ma", convert("2ma")), ("convert_05ma", convert("05ma")), ("power", power())):
         (ROOT / "benches" / f"{name}_stimulus.inc").write_text("\n".join(lines) + "\n")
 
 

@@ -2,9 +2,9 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,6 +34,22 @@ ATTEMPTS = (OPTIONS, RETRY_OPTIONS, WIDE_OPTIONS)
 # The convert deck ended on a time step too small with chgtol=1e-12 at tt (9.24 us of 9.73 us) and at slow
 # (3.99 us) and passed with 1e-13 at both, so its first attempt wasted half an hour. It starts with 1e-13.
 TIGHT_FIRST = (RETRY_OPTIONS, OPTIONS, WIDE_OPTIONS)
+
+
+def run_side_by_side(jobs):
+    """run() for each (name, lines, attempts) at once, one ngspice each; the results in the same order.
+
+    The first failure is raised after every run has ended.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(run, *job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+# two runs of one bench share the run folder's link to the controller
+LINK_LOCK = threading.Lock()
 
 
 class BenchError(RuntimeError):
@@ -72,6 +88,18 @@ def expand(deck):
     return preamble(lines[0]) + body
 
 
+def ngspice(deck, log_path):
+    """Run ngspice on deck in its folder with its output in log_path; (exit code, CPU seconds of this run).
+
+    The CPU time is this process's alone, so that two runs of one bench side by side count apart.
+    """
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime
+
+
 def run(name, lines, attempts=ATTEMPTS):
     """Write NAME.sp in the run folder, run it, and return (log, CPU seconds of ngspice, attempts).
 
@@ -81,23 +109,25 @@ def run(name, lines, attempts=ATTEMPTS):
     if not VVP.exists():
         raise BenchError(f"{VVP} is missing; run make first")
     link = folder / "ctrl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(VVP)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with LINK_LOCK:
+        if not (link.is_symlink() and Path(os.readlink(link)) == VVP):
+            link.unlink(missing_ok=True)
+            link.symlink_to(VVP)
     if OPTIONS not in lines:
         raise BenchError(f"the {name} deck has no options line to set")
+    cpu = 0.0
     for attempt, options in enumerate(attempts, 1):
         deck = folder / f"{name}.{attempt}.sp"
         deck.write_text("\n".join(options if line == OPTIONS else line for line in lines) + "\n")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / f"{name}.{attempt}.log").write_text(log)
-        if result.returncode == 0 and not FAILED.search(log):
-            cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        log_path = folder / f"{name}.{attempt}.log"
+        returncode, seconds = ngspice(deck, log_path)
+        cpu += seconds
+        log = log_path.read_text()
+        if returncode == 0 and not FAILED.search(log):
             return log, cpu, attempt
         if not RETRIED.search(log):
             break
-    raise BenchError(f"ngspice failed, see {folder / f'{name}.{attempt}.log'}")
+    raise BenchError(f"ngspice failed, see {log_path}")
 
 
 def main(bench, figures):

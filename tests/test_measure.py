@@ -137,21 +137,26 @@ def test_convert_count_from_a_log():
     from make_benches import CONVERT_SEEDS
     from stimulus import convert_codes
 
-    target = min(code for code in convert_codes(CONVERT_SEEDS[1]) if 100 < code < 900)
-    lines, index = ["supply = 1.2"], 0
-    for seed in CONVERT_SEEDS:
-        for code in convert_codes(seed):
-            current = code * LSB + (3 * LSB if seed == CONVERT_SEEDS[1] and code == target else 0)
+    seed = CONVERT_SEEDS[1]
+    target = min(code for code in convert_codes(seed) if 100 < code < 900)
+
+    def log(error_code, error):
+        lines = ["supply = 1.2"]
+        for index, code in enumerate(convert_codes(seed)):
+            current = code * LSB + (error if code == error_code else 0)
             lines += [f"ip_{index} = {current:.9e}", f"in_{index} = 0", f"rdy_{index} = 1.2"]
-            index += 1
-    text = "\n".join(lines)
-    high, low = count(text)
-    assert high == 0
-    assert low == 1
+        return "\n".join(lines)
+
+    assert count(log(target, 0), seed) == 0
+    assert count(log(target, 3 * LSB), seed) == 1
+    assert count(log(target, -3 * LSB), seed) == 1
+    assert count(log(target, 0.5 * LSB), seed) == 0
+    # a code sampled while READY was low counts as wrong
+    assert count(log(target, 0).replace("rdy_3 = 1.2", "rdy_3 = 0.1"), seed) == 1
     with pytest.raises(MeasureError):
-        count(text.replace("rdy_3 = 1.2", "rdy_3 = nan"))
+        count(log(target, 0).replace("rdy_3 = 1.2", "rdy_3 = nan"), seed)
     with pytest.raises(MeasureError):
-        count(text.replace("supply = 1.2", ""))
+        count(log(target, 0).replace("supply = 1.2", ""), seed)
 
 
 def test_committed_stimulus_is_current():
@@ -161,8 +166,8 @@ def test_committed_stimulus_is_current():
     import make_benches
 
     root = Path(__file__).resolve().parents[1]
-    for name, lines in (("convert", make_benches.convert()), ("power", make_benches.power()),
-                        ("comparator", comparator_stimulus.stimulus())):
+    for name, lines in (("convert_2ma", make_benches.convert("2ma")), ("convert_05ma", make_benches.convert("05ma")),
+                        ("power", make_benches.power()), ("comparator", comparator_stimulus.stimulus())):
         assert (root / "benches" / f"{name}_stimulus.inc").read_text() == "\n".join(lines) + "\n"
 
 
@@ -170,7 +175,7 @@ def test_decks_run_past_their_stimulus():
     from pathlib import Path
 
     root = Path(__file__).resolve().parents[1]
-    for name in ("convert", "power"):
+    for name in ("convert_2ma", "convert_05ma", "power"):
         stimulus = (root / "benches" / f"{name}_stimulus.inc").read_text().splitlines()
         stop = float(next(line for line in stimulus if line.startswith("* stop time")).split()[-1])
         deck = (root / "benches" / f"{name}.sp").read_text().splitlines()
@@ -233,9 +238,7 @@ def test_power_from_a_log():
 
 
 def fake_ngspice(monkeypatch, tmp_path, logs):
-    """Stand in for ngspice with logs given in order, one a call; returns the decks it was given."""
-    import subprocess
-
+    """Stand in for ngspice with logs given in order, one a call, 1.5 s each; returns the decks it was given."""
     import whole_circuit
 
     vvp = tmp_path / "build" / "ctrl.vvp"
@@ -245,11 +248,12 @@ def fake_ngspice(monkeypatch, tmp_path, logs):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     decks = []
 
-    def run(argv, cwd, capture_output, text):
-        decks.append((tmp_path / argv[-1]).read_text())
-        return subprocess.CompletedProcess(argv, 0, logs[len(decks) - 1], "")
+    def ngspice(deck, log_path):
+        decks.append(deck.read_text())
+        log_path.write_text(logs[len(decks) - 1])
+        return 0, 1.5
 
-    monkeypatch.setattr(whole_circuit.subprocess, "run", run)
+    monkeypatch.setattr(whole_circuit, "ngspice", ngspice)
     return decks
 
 
@@ -257,8 +261,9 @@ def test_run_retries_a_failed_time_step(monkeypatch, tmp_path):
     import whole_circuit
 
     decks = fake_ngspice(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 5e-06", "x = 1"])
-    log, _, attempts = whole_circuit.run("bench", ["* title", whole_circuit.OPTIONS, ".end"])
+    log, cpu, attempts = whole_circuit.run("bench", ["* title", whole_circuit.OPTIONS, ".end"])
     assert attempts == 2
+    assert cpu == pytest.approx(3.0)
     assert log == "x = 1"
     assert whole_circuit.OPTIONS in decks[0] and whole_circuit.RETRY_OPTIONS in decks[1]
 
@@ -285,6 +290,47 @@ def test_run_takes_the_attempts_in_the_order_given(monkeypatch, tmp_path):
     assert attempts == 2
     assert whole_circuit.RETRY_OPTIONS in decks[0] and whole_circuit.OPTIONS in decks[1]
     assert whole_circuit.OPTIONS not in decks[0]
+
+
+def test_runs_side_by_side_keep_their_order_and_fail_after_both(monkeypatch, tmp_path):
+    import whole_circuit
+
+    fake_ngspice(monkeypatch, tmp_path, [])
+    seen = []
+
+    def ngspice(deck, log_path):
+        name = deck.read_text().splitlines()[0][2:]
+        seen.append(name)
+        log_path.write_text("Error: two failed" if name == "two" and fail else f"{name} = 1")
+        return 0, 1.0
+
+    monkeypatch.setattr(whole_circuit, "ngspice", ngspice)
+    jobs = [(name, [f"* {name}", whole_circuit.OPTIONS, ".end"]) for name in ("one", "two", "three")]
+    fail = False
+    results = whole_circuit.run_side_by_side(jobs)
+    assert [log for log, _, _ in results] == ["one = 1", "two = 1", "three = 1"]
+    fail, seen = True, []
+    with pytest.raises(whole_circuit.BenchError):
+        whole_circuit.run_side_by_side(jobs)
+    assert sorted(seen) == ["one", "three", "two"]
+
+
+def test_ngspice_exit_code_and_log(monkeypatch, tmp_path):
+    import os
+
+    import whole_circuit
+
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\necho \"deck $2\"\nexit 3\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
+    deck = tmp_path / "x.sp"
+    deck.write_text("* x\n")
+    code, cpu = whole_circuit.ngspice(deck, tmp_path / "x.log")
+    assert code == 3
+    assert cpu >= 0
+    assert (tmp_path / "x.log").read_text() == "deck x.sp\n"
 
 
 def test_run_fails_without_an_options_line(monkeypatch, tmp_path):

@@ -1,11 +1,9 @@
-* convert bench: supply ramp, calibrate and convert at 2 mA, then RANGE to 0.5 mA, recalibrate and convert
+* convert bench, reset in the 2 mA range, RANGE to 0.5 mA before the first decision, recalibrate and convert 64 codes
 .include ../analog/unasteer_core.spice
 .include ../analog/unasteer.spice
-.include convert_stimulus.inc
+.include convert_05ma_stimulus.inc
 
-* supply and reference, ramped together
-VSUP vdd 0 pwl(0 0 200n {vdd})
-IREF vdd iref pwl(0 0 200n 50u)
+* supply and reference ramps are in the stimulus file
 RREF vdd iref 10meg
 VBYP bypass_s 0 0
 RBYP bypass_s bypass 1k
@@ -23,5 +21,5 @@ CERR cal_err 0 5f
 XDUT vdd 0 iref clk rst_n range bypass d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready cal_err outp outn unasteer
 
 .save v(vdd) v(ready) i(vmp) i(vmn)
-.tran 1n 11.51u
+.tran 1n 6.67u
 .end
