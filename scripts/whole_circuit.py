@@ -33,7 +33,11 @@ ATTEMPTS = (OPTIONS, RETRY_OPTIONS, WIDE_OPTIONS)
 
 # The convert deck ended on a time step too small with chgtol=1e-12 at tt (9.24 us of 9.73 us) and at slow
 # (3.99 us) and passed with 1e-13 at both, so its first attempt wasted half an hour. It starts with 1e-13.
-TIGHT_FIRST = (RETRY_OPTIONS, OPTIONS, WIDE_OPTIONS)
+# At slow it later failed with all three settings above (at 4.0, 3.3 and 5.6 us), and the same deck with a
+# relative tolerance of 1e-4 ran through the first failing point to 4.6 us, for about 40% more CPU, so
+# that is its last attempt.
+CAREFUL_OPTIONS = ".option method=gear chgtol=1e-13 rshunt=1e12 reltol=1e-4"
+TIGHT_FIRST = (RETRY_OPTIONS, OPTIONS, CAREFUL_OPTIONS)
 
 
 def run_side_by_side(jobs):

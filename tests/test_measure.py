@@ -290,6 +290,10 @@ def test_run_takes_the_attempts_in_the_order_given(monkeypatch, tmp_path):
     assert attempts == 2
     assert whole_circuit.RETRY_OPTIONS in decks[0] and whole_circuit.OPTIONS in decks[1]
     assert whole_circuit.OPTIONS not in decks[0]
+    decks = fake_ngspice(monkeypatch, tmp_path, ["Timestep too small"] * 2 + ["x = 1"])
+    _, _, attempts = whole_circuit.run("bench", ["* title", whole_circuit.OPTIONS, ".end"], whole_circuit.TIGHT_FIRST)
+    assert attempts == 3
+    assert "reltol=1e-4" in decks[2]
 
 
 def test_runs_side_by_side_keep_their_order_and_fail_after_both(monkeypatch, tmp_path):
