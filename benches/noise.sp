@@ -163,27 +163,17 @@ let relative = transfer / gain_ohm
 meas ac bandwidth_hz when relative=0.7071 fall=1
 let bandwidth_mhz = bandwidth_hz / 1e6
 print gain_ohm bandwidth_mhz
-set gain_value = $&gain_ohm
 
-* Densities in squared units. The summary point gives the reset switch's share of the total from its
-* drain noise term. A device's own total (onoise_total_n.<device>) reads far above the sum of its terms
-* with the PSP models in ngspice 45, so only the terms are used.
+* A decision integrates the input current from the strobe until DECIDE is captured 4 clocks (20 ns) later,
+* a noise bandwidth of 1/(2 x 20 ns) = 25 MHz, so the input-referred density is integrated up to 25 MHz.
+* A latch that resolves sooner integrates for less time and sees more noise. Above the window the reset
+* switch's own noise dominates the output, and the charge it leaves as it opens is small. The integral
+* starts at 1 kHz and so keeps flicker noise that the swap of the two phases partly cancels.
 set sqrnoise
 noise v(ina, inb) iin dec 20 1k 100g 1
-let switch_share_pct = 100 * onoise_total_n.xcmp.xmsi.nsg13_lv_nmos_idid / onoise_total
-let noise_ua_rms = sqrt(onoise_total) / $gain_value * 1e6
-let noise_lsb_rms = noise_ua_rms * 1e-6 / $lsb_value
-let noise_3sigma_lsb = 3 * noise_lsb_rms
-print switch_share_pct noise_ua_rms noise_lsb_rms noise_3sigma_lsb
-
-* The total above takes the reset switch's noise up to 100 GHz as if it were held at the input, so it reads
-* far above a decision's noise. A decision integrates the input current over the 5 clocks (25 ns) of its strobe, a noise
-* bandwidth of 1/(2 x 25 ns) = 20 MHz, and the charge that the switch leaves as it opens is small against
-* that. We take the input-referred density up to 20 MHz as the estimate per decision.
 setplot noise1
-* input-referred density at 100 MHz, and its integral to the window
 let input_cumulative = integ(inoise_spectrum)
-let below_window = frequency le 20e6
+let below_window = frequency le 25e6
 let window_ua_rms = sqrt(vecmax(input_cumulative * below_window)) * 1e6
 let window_lsb_rms = window_ua_rms * 1e-6 / $lsb_value
 let window_3sigma_lsb = 3 * window_lsb_rms
