@@ -671,3 +671,14 @@ Start-up now longer than half the wait
    corners, against 425 to 568 ns before the comparator and bias changed. The controller waits 240 clocks
    (1.2 us) after reset or a RANGE edge, less than twice the slow start-up. The row (2 us) is met, but the
    wait must grow to about 340 clocks, and the benches' READY schedule with it.
+
+Decision noise at 0.5 mA
+   The noise bench (a .noise run at the MSB 512 step, comparator in reset, input at CALA) gives 0.46 LSB
+   rms per decision at tt, 0.5 mA, integrating the input-referred density from 1 kHz up to 25 MHz, the
+   noise bandwidth of the 20 ns from strobe to capture (hand run). In a breakdown of the same run with a
+   20 MHz window the mirror pairs gave 45 to 60% of the in-band noise and the comparator's reset switch
+   20 to 38%, and at 1 kHz the flicker noise came from the mirror pairs and the comparator's sinks in about
+   equal parts; the MSB sources gave 4 to 6%. At 0.5 mA the mirror devices, sized for 1.2 mA, carry
+   about 0.28 mA a side, so their current noise is high for the signal. Starting the integral at 1 MHz,
+   where the swap of the two phases removes slower noise, gave 0.31 LSB. The budget needs the noise under
+   about 0.07 LSB rms, so source degeneration in the mirror, repeated decisions, or both, are still to do.

@@ -118,10 +118,14 @@ first circuit as described below.
      - Calibration noise at the MSB 512 step in the 0.5 mA range (about 0.15 LSB rms) is not in the DNL
        budget. With it, the 3-sigma DNL reaches 0.56 LSB. Transient runs are noiseless, so no row sees it.
      - medium
-     - Not built yet. The budget must carry the noise from a .noise run at the MSB 512 step, the controller
-       must average enough repeated searches per phase to keep the 3-sigma total under 0.5 LSB, and the
-       model must report major-carry DNL with that noise.
-     - Model and noise estimate (not built, on the pending list).
+     - Estimated, not fixed. The noise bench holds the sources, the mirror and the comparator (in reset) at
+       the MSB 512 step and runs .noise with the input at CALA. The input-referred density, integrated
+       from 1 kHz up to the 25 MHz noise bandwidth of the 20 ns from strobe to capture, gives 0.46 LSB rms
+       per decision at tt, 0.5 mA, three times the review's figure; the mirror pairs give about half of
+       it and the comparator's sinks most of the flicker part. At 3 sigma that is 1.4 LSB, far more than
+       the DNL budget can carry, so repeated decisions per phase or a quieter mirror are still needed.
+     - Noise bench and its stretch row ``decision_noise`` (exist, estimate). The budget and the model with
+       that noise are not built (pending list).
 
 Review of the first circuit
 ---------------------------
