@@ -92,6 +92,8 @@ RSA_L5 zero sa_l5 1k
 RSB_L5 one sb_l5 1k
 
 * CALDAC and SUBDAC parked on OUTN
+* In calibration the controller puts some of these quarter-LSB sources on CALA or CALB. Moving LSB 32
+* to CALA, for a balanced trial point, changed the figure by 0.5% at tt, 0.5 mA.
 RSP_K0 zero sp_k0 1k
 RSN_K0 one sn_k0 1k
 RSA_K0 zero sa_k0 1k

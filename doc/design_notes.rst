@@ -430,7 +430,7 @@ Bias lines kicked by the gate and output wiring
    The extraction had 11 fF from SP3 to VBC, where their M5 lines ran side by side, and 34 fF from OUTP to
    VBN and 29 fF from OUTN to VBC, where the bias tracks ran beside the output buses down every column, but
    well under 1 fF to the opposite gate and output. So every code change kicked VBC by up to 6 mV and VBN
-   by 0.5 mV, and at 0.5 mA both bias lines recover with a time constant of about 60 ns: the array current
+   by 0.5 mV, and at 0.5 mA both bias lines recover with a time constant of 50 to 70 ns: the array current
    moved by up to 2 LSB for a hundred nanoseconds after each change. That is the history-dependent
    scatter of the convert bench at 0.5 mA (13 wrong codes at tt in the CI run of 3230dea), and the same
    kick reached the slow-clock codes of the dac bench.
@@ -449,7 +449,9 @@ Bias lines kicked by the gate and output wiring
    gives 0.335 LSB (0.636 before), with the same stored corrections. And the convert bench at tt (hand
    run) now finds no wrong code, with errors of at most 0.10 LSB at 2 mA and 0.24 LSB at 0.5 mA against
    up to 2 LSB before; its 0.5 mA calibration now stores corrections of 0 to -0.25 LSB, where the kicked
-   decisions had stored 0.5 to 3.5 LSB.
+   decisions had stored 0.5 to 3.5 LSB. In the CI run of e73f0ad the calibrated DNL was 0.069 to
+   0.270 LSB at 2 mA and 0.135 to 0.346 LSB at 0.5 mA, the 256 carry read -0.35 to +0.31 LSB, and the
+   convert bench found no wrong code at any corner.
 
 Operating point of msb_step failed at slow
    A driver's slave node floats while its clock is low, and the fallback transient start was still running
@@ -658,13 +660,17 @@ Open findings
 -------------
 
 Time steps too small in calibration
-   Hand runs and CI runs still stop on a time step too small in calibration, after the last time point
-   took over 1,400 Newton iterations: a dac run at tt, 2 mA at 4.5 us (a latch decision of the MSB 512
-   step) and the convert runs at slow and fast at 4.0 and 4.2 us (the MSB 256 step) with chgtol 1e-13. The
-   runner's next attempt carried the dac run, but the convert run at slow also failed with 1e-12 (3.3 us)
-   and 3e-12 (5.6 us, "trouble with node iref", in the first conversion at 200 MS/s), so the function row
-   had no value at slow in the CI run of 3230dea. The cause is not found. In the same run 17 of the 18 dac
-   runs needed one attempt only.
+   Whole-circuit runs still stop now and then on a time step too small in calibration, with "cause
+   unrecorded", after the last time point took over 1,400 Newton iterations. A raw file of the convert
+   deck at slow, which stopped at 3.988 us in CI, showed the comparator latch regenerating in the MSB 256
+   step, with DECIDE at 0.6 V. Four of the five failing points on record lay more than 1 ns (the
+   largest step) before the next bench clock crossing, so a clock edge inside a rejected step does not
+   explain them. The cause is not found. The runner's next
+   attempt, with another charge tolerance, carries most runs; the convert bench's last attempt now uses a
+   relative tolerance of 1e-4, with which the deck that had failed at 3.988 us ran on to 4.6 us (hand
+   run), where trapezoidal integration also passed but leans decisions (see above). In the CI run of
+   e73f0ad every convert part passed in its first attempt, and one dac run (slow, 0.5 mA, mismatch
+   sample 1) needed a second.
 
 Start-up now longer than half the wait
    The startup bench settles in 814 to 835 ns at tt, slow and fast (CI) and 736 to 904 ns at the crossed

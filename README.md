@@ -47,6 +47,10 @@ MSBs (quarter-LSB resolution) drives the dummy, the LSB array and the CALDAC. Th
 Each source has four switches (OUTP, OUTN, CALA, CALB), and its driver retimes them on the falling edge of
 the gated clock, half a cycle after the controller's registered outputs change.
 
+In the drawn array the bias lines VBN and VBC run between VSS tracks, away from the switch gate lines and
+the output buses. In the 0.5 mA range both recover slowly (a time constant of 50 to 70 ns), so any edge
+coupled into them becomes an error in the array current that lasts for many codes.
+
 ![MSB array](doc/msb_array.png)
 
 The controller gates the drivers' clock. In conversion it passes every cycle. In calibration it passes one
@@ -72,60 +76,62 @@ clock).
 The MSB array is simulated as extracted (capacitance only, fingers merged back into the schematic's
 devices); every other block is the schematic (estimated wire loads, kit junction areas), with the controller
 in d_cosim where the bench needs it. "CI" figures come from `signoff run` in one run of `.ci/run` on a fresh
-clone of commit 3230dea with an empty HOME, made on 2026-12-20 on this machine (8 cores). "Hand runs" were
+clone of commit e73f0ad with an empty HOME, made on 2026-12-21 on this machine (8 cores). "Hand runs" were
 made with `signoff sim` from the same netlists on the same day; "crossed" runs used a scratch configuration
 with the corners named under "Status".
 
 | figure | limit | value | corners | run |
 |---|---|---|---|---|
-| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.196 to 0.466 LSB, the worst carry the 256 one in 7 of 9 runs (raw 0.43 to 1.87 LSB) | tt, slow, fast, 3 mismatch samples each | CI, dac |
-| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.174 to 0.636 LSB; missed at tt, sample 1 (0.636 LSB at the 256 carry) | tt, slow, fast, 3 samples each | CI, dac |
-| wrong_codes, convert bench | 0 | 13 at tt and 10 at fast, all in the 0.5 mA range; no value at slow (time step too small in three attempts) | tt, slow, fast | CI, convert |
+| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.069 to 0.270 LSB (raw 0.61 to 1.87 LSB) | tt, slow, fast, 3 mismatch samples each | CI, dac |
+| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.135 to 0.346 LSB (raw 0.78 to 3.31 LSB) | tt, slow, fast, 3 samples each | CI, dac |
+| wrong_codes, convert bench | 0 | 0 in both ranges; largest error 0.10 LSB at 2 mA and 0.24 LSB at 0.5 mA (tt, hand run) | tt, slow, fast | CI, convert |
 | power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.95 mW | tt | CI, power |
-| g, ratio error from c_1 to c_4 | +-1% | -0.62 to +0.43% | every dac run | CI, dac |
-| g, sources bench | +-1% (own rows) | -0.06 to +0.46% without mismatch, -0.35 to +0.31% with 3 samples | tt, slow, fast at -40 and 85 C, both ranges | hand run, sources |
-| source and cascode margin above Vdsat, full scale, 2 mA | 50 mV (own rows) | at least 62 and 62 mV (slow, 85 C); 95 mV or more at -40 C | tt, slow, fast at -40 and 85 C | hand run, sources |
-| VBN diode cascode margin | 0 (own row) | 26 mV or more | tt, slow, fast at -40 and 85 C, both ranges | hand run, sources |
-| dummy step where v crosses 64, after the trim | none | -0.55 to -0.02 LSB | every dac run | CI, dac |
+| g, ratio error from c_1 to c_4 | +-1% | -0.86 to +0.43% | every dac run | CI, dac |
+| g, sources bench | +-1% (own rows) | -0.06 to +0.46% without mismatch, -0.35 to +0.31% with 3 samples | tt, slow, fast at -40 and 85 C, both ranges | CI, sources |
+| source and cascode margin above Vdsat, full scale, 2 mA | 50 mV (own rows) | at least 61.9 and 62.1 mV (slow, 85 C) | tt, slow, fast at -40 and 85 C | CI, sources |
+| VBN diode cascode margin | 0 (own row) | 26.0 mV or more | tt, slow, fast at -40 and 85 C, both ranges | CI, sources |
+| dummy step where v crosses 64, after the trim | none | -0.14 to +0.65 LSB | every dac run | CI, dac |
 | offset current found by the offset step | +-31.5 uA | -2.5 to -11 uA; no SUB or MSB search ended at a limit | every dac run | CI, dac |
-| resolve_ns, comparator at +-0.1 uA | 25 ns at slow | 8.9 to 16.8 ns (+-0.05 uA: 9.7 to 18.1 ns) | tt, slow, fast at -40 and 85 C | CI, comparator |
-| comparator offset, 3 samples | none | at most 3.8 uA at 31 uA and 31.0 uA at 1.1 mA | tt, slow, fast | hand run, offset |
-| offset current step and range | 1.5 uA step (own stretch row) | 0.53 to 0.55 uA largest step; 31.6 uA range at tt | tt, slow, fast | CI, offset_trim |
-| phase_margin_deg, worst loop | 45 deg | 55.1 (tt), 52.4 (slow), 63.4 (fast), the mirror input loop at 31 uA | tt, slow, fast | CI, stability |
-| enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.006 to 0.17 LSB | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
-| settle_ns, 511 to 512, 2 mA | 4 ns at slow | 1.37 to 2.66 ns | tt, slow, fast at -40 and 85 C | CI, settle |
+| resolve_ns, comparator at +-0.1 uA | 25 ns at slow | 8.9 to 16.8 ns | tt, slow, fast at -40 and 85 C | CI, comparator |
+| comparator offset, 3 samples | none | 6.7 to 26.6 uA, worst of 31 uA and 1.1 mA common mode | tt, slow, fast | CI, offset |
+| offset current step and range | 1.5 uA step (own stretch row) | 0.53 to 0.55 uA largest step; 30.7 to 32.1 uA range | tt, slow, fast | CI, offset_trim |
+| phase_margin_deg, worst loop | 45 deg | 55.1 (tt), 52.4 (slow), 63.4 (fast) | tt, slow, fast | CI, stability |
+| decision noise, estimate from .noise at the MSB 512 step | none (stretch row) | 0.17 to 0.18 LSB rms at 2 mA, 0.40 to 0.50 LSB rms at 0.5 mA | tt, slow, fast | CI, noise |
+| enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.005 to 0.17 LSB | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
+| settle_ns, 511 to 512, 2 mA | 4 ns at slow | 1.23 to 2.66 ns | tt, slow, fast at -40 and 85 C | CI, settle |
 | startup settle_ns, supply ramp and EN | 2000 ns | 814 to 835 ns | tt, slow, fast | CI, startup |
 | driver hold, droop after one pulse over 145 ns | 250 mV (own row) | 181 mV, no wrong state | fast | CI, driver_hold |
 | CALA drop below VDD, DC, mirror bench | 200 mV (own stretch row) | 117 to 191 mV | tt, slow, fast at -40 and 85 C | CI, mirror |
 | logic failures, controller testbench | 0 | 0 | Icarus | CI, logic |
-| msb_step, MSB 512 step settled within 1 LSB | 2 ns (own row, drawn array) | 1.64 ns worst (slow); DRC 0, LVS match, 29,603 um2, 3,047 fF of wiring, open-drain fault caught | tt, slow, fast | CI, msb_array |
-| CALA below the OUTN level in the MSB 512 step | 0.2 V | 0.25 to 0.33 V at 2 mA, 0.17 to 0.23 V at 0.5 mA | every dac run | CI, dac |
+| msb_step, MSB 512 step settled within 1 LSB | 2 ns (own row, drawn array) | 1.08 to 1.64 ns; DRC 0, LVS match, 29,603 um2, 3,385 fF of wiring, open-drain fault caught | tt, slow, fast | CI, msb_array |
+| CALA below the OUTN level in the MSB 512 step | 0.2 V | 0.25 to 0.33 V at 2 mA, 0.18 to 0.24 V at 0.5 mA | every dac run | CI, dac |
 | DECIDE settled before its capture | positive | 6.1 to 16.1 ns | every dac run | CI, dac |
 
 The dac bench calibrates at 200 MHz and then measures each code over 10 ns of a 20 ns window on a slowed
-clock, so dnl_cal is a static figure. Since the comparator was rebuilt, the 256 carry reads +0.17 to +0.64
-LSB in every run, while the others stay within 0.33 LSB; its cause is not found yet (design notes, "Open
-findings").
+clock, so dnl_cal is a static figure. The decision noise is a small-signal estimate (the comparator in
+reset, the input-referred density at CALA integrated over the 25 MHz noise bandwidth of the 20 ns from
+strobe to capture); transient runs are noiseless, so no DNL figure above contains it.
 
 ## Simulation cost
 
 The whole circuit holds about 1,100 PSP transistors and the controller in d_cosim, and ngspice evaluates
 every transistor at every time point. With the gated clocks a decision costs about 120 time points at tt,
 and the benches use gear integration with a charge tolerance of 1e-12 C (1e-13 C first for convert), and
-ramp the supply from zero, with a corner every 0.5 ns, so that the operating point needs no source stepping
-(design notes, "Simulation time"). In the CI run above each dac run took 980 to 1,050 s of CPU for one
-attempt (17 of 18 runs); one needed a second attempt (1,622 s in all). The convert runs at slow and fast
-ended on a time step too small in their first attempts (after about 1,200 s each), and the one at slow in
-its second and third as well (design notes, "Open findings"). The power run took 1,117 s.
+ramp the supply from zero, so that the operating point needs no source stepping (design notes,
+"Simulation time"). A dac run takes about 1,000 s of CPU. The convert bench runs its two ranges as two
+simulations side by side, one ngspice each: the 2 mA part calibrates and converts, and the 0.5 mA part
+starts in the 2 mA range, switches RANGE to 0.5 mA before its first decision, recalibrates and converts
+(hand runs: 1,442 and 1,478 s of CPU at tt, 1,830 and 1,851 s at slow). A run that ends on a time step too
+small is made again with other simulator settings, up to three attempts, and the bench prints how many it
+took (design notes, "Open findings").
 
 ## Using it
 
 Two commands serve a fresh clone. `make` runs the main job: it builds the controller for ngspice and runs
 the convert bench and the 2 mA dac bench at the typical corner without mismatch (hand runs of
-`signoff sim`, about 50 and 17 minutes of CPU), after drawing and extracting the MSB array. `make test`
-runs what CI runs: the measurement tests, the controller testbench, `signoff run` on
-`signoff/msb_array.toml` and then on `signoff/unasteer.toml` (110 minutes on 8 cores in the last CI run,
-past the 90-minute budget, because two convert runs needed more than one attempt).
+`signoff sim`, about 25 minutes on two cores and 17 minutes on one), after drawing and extracting the MSB
+array. `make test` runs what CI runs: the measurement tests, the controller testbench, `signoff run` on
+`signoff/msb_array.toml` and then on `signoff/unasteer.toml`.
 `make dac-05` and `make power` run the 0.5 mA dac bench and the power bench at tt, and `make stimulus`
 writes the generated stimulus files again. `make layout` draws the MSB array into build/layout/ with
 Magic, extracts it and merges its fingers into the netlist that the whole-circuit benches simulate,
@@ -172,21 +178,21 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 
 ## Status
 
-The design is not signed off, and the last CI run (commit 3230dea, 110 minutes on 8 cores) ended in
-SIGNOFF FAIL on two rows that were met before. function_tt found 13 wrong codes at tt, all of them in the
-0.5 mA range after the recalibration (none at 2 mA), and function found 10 at fast, also at 0.5 mA; at slow the convert
-run ended on a time step too small in all three of its attempts (at 4.0, 3.3 and 5.6 us, the last with
-"trouble with node iref"), so it had no value. These are the first things to mend (design notes, "Open
-findings"). Open on the pending list (`signoff/pending`), which CI prints:
+The design is not signed off. The last CI run (commit e73f0ad) ended in SIGNOFF OPEN: every row that
+failed is on the pending list, and every transistor row of `signoff/unasteer.toml` was met at every corner
+and mismatch sample on the extracted array. It took 83 minutes of wall time on 8 cores (629 CPU-minutes of
+user time), within the 90-minute budget but above the 60 we aim at. Open on the pending list
+(`signoff/pending`), which CI prints:
 
-- dnl_cal_05ma: 0.636 LSB at tt, sample 1, at the 256 carry (CI); the 256 carry reads +0.17 to +0.64 LSB in
-  every run since the comparator was rebuilt, and its cause is not found.
 - model_agreement, inl_cal and sfdr: the real-number model is not built.
 - flow_routing, flow_slack_slow and flow_slack_fast: the flow script for the controller is not built.
-- The real-number model, the noise estimate of the calibration (R2-2), the full 1024-code sweep, the
-  comparator bench with mismatch, and two of the four planted faults (one that moves a model figure, and
-  the logic fault) are not built yet. CALA sits 0.25 to 0.33 V below the output level in the MSB 512 step
-  at 2 mA, over its 0.2 V budget.
+- Calibration noise (second review R2-2): the noise bench estimates 0.40 to 0.50 LSB rms per decision in
+  the 0.5 mA range, about 1.4 LSB at 3 sigma, which the DNL budget can't carry. A quieter mirror or
+  repeated decisions are still to do.
+- CALA sits 0.25 to 0.33 V below the output level in the MSB 512 step at 2 mA, over its 0.2 V budget.
+- The controller's wait of 240 clocks after reset is less than twice the 835 ns start-up.
+- The real-number model, the full 1024-code sweep, the comparator bench with mismatch, and two of the four
+  planted faults (one that moves a model figure, and the logic fault) are not built yet.
 
 The controller testbench passes every case, R2-1 included. The drawn MSB array passes DRC, LVS and its own
 row (`signoff/msb_array.toml`), and its planted open drain is caught by LVS. The planted circuit fault (the
