@@ -191,6 +191,7 @@ user time), within the 90-minute budget but above the 60 we aim at. Open on the 
   repeated decisions are still to do.
 - CALA sits 0.25 to 0.33 V below the output level in the MSB 512 step at 2 mA, over its 0.2 V budget.
 - The controller's wait of 240 clocks after reset is less than twice the 835 ns start-up.
+- The enable_kick deck gave no value at the crossed corner fs, 0.5 mA, -40 C (see below).
 - The real-number model, the full 1024-code sweep, the comparator bench with mismatch, and two of the four
   planted faults (one that moves a model figure, and the logic fault) are not built yet.
 
@@ -204,7 +205,11 @@ comparator, mirror, startup, enable_kick, settle, stability): ss at 1.08 V and 8
 transistors (ss with bcs passives, ff with wcs, tt with wcs). Two benches failed there, both for reasons
 of the bench: enable_kick at ff, 1.08 V, 85 C (a driver held its code by charge for 1.7 us, longer than
 any hold in operation; the bench now refreshes it) and the first comparator case at ss, 85 C (strobed
-while the mirror was still starting; the cases now start after 300 ns).
+while the mirror was still starting; the cases now start after 300 ns). After the bias lines of the array
+were shielded, settle, startup and enable_kick ran again at the same crossings (scratch runs): settle 1.13 to
+2.62 ns, startup 736 to 904 ns, and enable_kick at most 0.171 LSB, except at fs, 0.5 mA, -40 C, where the
+enable_kick deck's operating point at full supply failed and it gave no value. That case is on the pending
+list and is not mended yet.
 
 The design review of the plan and of the first circuit, with the test that covers each finding, is in
 doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst.
