@@ -93,7 +93,7 @@ with the corners named under "Status".
 | dummy step where v crosses 64, after the trim | none | -0.14 to +0.65 LSB | every dac run | CI, dac |
 | offset current found by the offset step | +-31.5 uA | -2.5 to -11 uA; no SUB or MSB search ended at a limit | every dac run | CI, dac |
 | resolve_ns, comparator at +-0.1 uA | 25 ns at slow | 8.9 to 16.8 ns | tt, slow, fast at -40 and 85 C | CI, comparator |
-| comparator offset, 3 samples | none | 6.7 to 26.6 uA, worst of 31 uA and 1.1 mA common mode | tt, slow, fast | CI, offset |
+| comparator offset, 3 samples | none | 6.7 to 26.6 uA, worst of 31 uA and 1.1 mA common mode | tt | CI, offset |
 | offset current step and range | 1.5 uA step (own stretch row) | 0.53 to 0.55 uA largest step; 30.7 to 32.1 uA range | tt, slow, fast | CI, offset_trim |
 | phase_margin_deg, worst loop | 45 deg | 55.1 (tt), 52.4 (slow), 63.4 (fast) | tt, slow, fast | CI, stability |
 | decision noise, estimate from .noise at the MSB 512 step | none (stretch row) | 0.17 to 0.18 LSB rms at 2 mA, 0.40 to 0.50 LSB rms at 0.5 mA | tt, slow, fast | CI, noise |
