@@ -670,7 +670,9 @@ Time steps too small in calibration
    relative tolerance of 1e-4, with which the deck that had failed at 3.988 us ran on to 4.6 us (hand
    run), where trapezoidal integration also passed but leans decisions (see above). In the CI run of
    e73f0ad every convert part passed in its first attempt, and one dac run (slow, 0.5 mA, mismatch
-   sample 1) needed a second.
+   sample 1) needed a second. A convert attempt took 35 to 42 minutes of wall time in that run, so a part
+   that needed all three would pass its 100-minute time-out and CI's budget; the cause of these failures
+   still has to be found.
 
 Start-up now longer than half the wait
    The startup bench settles in 814 to 835 ns at tt, slow and fast (CI) and 736 to 904 ns at the crossed
