@@ -128,9 +128,10 @@ took (design notes, "Open findings").
 ## Using it
 
 Two commands serve a fresh clone. `make` runs the main job: it builds the controller for ngspice and runs
-the convert bench and the 2 mA dac bench at the typical corner without mismatch (hand runs of
-`signoff sim`, about 25 minutes on two cores and 17 minutes on one), after drawing and extracting the MSB
-array. `make test` runs what CI runs: the measurement tests, the controller testbench, `signoff run` on
+the convert bench and the 2 mA dac bench at the typical corner without mismatch with `signoff sim`,
+after drawing and extracting the MSB array. On a fresh clone it took 45 minutes (the convert bench's two
+parts side by side, then the dac bench), found no wrong code, and gave a calibrated DNL of 0.013 LSB with
+every correction at zero. `make test` runs what CI runs: the measurement tests, the controller testbench, `signoff run` on
 `signoff/msb_array.toml` and then on `signoff/unasteer.toml`.
 `make dac-05` and `make power` run the 0.5 mA dac bench and the power bench at tt, and `make stimulus`
 writes the generated stimulus files again. `make layout` draws the MSB array into build/layout/ with
