@@ -681,12 +681,15 @@ Start-up now longer than half the wait
    wait must grow to about 340 clocks, and the benches' READY schedule with it.
 
 Decision noise at 0.5 mA
-   The noise bench (a .noise run at the MSB 512 step, comparator in reset, input at CALA) gives 0.46 LSB
-   rms per decision at tt, 0.5 mA, integrating the input-referred density from 1 kHz up to 25 MHz, the
-   noise bandwidth of the 20 ns from strobe to capture (hand run). In a breakdown of the same run with a
-   20 MHz window the mirror pairs gave 45 to 60% of the in-band noise and the comparator's reset switch
-   20 to 38%, and at 1 kHz the flicker noise came from the mirror pairs and the comparator's sinks in about
-   equal parts; the MSB sources gave 4 to 6%. At 0.5 mA the mirror devices, sized for 1.2 mA, carry
-   about 0.28 mA a side, so their current noise is high for the signal. Starting the integral at 1 MHz,
-   where the swap of the two phases removes slower noise, gave 0.31 LSB. The budget needs the noise under
+   The noise bench (a .noise run at the MSB 512 step, comparator in reset, input at CALA) gives 0.40 to
+   0.50 LSB rms per decision at 0.5 mA and 0.17 to 0.18 LSB rms at 2 mA over tt, slow and fast (CI run of
+   e73f0ad), integrating the input-referred density from 1 kHz up to 25 MHz, the noise bandwidth of the
+   20 ns from strobe to capture. A per-device breakdown at tt, 0.5 mA came from separate hand runs of an
+   earlier version of the deck with a 20 MHz window (0.445 LSB): there the mirror pairs gave 45 to 60% of
+   the in-band noise and the comparator's reset switch 20 to 38%, at 1 kHz the flicker noise came from the
+   mirror pairs (about 52%) and the comparator's sinks (about 44%), and the MSB sources gave 4 to 6%. At
+   0.5 mA the mirror devices, sized for 1.2 mA, carry about 0.28 mA a side, so their current noise is high
+   for the signal. In the same hand runs, leaving out the reset switch's noise (the switch is off while a
+   decision integrates) gave 0.376 LSB, and also starting the integral at 1 MHz, where the swap of the two
+   phases removes slower noise, gave 0.311 LSB. The budget needs the noise under
    about 0.07 LSB rms, so source degeneration in the mirror, repeated decisions, or both, are still to do.

@@ -120,10 +120,12 @@ first circuit as described below.
      - medium
      - Estimated, not fixed. The noise bench holds the sources, the mirror and the comparator (in reset) at
        the MSB 512 step and runs .noise with the input at CALA. The input-referred density, integrated
-       from 1 kHz up to the 25 MHz noise bandwidth of the 20 ns from strobe to capture, gives 0.46 LSB rms
-       per decision at tt, 0.5 mA, three times the review's figure; the mirror pairs give about half of
-       it and the comparator's sinks most of the flicker part. At 3 sigma that is 1.4 LSB, far more than
-       the DNL budget can carry, so repeated decisions per phase or a quieter mirror are still needed.
+       from 1 kHz up to the 25 MHz noise bandwidth of the 20 ns from strobe to capture, gives 0.40 to
+       0.50 LSB rms per decision at 0.5 mA over tt, slow and fast (CI run of e73f0ad), about three times
+       the review's figure. In hand runs at tt the mirror pairs gave about half of the in-band noise, and
+       the mirror pairs and the comparator's sinks the flicker part in about equal shares. At 3 sigma
+       that is 1.2 to 1.5 LSB, far more than the DNL budget can carry, so repeated decisions per phase or
+       a quieter mirror are still needed.
      - Noise bench and its stretch row ``decision_noise`` (exist, estimate). The budget and the model with
        that noise are not built (pending list).
 

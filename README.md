@@ -48,8 +48,9 @@ Each source has four switches (OUTP, OUTN, CALA, CALB), and its driver retimes t
 the gated clock, half a cycle after the controller's registered outputs change.
 
 In the drawn array the bias lines VBN and VBC run between VSS tracks, away from the switch gate lines and
-the output buses. In the 0.5 mA range both recover slowly (a time constant of 50 to 70 ns), so any edge
-coupled into them becomes an error in the array current that lasts for many codes.
+the output buses. In the 0.5 mA range both recover slowly (a time constant of 50 to 70 ns in a hand run of
+a code sweep of the core at tt), so any edge coupled into them becomes an error in the array current that
+lasts for many codes.
 
 ![MSB array](doc/msb_array.png)
 
@@ -193,6 +194,8 @@ user time), within the 90-minute budget but above the 60 we aim at. Open on the 
 - CALA sits 0.25 to 0.33 V below the output level in the MSB 512 step at 2 mA, over its 0.2 V budget.
 - The controller's wait of 240 clocks after reset is less than twice the 835 ns start-up.
 - The enable_kick deck gave no value at the crossed corner fs, 0.5 mA, -40 C (see below).
+- The convert bench no longer runs a RANGE edge after a finished 2 mA calibration on transistors (its
+  0.5 mA part switches RANGE before its first decision), which the function rows describe.
 - The real-number model, the full 1024-code sweep, the comparator bench with mismatch, and two of the four
   planted faults (one that moves a model figure, and the logic fault) are not built yet.
 
