@@ -5,6 +5,7 @@
 .option reltol=1e-4
 
 * supply, reference and range
+* 2 mA unless signoff's parameter line sets the range; every run prints fs_ma first
 .param full_scale_ma=2
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -64,6 +65,7 @@ VVBPCHECK vbpcheck 0 0.6
 op
 let supply = v(vdd)
 let fs_ma = v(fs)
+print fs_ma
 let lsb = fs_ma * 1e-3 / 1024
 
 * LSB-array currents in LSB, taken at the cascodes

@@ -378,6 +378,16 @@ Drivers lost a held code after 1.7 us at ff, 1.08 V, 85 C
    code every 100 ns up to 900 ns, and the same corner gives 0.02 and 0.13 LSB (scratch configuration of
    crossed corners, signoff sim, extracted array).
 
+Array current still moving when enable_kick dropped EN at fs, 85 C
+   The enable_kick deck started at full supply, and at the crossed corner fs, 1.2 V, -40 C, 0.5 mA its
+   operating point failed, so it gave no value. The supply, IREF, EN and the held-high gate lines now ramp
+   from zero over 10 ns, as in the whole-circuit benches, and that corner gives 0.049 LSB. The same run at
+   85 C gave 1.10 LSB, but not from EN: a raw file showed the OUTP current 144 LSB low at 500 ns and still
+   1.1 LSB low at 1.2 us after the ramp, settling with a time constant of about 100 ns at the end, so EN at
+   1 us fell on a bias that was still starting. EN now falls at 2 us and the code is refreshed until
+   1.9 us. At fs, 1.2 V, 0.5 mA it gives 0.108 LSB at -40 C and 0.166 LSB at 85 C (signoff sim with the
+   crossed corners of benches/crossed_corners.toml, extracted array, the comparator of that time).
+
 Testbenches
 -----------
 
