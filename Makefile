@@ -8,16 +8,28 @@ COSIM := rtl/unasteer_ctrl_cosim.sv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all ctrl layout layout-png stimulus convert dac dac-05 power logic test pytest signoff signoff-msb clean
+.PHONY: all ctrl ctrl-product layout layout-png stimulus convert dac dac-05 power logic test pytest signoff signoff-msb clean
 
 all: ctrl convert dac
 
 # controller in Icarus, as d_cosim loads it
+# The benches load this build, with one decision per bit (FINAL_REPEATS = 0): a transient run is noiseless,
+# so a repeated decision would return the same DECIDE.
 ctrl: build/ctrl/unasteer_ctrl.vvp
 
 build/ctrl/unasteer_ctrl.vvp: $(RTL) $(COSIM)
 	mkdir -p build/ctrl
 	iverilog -g2012 -s unasteer_ctrl_cosim -o $@ $(RTL) $(COSIM)
+
+# The same wrapper with the product's 16 final decisions per MSB phase, for the recorded dac run at that
+# count. Its calibration is 128 decisions longer, so READY comes 1,280 clocks later than with the bench build.
+PRODUCT_REPEATS := 16
+
+ctrl-product: build/ctrl/unasteer_ctrl_product.vvp
+
+build/ctrl/unasteer_ctrl_product.vvp: $(RTL) $(COSIM)
+	mkdir -p build/ctrl
+	iverilog -g2012 -s unasteer_ctrl_cosim -P unasteer_ctrl_cosim.FINAL_REPEATS=$(PRODUCT_REPEATS) -o $@ $(RTL) $(COSIM)
 
 # drawn MSB array, from its Magic script, and its extracted netlist with the fingers merged
 layout: build/layout/unasteer_msb_array.gds build/layout/unasteer_msb_array.spice

@@ -1,5 +1,5 @@
 * unasteer_core: bias, arrays, drivers, mirror and comparator
-.subckt unasteer_core VDD VSS IREF RANGE CLK EN STROBE DECIDE OUTP OUTN D_M3 C_M3 D_M2 C_M2 D_M1 C_M1 D_M0
+.subckt unasteer_core VDD VSS IREF RANGE CLK EN STROBE LATCH DECIDE OUTP OUTN D_M3 C_M3 D_M2 C_M2 D_M1 C_M1 D_M0
 + C_M0 D_DM C_DM D_L5 C_L5 D_L4 C_L4 D_L3 C_L3 D_L2 C_L2 D_L1 C_L1 D_L0 C_L0 D_K1 C_K1 D_K0 C_K0 D_KA C_KA
 + D_S3 C_S3 D_S2 C_S2 D_S1 C_S1 D_S0 C_S0 D_SU C_SU OFS_SIGN OFS5 OFS4 OFS3 OFS2 OFS1 OFS0
 
@@ -81,9 +81,10 @@ XLSB OUTP OUTN cala calb vbn vbc sp_l0 sn_l0 sa_l0 sb_l0 sp_l1 sn_l1 sa_l1 sb_l1
 
 * calibration mirror and comparator
 XMIR cala calb ina inb en_b vbp VDD VSS unasteer_mirror
-XCMP ina inb en_b strobe_b ofs_sign_b ofs5_b ofs4_b ofs3_b ofs2_b ofs1_b ofs0_b DECIDE vbp VDD VSS unasteer_comparator
+XCMP ina inb en_b strobe_b latch_b ofs_sign_b ofs5_b ofs4_b ofs3_b ofs2_b ofs1_b ofs0_b DECIDE vbp VDD VSS unasteer_comparator
 XBEN en_b EN VDD VSS sg13g2_buf_1
 XBST strobe_b STROBE VDD VSS sg13g2_buf_1
+XBLA latch_b LATCH VDD VSS sg13g2_buf_1
 XBOS ofs_sign_b OFS_SIGN VDD VSS sg13g2_buf_1
 XBO5 ofs5_b OFS5 VDD VSS sg13g2_buf_1
 XBO4 ofs4_b OFS4 VDD VSS sg13g2_buf_1

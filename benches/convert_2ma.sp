@@ -21,5 +21,5 @@ CERR cal_err 0 5f
 XDUT vdd 0 iref clk rst_n range bypass d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 ready cal_err outp outn unasteer
 
 .save v(vdd) v(ready) i(vmp) i(vmn)
-.tran 1n 5.86u
+.tran 1n 6.66u
 .end

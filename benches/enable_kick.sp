@@ -35,7 +35,7 @@ CLN outn 0 1p
 CDEC decide 0 5f
 
 * near full scale: code 511 of the settle bench with MSB 512 on as well, CAL low for every group
-XDUT vdd 0 iref range clk en strobe decide outp outn
+XDUT vdd 0 iref range clk en strobe strobe decide outp outn
 + one zero one zero one zero one zero one zero one zero one zero one zero one zero one zero
 + one zero zero zero zero zero one zero one zero zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero unasteer_core

@@ -62,7 +62,7 @@ VMN vdd outn_r 0
 RLN outn_r outn 25
 CLN outn 0 1p
 CDEC decide 0 5f
-XDUT vdd 0 iref range clk en en decide outp outn
+XDUT vdd 0 iref range clk en en en decide outp outn
 + d_m3 cal0 d_m2 cal0 d_m1 cal0 d_m0 cal0 d_dm cal0 d_l5 cal0 d_l4 cal0 d_l3 cal0 d_l2 cal0 d_l1 cal0
 + d_l0 cal0 d_k1 cal0 d_k0 cal0 d_ka cal0 d_s3 cal0 d_s2 cal0 d_s1 cal0 d_s0 cal0 d_su cal0
 + cal0 cal0 cal0 cal0 cal0 cal0 cal0 unasteer_core

@@ -22,7 +22,7 @@ CLN outn 0 1p
 CDEC decide 0 5f
 
 * routing as in the SUB step: the dummy on CALA, the LSB path on CALB, the rest on OUTN
-XDUT vdd 0 iref range lo en lo decide outp outn
+XDUT vdd 0 iref range lo en lo lo decide outp outn
 + lo lo lo lo lo lo lo lo hi hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo unasteer_core
 

@@ -378,6 +378,34 @@ Drivers lost a held code after 1.7 us at ff, 1.08 V, 85 C
    code every 100 ns up to 900 ns, and the same corner gives 0.02 and 0.13 LSB (scratch configuration of
    crossed corners, signoff sim, extracted array).
 
+Controller seen for a moment before its reset
+   The controller testbench runs two instances of the controller, one decision per bit and the product's
+   16 final decisions, and a select bit chooses whose outputs the array model sees. The first version
+   switched that bit in the same step that asserted reset, so the product instance's STROBE and LATCH,
+   still high from its own run, reached the model for zero time. Every product run then counted one extra
+   decision and one final trial code wrong, and the LATCH timing check saw a LATCH that rose with STROBE.
+   The testbench now switches one clock into reset, when both instances have cleared their outputs.
+
+Empty sensitivity list in the one-decision build
+   With FINAL_REPEATS = 0 the rounding of the fractional delta folded to a constant, and Icarus warned
+   that its always_comb process had no sensitivities. The rounding is now generated only when the count
+   is not zero, and a constant zero takes its place otherwise.
+
+Final decisions that keep all or none
+   In the testbench's case with 0.7 code rms per decision on 40 random arrays at 0.5 mA, the worst major
+   carry was 0.504 LSB with 16 final decisions against 0.653 LSB with one decision per bit, and the rms
+   0.207 against 0.397 LSB. The one array above 0.5 LSB had its MSB 512 search end 1.6 codes below the
+   balance in phase A, so all 16 final decisions kept and the estimate stopped at t0 + 3/2. Such a count
+   is capped at 1.5 codes from t0, and 16 of the 320 MSB phases ended that way. The final decisions still
+   alternate between t0 and t0 + 1 only, so this case is open.
+
+Halves of delta rounded upward
+   With 16 final decisions the difference of the two estimates falls on eighths of a code, and a half code
+   comes up whenever k_B - k_A is 4 or 12 away from zero. Halves are rounded up, toward a larger delta, which
+   is simple to state and to build but not free of bias. In the testbench's case with 0.5 code rms per
+   decision, over 32 seeds the mean error of delta was +0.04 to +0.15 code at every MSB step, against a
+   mean magnitude of 0.24 to 0.49 code (0.61 to 0.89 code with one decision per bit).
+
 Testbenches
 -----------
 
@@ -674,11 +702,13 @@ Time steps too small in calibration
    that needed all three would pass its 100-minute time-out and CI's budget; the cause of these failures
    still has to be found.
 
-Start-up now longer than half the wait
+Start-up was longer than half the wait
    The startup bench settles in 814 to 835 ns at tt, slow and fast (CI) and 736 to 904 ns at the crossed
-   corners, against 425 to 568 ns before the comparator and bias changed. The controller waits 240 clocks
-   (1.2 us) after reset or a RANGE edge, less than twice the slow start-up. The row (2 us) is met, but the
-   wait must grow to about 340 clocks, and the benches' READY schedule with it.
+   corners, against 425 to 568 ns before the comparator and bias changed. The controller waited 240 clocks
+   (1.2 us) after reset or a RANGE edge, less than twice the slow start-up. It now waits 400 clocks
+   (2 us), twice the slowest start-up, and the benches' READY schedule follows it: READY rises 1223
+   clocks after a release of reset in the benches' build. A test checks that scripts/stimulus.py takes
+   the controller's parameters.
 
 Decision noise at 0.5 mA
    The noise bench (a .noise run at the MSB 512 step, comparator in reset, input at CALA) gives 0.40 to

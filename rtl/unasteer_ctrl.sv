@@ -4,6 +4,9 @@
 // After reset release or a RANGE change we let the comparator and mirrors settle, trim the dummy against
 // the LSB path with the SUBDAC, then measure every MSB against the dummy plus the MSBs below it, each with
 // a two-phase successive-approximation search of ten clocks per decision.
+// In the MSB steps each search is followed by FINAL_REPEATS decisions that alternate between its result t0
+// and t0 + 1. Their count of kept decisions places the balance inside the code, and delta is rounded to a
+// whole code from these estimates (FINAL_REPEATS = 0 gives one decision per bit and delta = t_B - t_A).
 // In conversion the stored corrections of the set MSBs are added to the LSB code, and the sum drives the
 // dummy, the LSB array and the CALDAC while the SUBDAC follows the dummy by its trim.
 // The drivers' retiming clock and the DECIDE capture clock leave here gated, so that in calibration the
@@ -12,9 +15,10 @@
 // on each side and set to the mean of the two results, so that both SUB phases land inside the narrow SUBDAC
 // span. The offset current then holds to the end of the calibration.
 module unasteer_ctrl #(
-  parameter int WAIT_CLOCKS     = 240,
+  parameter int WAIT_CLOCKS     = 400,
   parameter int MSB_SEARCH_BITS = 7,
-  parameter int OFFSET_BITS     = 6
+  parameter int OFFSET_BITS     = 6,
+  parameter int FINAL_REPEATS   = 16
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -26,6 +30,7 @@ module unasteer_ctrl #(
   output logic        cal_err,
   output logic        enable,
   output logic        strobe,
+  output logic        latch,
   output logic [18:0] sw_data,
   output logic [18:0] sw_cal,
   output logic        offset_sign,
@@ -46,18 +51,29 @@ module unasteer_ctrl #(
     $error("OFFSET_BITS must lie between 2 and 6");
   end
 
+  if (FINAL_REPEATS < 0 || FINAL_REPEATS % 2 != 0) begin : final_repeats_check
+    $error("FINAL_REPEATS must be 0 or an even number of 2 or more");
+  end
+
   // Group positions in sw_data and sw_cal
   localparam int DM = 14;
   localparam int KA = 5;
   localparam int SU = 0;
 
+  // Decision timing in clocks from the edge that applies the trial code. STROBE releases the comparator's
+  // reset, LATCH turns its latch on after the input has integrated for 15 ns, and DECIDE is captured on the
+  // edge that starts the last clock, 10 ns after LATCH.
   localparam int DECISION_CLOCKS = 10;
   localparam int STROBE_START    = 4;
+  localparam int LATCH_START     = STROBE_START + 3;
 
   // The mirror and comparator are disabled this many clocks before READY. CALA and CALB then rise to VDD,
   // and the drain-source capacitance of the off calibration switches couples that edge into the outputs
   // (up to 16 LSB at 0.5 mA on the extracted array) and into VBN, which takes about 200 ns to recover.
   localparam int RELEASE_CLOCKS = 40;
+
+  localparam int COUNT_TOP   = (WAIT_CLOCKS > RELEASE_CLOCKS) ? WAIT_CLOCKS : RELEASE_CLOCKS;
+  localparam int COUNT_WIDTH = $clog2(COUNT_TOP);
 
   localparam logic [2:0] STEP_SUB    = 3'd0;
   localparam logic [2:0] STEP_MSB3   = 3'd4;
@@ -76,6 +92,10 @@ module unasteer_ctrl #(
   localparam logic [7:0] MSB_FIRST = 8'(1 << (MSB_SEARCH_BITS - 1));
   localparam logic [7:0] MSB_BASE  = 8'((256 - (1 << MSB_SEARCH_BITS)) / 2);
   localparam int         MSB_SPAN  = 1 << MSB_SEARCH_BITS;
+  localparam logic [7:0] MSB_TOP   = 8'(MSB_SPAN - 1);
+
+  // Repeat and keep counters hold 0 to FINAL_REPEATS
+  localparam int REPEAT_WIDTH = (FINAL_REPEATS > 0) ? $clog2(FINAL_REPEATS + 1) : 1;
 
   // Corrections are limited to +-16 LSB and their magnitudes to 32 LSB in all
   localparam int CORRECTION_LIMIT = 64;
@@ -113,7 +133,7 @@ module unasteer_ctrl #(
 
   // Sequencer state
   state_t     state, state_next;
-  logic [8:0] count, count_next;
+  logic [COUNT_WIDTH-1:0] count, count_next;
   logic [2:0] step, step_next;
   logic       phase_b, phase_b_next;
   logic [7:0] mask, mask_next;
@@ -121,9 +141,16 @@ module unasteer_ctrl #(
   logic [7:0] trial_a;
   logic       range_used;
 
+  // Final decisions of an MSB phase
+  logic                    repeating, repeating_next;
+  logic [REPEAT_WIDTH-1:0] repeat_count, repeat_count_next;
+  logic [REPEAT_WIDTH-1:0] keep_count;
+  logic [REPEAT_WIDTH-1:0] keep_a;
+  logic [7:0]              final_trial;
+
   // Results
   logic [3:0]       trim, trim_next;
-  logic signed [8:0] delta;
+  logic signed [9:0] delta;
   logic [3:0]       pending;
   logic [3:0][7:0]  correction;
 
@@ -132,30 +159,45 @@ module unasteer_ctrl #(
   // Decision and restart
   logic       restart;
   logic       decision_end;
+  logic       search_end;
   logic       phase_end;
+  logic       msb_step;
+  logic       repeat_start;
+  logic       repeat_last;
   logic [7:0] trial_kept;
+  logic [7:0] final_trial_up;
+  logic [7:0] phase_result;
 
-  assign restart      = (state != START) && (range_sync != range_used);
-  assign decision_end = (state == SEARCH) && (count == DECISION_CLOCKS - 1);
-  assign phase_end    = decision_end && mask[0];
-  assign trial_kept   = decide ? (trial & ~mask) : trial;
+  assign restart        = (state != START) && (range_sync != range_used);
+  assign decision_end   = (state == SEARCH) && (count == COUNT_WIDTH'(DECISION_CLOCKS - 1));
+  assign msb_step       = (step != STEP_SUB) && (step != STEP_OFFSET);
+  assign search_end     = decision_end && mask[0] && !repeating;
+  assign repeat_start   = search_end && msb_step && (FINAL_REPEATS > 0);
+  assign repeat_last    = repeating && (repeat_count == REPEAT_WIDTH'(FINAL_REPEATS - 1));
+  assign phase_end      = (search_end && !repeat_start) || (decision_end && repeat_last);
+  assign trial_kept     = decide ? (trial & ~mask) : trial;
+  assign final_trial_up = (final_trial == MSB_TOP) ? final_trial : final_trial + 8'd1;
+  assign phase_result   = repeating ? final_trial : trial_kept;
 
   always_comb begin
-    state_next   = state;
-    count_next   = count;
-    step_next    = step;
-    phase_b_next = phase_b;
-    mask_next    = mask;
-    trial_next   = trial;
+    state_next        = state;
+    count_next        = count;
+    step_next         = step;
+    phase_b_next      = phase_b;
+    mask_next         = mask;
+    trial_next        = trial;
+    repeating_next    = repeating;
+    repeat_count_next = repeat_count;
 
     case (state)
       START: begin
-        state_next = SETTLE;
-        count_next = '0;
+        state_next     = SETTLE;
+        count_next     = '0;
+        repeating_next = 1'b0;
       end
 
       SETTLE:
-        if (count == 9'(WAIT_CLOCKS - 1)) begin
+        if (count == COUNT_WIDTH'(WAIT_CLOCKS - 1)) begin
           state_next   = SEARCH;
           count_next   = '0;
           step_next    = STEP_OFFSET;
@@ -174,22 +216,33 @@ module unasteer_ctrl #(
           if (!mask[0]) begin
             mask_next  = mask >> 1;
             trial_next = trial_kept | (mask >> 1);
+          end else if (repeat_start) begin
+            repeating_next    = 1'b1;
+            repeat_count_next = '0;
+            trial_next        = trial_kept;
+          end else if (repeating && !repeat_last) begin
+            repeat_count_next = repeat_count + 1'b1;
+            trial_next        = repeat_count[0] ? final_trial : final_trial_up;
           end else if (!phase_b) begin
-            phase_b_next = 1'b1;
-            mask_next    = (step == STEP_SUB) ? SUB_FIRST : (step == STEP_OFFSET) ? OFFSET_FIRST : MSB_FIRST;
-            trial_next   = mask_next;
+            phase_b_next   = 1'b1;
+            mask_next      = (step == STEP_SUB) ? SUB_FIRST : (step == STEP_OFFSET) ? OFFSET_FIRST : MSB_FIRST;
+            trial_next     = mask_next;
+            repeating_next = 1'b0;
           end else if (step == STEP_OFFSET) begin
-            step_next    = STEP_SUB;
-            phase_b_next = 1'b0;
-            mask_next    = SUB_FIRST;
-            trial_next   = SUB_FIRST;
+            step_next      = STEP_SUB;
+            phase_b_next   = 1'b0;
+            mask_next      = SUB_FIRST;
+            trial_next     = SUB_FIRST;
+            repeating_next = 1'b0;
           end else if (step != STEP_MSB3) begin
-            step_next    = step + 1'b1;
-            phase_b_next = 1'b0;
-            mask_next    = MSB_FIRST;
-            trial_next   = MSB_FIRST;
+            step_next      = step + 1'b1;
+            phase_b_next   = 1'b0;
+            mask_next      = MSB_FIRST;
+            trial_next     = MSB_FIRST;
+            repeating_next = 1'b0;
           end else begin
-            state_next = STORE;
+            state_next     = STORE;
+            repeating_next = 1'b0;
           end
         end
 
@@ -201,7 +254,7 @@ module unasteer_ctrl #(
       end
 
       RELEASE:
-        if (count == 9'(RELEASE_CLOCKS - 3))
+        if (count == COUNT_WIDTH'(RELEASE_CLOCKS - 3))
           state_next = CONVERT;
         else
           count_next = count + 1'b1;
@@ -258,6 +311,35 @@ module unasteer_ctrl #(
       offset_next = (offset_mean < -OFFSET_LIMIT) ? -8'sd1 * OFFSET_LIMIT : offset_mean;
   end
 
+  // Fractional part of delta from the final decisions
+  // Each phase's balance is estimated as b = t0 - 1/2 + 2k/FINAL_REPEATS codes, with k its kept decisions, so
+  // delta = t0_B - t0_A + 2 (k_B - k_A) / FINAL_REPEATS. The fraction lies within +-2 codes and is rounded to
+  // a whole code by comparing 4 (k_B - k_A) against FINAL_REPEATS and 3 FINAL_REPEATS, with halves rounded
+  // up, toward a larger delta, so delta = floor(b_B - b_A + 1/2).
+  logic [REPEAT_WIDTH-1:0]        keep_total;
+  logic signed [REPEAT_WIDTH+3:0] keep_scaled;
+  logic signed [2:0]              fraction_step;
+
+  assign keep_total  = keep_count + REPEAT_WIDTH'(!decide);
+  assign keep_scaled = 4 * ($signed({3'b000, keep_total}) - $signed({3'b000, keep_a}));
+
+  if (FINAL_REPEATS > 0) begin : fraction
+    always_comb begin
+      if (keep_scaled >= 3 * FINAL_REPEATS)
+        fraction_step = 3'sd2;
+      else if (keep_scaled >= FINAL_REPEATS)
+        fraction_step = 3'sd1;
+      else if (keep_scaled >= -FINAL_REPEATS)
+        fraction_step = 3'sd0;
+      else if (keep_scaled >= -3 * FINAL_REPEATS)
+        fraction_step = -3'sd1;
+      else
+        fraction_step = -3'sd2;
+    end
+  end else begin : no_fraction
+    assign fraction_step = '0;
+  end
+
   // Pair sums of the corrections
   // They are registered to keep the adder short, and lag the corrections by one clock, which no user sees.
   logic signed [8:0] correction_01;
@@ -275,7 +357,7 @@ module unasteer_ctrl #(
 
   // MSB correction, one clock after its search ends
   // The corrections above the MSB under test are still zero, so the sum of all four is the sum of the lower ones.
-  logic signed [10:0] correction_raw;
+  logic signed [11:0] correction_raw;
   logic signed [7:0]  correction_new;
   logic               correction_at_limit;
 
@@ -313,6 +395,11 @@ module unasteer_ctrl #(
       trial      <= '0;
       trial_a    <= '0;
       range_used <= 1'b0;
+      repeating    <= 1'b0;
+      repeat_count <= '0;
+      keep_count   <= '0;
+      keep_a       <= '0;
+      final_trial  <= '0;
       trim       <= 4'd8;
       offset     <= '0;
       delta      <= '0;
@@ -328,13 +415,24 @@ module unasteer_ctrl #(
       trial   <= trial_next;
       trim    <= trim_next;
       offset  <= offset_next;
+      repeating    <= repeating_next;
+      repeat_count <= repeat_count_next;
 
-      if (phase_end && !phase_b)
-        trial_a <= trial_kept;
+      if (repeat_start) begin
+        final_trial <= trial_kept;
+        keep_count  <= '0;
+      end else if (repeating && decision_end) begin
+        keep_count <= keep_total;
+      end
+
+      if (phase_end && !phase_b) begin
+        trial_a <= phase_result;
+        keep_a  <= keep_total;
+      end
 
       pending <= '0;
-      if (phase_end && phase_b && step != STEP_SUB && step != STEP_OFFSET) begin
-        delta   <= $signed({1'b0, trial_kept}) - $signed({1'b0, trial_a});
+      if (phase_end && phase_b && msb_step) begin
+        delta   <= $signed({2'b00, phase_result}) - $signed({2'b00, trial_a}) + fraction_step;
         pending <= 4'b0001 << (step - 3'd1);
       end
 
@@ -369,8 +467,8 @@ module unasteer_ctrl #(
   logic signed [11:0] base_predicted;
   logic               msb_end;
 
-  assign msb_end        = phase_end && phase_b && step != STEP_SUB && step != STEP_OFFSET;
-  assign sum_now        = {base, 1'b0} + {1'b0, trial_a} + {1'b0, trial_kept};
+  assign msb_end        = phase_end && phase_b && msb_step;
+  assign sum_now        = {base, 1'b0} + {1'b0, trial_a} + {1'b0, phase_result};
   assign sum_predicted  = (step == 3'd1) ? $signed({3'b000, sum_now})
                                          : 12'sd3 * $signed({3'b000, sum_now}) - 12'sd2 * $signed({3'b000, sum_last});
   assign base_predicted = (sum_predicted >>> 1) - 12'sd1 * (MSB_SPAN / 2);
@@ -481,6 +579,7 @@ module unasteer_ctrl #(
       ready   <= 1'b0;
       enable  <= 1'b0;
       strobe  <= 1'b0;
+      latch   <= 1'b0;
       sw_data <= '0;
       sw_cal  <= '0;
       offset_sign <= 1'b0;
@@ -490,7 +589,8 @@ module unasteer_ctrl #(
       offset_size <= offset_magnitude;
       ready  <= (state_next == CONVERT);
       enable <= (state_next == START) || (state_next == SETTLE) || (state_next == SEARCH);
-      strobe <= (state_next == SEARCH) && (count_next >= STROBE_START);
+      strobe <= (state_next == SEARCH) && (count_next >= COUNT_WIDTH'(STROBE_START));
+      latch  <= (state_next == SEARCH) && (count_next >= COUNT_WIDTH'(LATCH_START));
       if (state_next == SEARCH) begin
         sw_data <= search_data;
         sw_cal  <= search_cal;
@@ -511,7 +611,7 @@ module unasteer_ctrl #(
 
   assign drive_enable   = (state_next == CONVERT) || (decision_end && state_next == STORE)
                         || ((state_next == SEARCH) && (state != SEARCH || decision_end));
-  assign capture_enable = (state == SEARCH) && (count == DECISION_CLOCKS - 2) && !restart;
+  assign capture_enable = (state == SEARCH) && (count == COUNT_WIDTH'(DECISION_CLOCKS - 2)) && !restart;
 
   unasteer_clock_gate drive_gate (
     .clk,

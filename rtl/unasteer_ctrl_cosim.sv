@@ -3,10 +3,14 @@
 // d_cosim wrapper of unasteer_ctrl for ngspice (simulation only)
 // The outputs are split at bit 32 because the Icarus shim of d_cosim holds each port in one 32-bit word,
 // and a wider port hangs the simulation at its first output change. ngspice joins the ports in order, so the
-// instance still takes one list of 51 nodes, the offset sign first and ready after the offset size.
-module unasteer_ctrl_cosim (
+// instance still takes one list of 52 nodes, the offset sign first and ready after the offset size.
+// FINAL_REPEATS is 0 here, one decision per bit, because a transient run has no noise and a repeated
+// decision returns the same DECIDE. The product's count is built separately (make ctrl-product).
+module unasteer_ctrl_cosim #(
+  parameter int FINAL_REPEATS = 0
+) (
   input  [14:0]  in_vec,
-  output [50:32] out_high,
+  output [51:32] out_high,
   output [31:0]  out_low
 );
 
@@ -21,6 +25,7 @@ module unasteer_ctrl_cosim (
   wire        cal_err;
   wire        enable;
   wire        strobe;
+  wire        latch;
   wire [18:0] sw_data;
   wire [18:0] sw_cal;
   wire        offset_sign;
@@ -28,7 +33,9 @@ module unasteer_ctrl_cosim (
   wire        drive_clk;
   wire        capture_clk;
 
-  unasteer_ctrl ctrl (
+  unasteer_ctrl #(
+    .FINAL_REPEATS (FINAL_REPEATS)
+  ) ctrl (
     .clk        (level[14]),
     .rst_n      (level[13]),
     .range_sel  (level[12]),
@@ -39,6 +46,7 @@ module unasteer_ctrl_cosim (
     .cal_err,
     .enable,
     .strobe,
+    .latch,
     .sw_data,
     .sw_cal,
     .offset_sign,
@@ -48,12 +56,12 @@ module unasteer_ctrl_cosim (
   );
 
   // Each group as a data and cal pair, m3 first
-  wire [50:0] out_vec;
+  wire [51:0] out_vec;
 
-  assign out_high = out_vec[50:32];
+  assign out_high = out_vec[51:32];
   assign out_low  = out_vec[31:0];
-  assign out_vec[50:44] = {offset_sign, offset_size};
-  assign out_vec[43:38] = {ready, cal_err, enable, strobe, drive_clk, capture_clk};
+  assign out_vec[51:45] = {offset_sign, offset_size};
+  assign out_vec[44:38] = {ready, cal_err, enable, strobe, latch, drive_clk, capture_clk};
 
   for (genvar i = 0; i < 19; i++) begin : groups
     assign out_vec[2 * i + 1] = sw_data[i];
@@ -66,10 +74,26 @@ module unasteer_ctrl_cosim (
              $signed(ctrl.correction[0]), $signed(ctrl.correction[1]), $signed(ctrl.correction[2]),
              $signed(ctrl.correction[3]), ctrl.trim, cal_err, $signed(ctrl.offset));
 
-  // Result of every search phase, for the benches: a search that ends at either end of its range has clipped
+  // Result of every search, for the benches: a search that ends at either end of its range has clipped.
+  // An MSB search also prints its window margin, the distance of its result from the nearer window end.
+  logic [7:0] margin;
+
   always @(posedge level[14])
-    if (ctrl.phase_end)
+    if (ctrl.search_end) begin
       $display("unasteer_ctrl: search step=%0d phase=%s result=%0d", ctrl.step, ctrl.phase_b ? "b" : "a",
                ctrl.trial_kept);
+      if (ctrl.msb_step) begin
+        margin = ctrl.MSB_TOP - ctrl.trial_kept;
+        if (ctrl.trial_kept < margin)
+          margin = ctrl.trial_kept;
+        $display("unasteer_ctrl: window step=%0d phase=%s margin=%0d", ctrl.step, ctrl.phase_b ? "b" : "a", margin);
+      end
+    end
+
+  // Kept decisions of each phase's final decisions, with the product's count
+  always @(posedge level[14])
+    if (FINAL_REPEATS > 0 && ctrl.phase_end && ctrl.msb_step)
+      $display("unasteer_ctrl: final step=%0d phase=%s result=%0d kept=%0d of %0d", ctrl.step,
+               ctrl.phase_b ? "b" : "a", ctrl.final_trial, ctrl.keep_total, FINAL_REPEATS);
 
 endmodule

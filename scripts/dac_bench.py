@@ -8,16 +8,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, carry_dnl, decide_margin, ratio_error, read_values, search_limits  # noqa: E402
-from stimulus import (CARRIES, CLOCK, DECISION_CLOCKS, EDGE, MSB_SEARCH_BITS, falling_edge_after,  # noqa: E402
-                      pwl_bits, pwl_lines, ramp, ready_edge, sine_clock)
+from measure import (MeasureError, carry_dnl, decide_margin, ratio_error, read_values, search_limits,  # noqa: E402
+                     window_margin)
+from stimulus import (CARRIES, CLOCK, DECISION_CLOCKS, EDGE, FINAL_REPEATS, MSB_SEARCH_BITS,  # noqa: E402
+                      falling_edge_after, pwl_bits, pwl_lines, ramp, ready_edge, sine_clock)
 from whole_circuit import main, preamble, run, top_text  # noqa: E402
 
 # The supply and reference ramp up from zero before reset is released. An operating point at full supply
 # needed source stepping, and the pivot order that Sparse chose there made every later factorisation slow.
 SUPPLY_RAMP = 10e-9
 RESET_RELEASE = falling_edge_after(20e-9)
-MSB512_STEP = 2 * MSB_SEARCH_BITS * DECISION_CLOCKS * CLOCK
+MSB512_STEP = 2 * (MSB_SEARCH_BITS + FINAL_REPEATS) * DECISION_CLOCKS * CLOCK
 
 # After READY the clock slows down, because static DNL is a DC figure: each code is retimed once and held
 # for one slow period, and its current is averaged over the last part of that period.
@@ -185,6 +186,7 @@ def figures():
 
     correction, trim, cal_err, offset = corrections(log)
     limits = search_limits(log, MSB_SEARCH_BITS)
+    margin_codes = window_margin(log)
     times, decide, strobe, capture = read_wrdata(folder / "decide.txt")
     margin = decide_margin(times, decide, crossings(times, strobe, vdd / 2), crossings(times, capture, vdd / 2), vdd,
                            capture_edge=1)
@@ -203,6 +205,7 @@ def figures():
     yield "cal_err", cal_err
     yield "g_pct", f"{ratio_error(correction):.3f}"
     yield "search_limits", limits
+    yield "window_margin", margin_codes
     yield "carry32_lsb", f"{carry32:.4f}"
     yield "source_margin_v", f"{values['source_margin']:.4f}"
     yield "cascode_margin_v", f"{values['cascode_margin']:.4f}"

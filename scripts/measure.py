@@ -179,3 +179,30 @@ def search_limits(text, msb_bits):
         if result in (0, top):
             count += 1
     return count
+
+
+_WINDOW = re.compile(r"unasteer_ctrl: window\b.*")
+_WINDOW_LINE = re.compile(r"unasteer_ctrl: window step=([1-4]) phase=([ab]) margin=(\d+)\s*$")
+MSB_PHASES = [(step, phase) for step in (1, 2, 3, 4) for phase in "ab"]
+
+
+def window_margin(text):
+    """Least window margin of the MSB searches, from the controller's lines in a log.
+
+    Each MSB search phase prints the distance of its result from the nearer end of its window, 0 where it
+    railed. Every calibration prints eight such lines, MSB 64 to 512 with phases a and b, so a log with none,
+    a calibration cut short or a line that doesn't read fails.
+    """
+    phases, margins = [], []
+    for line in _WINDOW.findall(text):
+        match = _WINDOW_LINE.match(line)
+        if not match:
+            raise MeasureError(f"garbled window line: {line.strip()}")
+        phases.append((int(match[1]), match[2]))
+        margins.append(int(match[3]))
+    if not margins or len(margins) % len(MSB_PHASES):
+        raise MeasureError(f"the log holds {len(margins)} window margins, not whole calibrations of eight")
+    for start in range(0, len(phases), len(MSB_PHASES)):
+        if phases[start:start + len(MSB_PHASES)] != MSB_PHASES:
+            raise MeasureError("the window margins are not in the order of a calibration")
+    return min(margins)

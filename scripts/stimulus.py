@@ -4,11 +4,12 @@ import math
 
 CLOCK = 5e-9            # 200 MS/s
 EDGE = 100e-12          # logic edges from the bench
-WAIT_CLOCKS = 240       # the controller's WAIT_CLOCKS
+WAIT_CLOCKS = 400       # the controller's WAIT_CLOCKS
 MSB_SEARCH_BITS = 7     # the controller's MSB_SEARCH_BITS
 OFFSET_BITS = 6         # the controller's OFFSET_BITS
+FINAL_REPEATS = 0       # the d_cosim wrapper's FINAL_REPEATS, one decision per bit in the transistor benches
 DECISION_CLOCKS = 10
-DECISIONS = 2 * (OFFSET_BITS + 1) + 2 * 4 + 4 * 2 * MSB_SEARCH_BITS
+DECISIONS = 2 * (OFFSET_BITS + 1) + 2 * 4 + 4 * 2 * (MSB_SEARCH_BITS + FINAL_REPEATS)
 CARRIES = (64, 128, 256, 512)
 
 RELEASE_CLOCKS = 40     # the controller's RELEASE_CLOCKS, from the mirror's disable to READY

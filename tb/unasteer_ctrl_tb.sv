@@ -5,25 +5,22 @@ module unasteer_ctrl_tb #(
   parameter int MSB_SEARCH_BITS = 7
 );
 
-  localparam int  WAIT_CLOCKS     = 240;
+  localparam int  WAIT_CLOCKS     = 400;
+  localparam int  PRODUCT_REPEATS = 16;
   localparam real CLOCK_HIGH_NS   = 2.5;
 
   // Search lengths as the controller sets them
   localparam int  DECISION_CLOCKS    = 10;
   localparam int  STROBE_START       = 4;
+  localparam int  LATCH_START        = 7;
   localparam int  SUB_SEARCH_BITS    = 4;
   localparam int  OFFSET_BITS        = 6;
   localparam int  OFFSET_DECISIONS   = 2 * (OFFSET_BITS + 1);
   localparam int  SUB_DECISIONS      = 2 * SUB_SEARCH_BITS;
-  localparam int  MSB_STEP_DECISIONS = 2 * MSB_SEARCH_BITS;
-  localparam int  DECISIONS          = OFFSET_DECISIONS + SUB_DECISIONS + 4 * MSB_STEP_DECISIONS;
   localparam int  MSB_BASE           = (256 - (1 << MSB_SEARCH_BITS)) / 2;
 
   localparam int  RELEASE_CLOCKS  = 40;
-  localparam int  SEQUENCE_CLOCKS = 1 + WAIT_CLOCKS + DECISIONS * DECISION_CLOCKS + RELEASE_CLOCKS;
-  localparam int  READY_AFTER_RESET = SEQUENCE_CLOCKS + 2;
-  localparam int  READY_AFTER_RANGE = SEQUENCE_CLOCKS + 3;
-  localparam int  TIMEOUT_CLOCKS  = 3000;
+  localparam int  TIMEOUT_CLOCKS  = 4000;
   localparam real LSB_2MA_UA      = 1.953125;
   localparam real LSB_05MA_UA     = 0.48828125;
   localparam real TIE_BAND_UA     = 0.1;
@@ -43,6 +40,7 @@ module unasteer_ctrl_tb #(
   logic        cal_err;
   logic        enable;
   logic        strobe;
+  logic        latch;
   logic [18:0] sw_data;
   logic [18:0] sw_cal;
   logic        offset_sign;
@@ -50,9 +48,25 @@ module unasteer_ctrl_tb #(
   logic        drive_clk;
   logic        capture_clk;
 
+  // Two controllers share the inputs: dut with one decision per bit, as the transistor benches run it, and
+  // dut_product with the product's final decisions. product picks the one whose outputs the array model and
+  // every check see, and it only changes while reset is asserted.
+  bit product = 1'b0;
+
+  wire        bench_ready, bench_cal_err, bench_enable, bench_strobe, bench_latch;
+  wire [18:0] bench_sw_data, bench_sw_cal;
+  wire        bench_offset_sign, bench_drive_clk, bench_capture_clk;
+  wire [OFFSET_BITS-1:0] bench_offset_size;
+
+  wire        product_ready, product_cal_err, product_enable, product_strobe, product_latch;
+  wire [18:0] product_sw_data, product_sw_cal;
+  wire        product_offset_sign, product_drive_clk, product_capture_clk;
+  wire [OFFSET_BITS-1:0] product_offset_size;
+
   unasteer_ctrl #(
     .WAIT_CLOCKS     (WAIT_CLOCKS),
-    .MSB_SEARCH_BITS (MSB_SEARCH_BITS)
+    .MSB_SEARCH_BITS (MSB_SEARCH_BITS),
+    .FINAL_REPEATS   (0)
   ) dut (
     .clk,
     .rst_n,
@@ -60,17 +74,74 @@ module unasteer_ctrl_tb #(
     .cal_bypass,
     .code,
     .decide,
-    .ready,
-    .cal_err,
-    .enable,
-    .strobe,
-    .sw_data,
-    .sw_cal,
-    .offset_sign,
-    .offset_size,
-    .drive_clk,
-    .capture_clk
+    .ready       (bench_ready),
+    .cal_err     (bench_cal_err),
+    .enable      (bench_enable),
+    .strobe      (bench_strobe),
+    .latch       (bench_latch),
+    .sw_data     (bench_sw_data),
+    .sw_cal      (bench_sw_cal),
+    .offset_sign (bench_offset_sign),
+    .offset_size (bench_offset_size),
+    .drive_clk   (bench_drive_clk),
+    .capture_clk (bench_capture_clk)
   );
+
+  unasteer_ctrl #(
+    .WAIT_CLOCKS     (WAIT_CLOCKS),
+    .MSB_SEARCH_BITS (MSB_SEARCH_BITS),
+    .FINAL_REPEATS   (PRODUCT_REPEATS)
+  ) dut_product (
+    .clk,
+    .rst_n,
+    .range_sel,
+    .cal_bypass,
+    .code,
+    .decide,
+    .ready       (product_ready),
+    .cal_err     (product_cal_err),
+    .enable      (product_enable),
+    .strobe      (product_strobe),
+    .latch       (product_latch),
+    .sw_data     (product_sw_data),
+    .sw_cal      (product_sw_cal),
+    .offset_sign (product_offset_sign),
+    .offset_size (product_offset_size),
+    .drive_clk   (product_drive_clk),
+    .capture_clk (product_capture_clk)
+  );
+
+  assign {ready, cal_err, enable, strobe, latch, sw_data, sw_cal, offset_sign, offset_size, drive_clk, capture_clk}
+    = product ? {product_ready, product_cal_err, product_enable, product_strobe, product_latch, product_sw_data,
+                 product_sw_cal, product_offset_sign, product_offset_size, product_drive_clk, product_capture_clk}
+              : {bench_ready, bench_cal_err, bench_enable, bench_strobe, bench_latch, bench_sw_data,
+                 bench_sw_cal, bench_offset_sign, bench_offset_size, bench_drive_clk, bench_capture_clk};
+
+  // Sequence lengths of the selected controller
+  function automatic int final_repeats();
+    return product ? PRODUCT_REPEATS : 0;
+  endfunction
+
+  function automatic int msb_phase_decisions();
+    return MSB_SEARCH_BITS + final_repeats();
+  endfunction
+
+  function automatic int msb_step_decisions();
+    return 2 * msb_phase_decisions();
+  endfunction
+
+  function automatic int decisions();
+    return OFFSET_DECISIONS + SUB_DECISIONS + 4 * msb_step_decisions();
+  endfunction
+
+  function automatic int ready_after_reset();
+    return 1 + WAIT_CLOCKS + decisions() * DECISION_CLOCKS + RELEASE_CLOCKS + 2;
+  endfunction
+
+  // A RANGE edge passes one more synchroniser clock than a reset release
+  function automatic int ready_after_range();
+    return ready_after_reset() + 1;
+  endfunction
 
   always #(CLOCK_HIGH_NS) clk = !clk;
 
@@ -87,6 +158,15 @@ module unasteer_ctrl_tb #(
   bit  swap_inputs;
   bit  random_ties;
   int  tie_seed;
+
+  // Decision noise, rms in trial codes (the trial DAC's LSB, a quarter LSB) and drawn afresh for every
+  // decision. One code moves a quarter LSB from CALB to CALA, so it shifts the difference by half an LSB.
+  real noise_codes = 0.0;
+  int  noise_seed;
+
+  function automatic real decision_noise();
+    return 1.0e-6 * $dist_normal(noise_seed, 0, 1000000);
+  endfunction
 
   function automatic real lsb_ua();
     return range_sel ? LSB_2MA_UA : LSB_05MA_UA;
@@ -117,6 +197,7 @@ module unasteer_ctrl_tb #(
     offset_lsb   = offset;
     swap_inputs  = swap;
     random_ties  = 1'b0;
+    noise_codes  = 0.0;
   endtask
 
   // Comparator with mirror ratio (1 + m) on the CALB side and offset o
@@ -139,51 +220,69 @@ module unasteer_ctrl_tb #(
     else
       difference = ((1.0 + mirror_error) * cala + offset_lsb * lsb_ua()) - calb;
     difference += trim_current_ua();
+    if (noise_codes > 0.0)
+      difference += 0.5 * noise_codes * lsb_ua() * decision_noise();
     if (random_ties && (difference < TIE_BAND_UA) && (difference > -TIE_BAND_UA))
       return $urandom(tie_seed) & 1;
     return swap_inputs ? (difference >= 0.0) : (difference > 0.0);
   endfunction
 
   // External capture flip-flop on capture_clk, like the kit flip-flop in the top
-  // The comparator is only trusted 5 clocks after STROBE rose. Before that it returns the wrong answer, so a
-  // capture at an earlier edge, or none, shows up as a wrong result. STROBE is counted at the falling edge to
-  // keep the count out of the race with the gated clock.
+  // The comparator is only trusted 5 clocks after STROBE rose and 2 clocks after LATCH rose. Before that it
+  // returns the wrong answer, so a capture at an earlier edge, or none, shows up as a wrong result. Both are
+  // counted at the falling edge to keep the count out of the race with the gated clock.
   int strobe_clocks = 0;
+  int latch_clocks  = 0;
 
-  always @(negedge clk)
+  always @(negedge clk) begin
     strobe_clocks = strobe ? strobe_clocks + 1 : 0;
+    latch_clocks  = latch ? latch_clocks + 1 : 0;
+  end
 
   always @(posedge capture_clk)
-    decide <= (strobe_clocks >= 5) ? comparator() : !comparator();
+    decide <= (strobe_clocks >= 5 && latch_clocks >= 2) ? comparator() : !comparator();
 
-  // Decision timing from the pins: strobe rises 4 clocks after the switches change, stays high for 6 clocks
-  // while they hold, and falls with the next change
+  // Decision timing from the pins: a decision starts on a drive pulse, which also changes the switches unless
+  // a final decision repeats the previous trial code. STROBE rises 4 clocks later, LATCH 3 clocks after
+  // STROBE, both stay high while the switches hold and fall together on the next decision's start.
   bit          timing_watch;
   int          timing_errors;
   int          timed_decisions;
-  int          clocks_since_change;
+  int          clocks_since_start;
   int          strobe_high_clocks;
+  int          latch_high_clocks;
   logic        last_strobe;
+  logic        last_latch;
   logic [38 + OFFSET_BITS:0] last_switches;
 
   always @(posedge clk) begin
-    bit changed;
+    bit changed, started;
     #1;
     changed = {sw_data, sw_cal, offset_sign, offset_size} !== last_switches;
+    started = changed || drive_clk === 1'b1;
     if (timing_watch) begin
-      clocks_since_change = changed ? 0 : clocks_since_change + 1;
-      if (strobe && !last_strobe && clocks_since_change != 4)
+      clocks_since_start = started ? 0 : clocks_since_start + 1;
+      if (strobe && !last_strobe && clocks_since_start != STROBE_START)
         timing_errors++;
-      if (strobe && changed)
+      if (latch && !last_latch
+          && (clocks_since_start != LATCH_START || strobe_high_clocks != LATCH_START - STROBE_START))
+        timing_errors++;
+      if ((strobe || latch) && started)
+        timing_errors++;
+      if (latch && !strobe)
         timing_errors++;
       if (!strobe && last_strobe) begin
         timed_decisions++;
-        if (strobe_high_clocks != 6 || !changed)
+        if (strobe_high_clocks != DECISION_CLOCKS - STROBE_START || !started)
+          timing_errors++;
+        if (latch_high_clocks != DECISION_CLOCKS - LATCH_START || latch)
           timing_errors++;
       end
     end
     strobe_high_clocks = strobe ? strobe_high_clocks + 1 : 0;
+    latch_high_clocks  = latch ? latch_high_clocks + 1 : 0;
     last_strobe   = strobe;
+    last_latch    = latch;
     last_switches = {sw_data, sw_cal, offset_sign, offset_size};
   end
 
@@ -197,11 +296,16 @@ module unasteer_ctrl_tb #(
 
   // Search tracking from the pins
   // A calibration makes the offset decisions, the SUB decisions (one phase, then the other), then those of each
-  // MSB step. The offset results are not kept.
+  // MSB step. The offset results are not kept. With final decisions each MSB phase follows its search with
+  // them, on t0 and t0 + 1 in turn (t0 alone at the top of the window), and keeps_a and keeps_b count those
+  // that kept the trial code.
   int decision_count;
   int trial_a [5];
   int trial_b [5];
+  int keeps_a [5];
+  int keeps_b [5];
   int window_base [5];
+  int repeat_errors;
   int seen_sub_trial;
   int seen_msb_trial;
   bit seen_decide;
@@ -214,7 +318,7 @@ module unasteer_ctrl_tb #(
     end
 
   always @(negedge strobe) begin
-    int step, bit_in_phase, final_trial;
+    int step, bit_in_phase, final_trial, index;
     bit second;
     if (decision_count < OFFSET_DECISIONS) begin
       step         = 5;
@@ -227,27 +331,60 @@ module unasteer_ctrl_tb #(
       bit_in_phase = (decision_count - OFFSET_DECISIONS) % SUB_SEARCH_BITS;
       final_trial  = seen_sub_trial - (seen_decide ? 1 : 0);
     end else begin
-      step         = 1 + (decision_count - OFFSET_DECISIONS - SUB_DECISIONS) / MSB_STEP_DECISIONS;
-      second       = ((decision_count - OFFSET_DECISIONS - SUB_DECISIONS) % MSB_STEP_DECISIONS) >= MSB_SEARCH_BITS;
-      bit_in_phase = (decision_count - OFFSET_DECISIONS - SUB_DECISIONS) % MSB_SEARCH_BITS;
+      index        = decision_count - OFFSET_DECISIONS - SUB_DECISIONS;
+      step         = 1 + index / msb_step_decisions();
+      second       = (index % msb_step_decisions()) >= msb_phase_decisions();
+      bit_in_phase = index % msb_phase_decisions();
       final_trial  = seen_msb_trial - (seen_decide ? 1 : 0);
     end
     // The first trial of an MSB phase is the middle of its window
-    if (step >= 1 && step <= 4 && bit_in_phase == 0)
+    if (step >= 1 && step <= 4 && bit_in_phase == 0) begin
       window_base[step] = seen_msb_trial - (1 << (MSB_SEARCH_BITS - 1));
+      if (second) keeps_b[step] = 0;
+      else        keeps_a[step] = 0;
+    end
     if (step <= 4 && bit_in_phase == (step == 0 ? SUB_SEARCH_BITS : MSB_SEARCH_BITS) - 1) begin
       if (second) trial_b[step] = final_trial;
       else        trial_a[step] = final_trial;
     end
+    if (step >= 1 && step <= 4 && bit_in_phase >= MSB_SEARCH_BITS) begin
+      int t0, expected;
+      t0       = second ? trial_b[step] : trial_a[step];
+      expected = t0 + (bit_in_phase - MSB_SEARCH_BITS) % 2;
+      if (expected >= window_base[step] + (1 << MSB_SEARCH_BITS))
+        expected = t0;
+      if (seen_msb_trial != expected)
+        repeat_errors++;
+      if (!seen_decide) begin
+        if (second) keeps_b[step]++;
+        else        keeps_a[step]++;
+      end
+    end
     decision_count++;
   end
 
+  // delta of an MSB step in trial codes as the controller forms it from the pins: t_B - t_A, or with final
+  // decisions the nearest whole code to b_B - b_A, b = t0 - 1/2 + 2 keeps / FINAL_REPEATS, halves upward
+  function automatic int tracked_delta(input int step);
+    int difference, scaled, divisor;
+    difference = trial_b[step] - trial_a[step];
+    if (final_repeats() == 0)
+      return difference;
+
+    // floor((4 (k_B - k_A) + N) / 2N), where integer division truncates toward zero
+    scaled  = 4 * (keeps_b[step] - keeps_a[step]) + final_repeats();
+    divisor = 2 * final_repeats();
+    if (scaled < 0)
+      scaled -= divisor - 1;
+    return difference + scaled / divisor;
+  endfunction
+
   // Bits are checked one at a time because Icarus 13 returned 1 from $isunknown on some known concatenations of nets
   function automatic int count_unknown_outputs();
-    logic [44 + OFFSET_BITS:0] outputs;
+    logic [45 + OFFSET_BITS:0] outputs;
     int unknown = 0;
-    outputs = {ready, cal_err, enable, strobe, drive_clk, capture_clk, sw_data, sw_cal, offset_sign, offset_size};
-    for (int i = 0; i < 45 + OFFSET_BITS; i++)
+    outputs = {ready, cal_err, enable, strobe, latch, drive_clk, capture_clk, sw_data, sw_cal, offset_sign, offset_size};
+    for (int i = 0; i < 46 + OFFSET_BITS; i++)
       if ($isunknown(outputs[i]))
         unknown++;
     return unknown;
@@ -259,7 +396,9 @@ module unasteer_ctrl_tb #(
 
   always @(posedge clk) begin
     #1;
-    if (watch_unknown && (count_unknown_outputs() != 0 || $isunknown(dut.correction) || $isunknown(dut.trim)))
+    if (watch_unknown && (count_unknown_outputs() != 0
+        || (product ? $isunknown(dut_product.correction) || $isunknown(dut_product.trim)
+                    : $isunknown(dut.correction) || $isunknown(dut.trim))))
       unknown_clocks++;
   end
 
@@ -325,7 +464,7 @@ module unasteer_ctrl_tb #(
 
     // The last decision's end applies the conversion routing too, unless a RANGE edge restarts the sequence
     drive_expected   = ready === 1'b1 || (searching && (first_trial || decision_end))
-                       || (normal_end && in_calibration && calibration_decisions == DECISIONS - 1 && restart_edges > 5);
+                       || (normal_end && in_calibration && calibration_decisions == decisions() - 1 && restart_edges > 5);
     capture_expected = strobe_edges == STROBE_EDGES;
 
     if (gate_watch) begin
@@ -362,11 +501,11 @@ module unasteer_ctrl_tb #(
         ready_rises++;
         if (in_calibration) begin
           checked_calibrations++;
-          if (calibration_decisions != DECISIONS || calibration_drive_pulses != DECISIONS + 1
-              || calibration_capture_pulses != DECISIONS)
+          if (calibration_decisions != decisions() || calibration_drive_pulses != decisions() + 1
+              || calibration_capture_pulses != decisions())
             gate_fail($sformatf("calibration of %0d decisions had %0d drive and %0d capture pulses (expected %0d)",
                                 calibration_decisions, calibration_drive_pulses, calibration_capture_pulses,
-                                DECISIONS));
+                                decisions()));
         end
         in_calibration = 1'b0;
       end
@@ -383,6 +522,40 @@ module unasteer_ctrl_tb #(
     gate_strobe    = strobe === 1'b1;
     gate_ready     = ready === 1'b1;
   end
+
+  // LATCH and capture in time: LATCH rises 15 ns after STROBE, and DECIDE is captured 10 ns after LATCH
+  realtime strobe_rise_time;
+  realtime latch_rise_time;
+  real     strobe_to_latch_least = 1.0e9;
+  real     strobe_to_latch_most  = 0.0;
+  real     latch_to_capture_least = 1.0e9;
+  real     latch_to_capture_most  = 0.0;
+  int      latch_errors;
+  int      latch_captures;
+
+  always @(posedge strobe)
+    strobe_rise_time = $realtime;
+
+  always @(posedge latch) begin
+    real gap;
+    latch_rise_time = $realtime;
+    gap = latch_rise_time - strobe_rise_time;
+    if (gate_watch) begin
+      if (strobe !== 1'b1) latch_errors++;
+      if (gap < strobe_to_latch_least) strobe_to_latch_least = gap;
+      if (gap > strobe_to_latch_most)  strobe_to_latch_most  = gap;
+    end
+  end
+
+  always @(posedge capture_clk)
+    if (gate_watch) begin
+      real gap;
+      gap = $realtime - latch_rise_time;
+      latch_captures++;
+      if (latch !== 1'b1 || strobe !== 1'b1) latch_errors++;
+      if (gap < latch_to_capture_least) latch_to_capture_least = gap;
+      if (gap > latch_to_capture_most)  latch_to_capture_most  = gap;
+    end
 
   // Release: ENABLE falls with the calibration switches gone, RELEASE_CLOCKS edges before READY rises
   int release_checks;
@@ -475,10 +648,15 @@ module unasteer_ctrl_tb #(
   endtask
 
   // Reset, release at a falling edge and run a full calibration
+  // use_product picks the controller one clock into reset, once both have cleared their outputs
+  bit use_product = 1'b0;
+
   task automatic calibrate(output int edges);
     @(negedge clk);
     rst_n = 1'b0;
-    repeat (3) @(negedge clk);
+    @(negedge clk);
+    product = use_product;
+    repeat (2) @(negedge clk);
     decision_count = 0;
     rst_n = 1'b1;
     wait_ready(edges);
@@ -554,6 +732,35 @@ module unasteer_ctrl_tb #(
     for (int i = 0; i < 4; i++)
       error += trim[i] ? 4.0 * weight[1 + i] : -4.0 * weight[1 + i];
     return error;
+  endfunction
+
+  // delta of MSB step k as the stored corrections give it, c_k = c_1 + .. + c_k-1 - delta_k
+  function automatic int stored_delta(input int step);
+    int sum = 0;
+    for (int k = 0; k < step - 1; k++)
+      sum += corrections[k];
+    return sum - corrections[step - 1];
+  endfunction
+
+  // Worst step error at the four major carries (64 to 512, from code c - 1 to c) in LSB, from the model array
+  task automatic worst_major_carry(output real worst);
+    real below, step_lsb;
+    worst = 0.0;
+    for (int n = 0; n < 4; n++) begin
+      apply_code((64 << n) - 1);
+      below = output_current();
+      apply_code(64 << n);
+      step_lsb = output_current() - below - 1.0;
+      if (step_lsb < 0.0) step_lsb = -step_lsb;
+      if (step_lsb > worst) worst = step_lsb;
+    end
+  endtask
+
+  // Source errors of the random arrays, drawn from their own fixed seed
+  int array_seed = 20070601;
+
+  function automatic real array_draw(input real sigma);
+    return sigma * 1.0e-6 * $dist_normal(array_seed, 0, 1000000);
   endfunction
 
   // Reference results of DR-9, index 4 r + k for RANGE r
@@ -641,7 +848,7 @@ module unasteer_ctrl_tb #(
           rail = 1'b1;
       end
       measured = 0.25 * (trial_b[msb + 1] - trial_a[msb + 1]);
-      pass = ready === 1'b1 && edges == READY_AFTER_RESET && worst <= 0.25 && !rail && cal_err === 1'b0;
+      pass = ready === 1'b1 && edges == ready_after_reset() && worst <= 0.25 && !rail && cal_err === 1'b0;
       report($sformatf("%s m%0d %+.0f LSB, o %+.1f LSB, mirror %+.0f%%, order %s, %s", run >= 32 ? "CR-2" : "DR-1",
                        msb, error_lsb, offset, 100.0 * mirror, swap ? "BA" : "AB", range_sel ? "2 mA" : "0.5 mA"), pass,
              $sformatf("delta %+.2f LSB (truth %+.2f), worst step error %.2f LSB, t_a %0d t_b %0d, rail %b, cal_err %b",
@@ -692,7 +899,7 @@ module unasteer_ctrl_tb #(
     end
 
     timing_watch = 1'b0;
-    report("DR-8 decision timing", timing_errors == 0 && timed_decisions == 3 * DECISIONS,
+    report("DR-8 decision timing", timing_errors == 0 && timed_decisions == 3 * decisions(),
            $sformatf("%0d decisions in 3 calibrations, %0d timing errors", timed_decisions, timing_errors));
 
     // SUB step with a dummy error and an offset that together pass the SUBDAC span (second review, R2-1)
@@ -780,7 +987,7 @@ module unasteer_ctrl_tb #(
       calibrate(edges);
       read_results();
       watch_unknown = 1'b0;
-      pass = ready === 1'b1 && edges == READY_AFTER_RESET && unknown_clocks == 0;
+      pass = ready === 1'b1 && edges == ready_after_reset() && unknown_clocks == 0;
       report($sformatf("DR-6 random ties, %s range", run == 0 ? "2 mA" : "0.5 mA"), pass,
              $sformatf("%0d clocks with unknown outputs or corrections, ready after %0d clocks, %s",
                        unknown_clocks, edges, results_text()));
@@ -804,7 +1011,7 @@ module unasteer_ctrl_tb #(
 
     for (int run = 0; run < 9; run++) begin
       string name;
-      int ready_low_after, expected_edges, final_range;
+      int ready_low_after, expected_edges, final_range, target;
       bit pass, in_conversion;
       range_sel = 1'b1;
       set_array(0.75, 0.005, 0.3, 1'b0);
@@ -820,15 +1027,16 @@ module unasteer_ctrl_tb #(
         rst_n = 1'b1;
       end
 
-      expected_edges  = READY_AFTER_RANGE;
+      expected_edges  = ready_after_range();
       ready_low_after = 0;
       case (run)
         0, 1, 2, 3, 4: begin
           // Middle of SUB, then of each MSB step
           if (run == 0) name = "RANGE edge in SUB";
           else          name = $sformatf("RANGE edge in MSB%0d", run - 1);
-          wait (decision_count == OFFSET_DECISIONS + (run == 0 ? SUB_DECISIONS / 2
-                                   : SUB_DECISIONS + MSB_STEP_DECISIONS * (run - 1) + MSB_STEP_DECISIONS / 2));
+          target = OFFSET_DECISIONS + (run == 0 ? SUB_DECISIONS / 2
+                                           : SUB_DECISIONS + msb_step_decisions() * (run - 1) + msb_step_decisions() / 2);
+          wait (decision_count == target);
           @(negedge clk);
           range_sel = !range_sel;
         end
@@ -841,12 +1049,13 @@ module unasteer_ctrl_tb #(
         end
         6: begin
           name = "reset in MSB2";
-          wait (decision_count == OFFSET_DECISIONS + SUB_DECISIONS + 2 * MSB_STEP_DECISIONS + MSB_STEP_DECISIONS / 2);
+          target = OFFSET_DECISIONS + SUB_DECISIONS + 2 * msb_step_decisions() + msb_step_decisions() / 2;
+          wait (decision_count == target);
           repeat (3) @(negedge clk);
           assert_reset(ready_low_after);
           decision_count = 0;
           rst_n = 1'b1;
-          expected_edges = READY_AFTER_RESET;
+          expected_edges = ready_after_reset();
         end
         7: begin
           name = "RANGE edge in conversion";
@@ -858,7 +1067,7 @@ module unasteer_ctrl_tb #(
           repeat (5) @(negedge clk);
           assert_reset(ready_low_after);
           rst_n = 1'b1;
-          expected_edges = READY_AFTER_RESET;
+          expected_edges = ready_after_reset();
         end
       endcase
 
@@ -888,7 +1097,7 @@ module unasteer_ctrl_tb #(
     // undisturbed one.
     for (int run = 0; run < 6; run++) begin
       string name, pulse;
-      int ready_low_after, expected_edges;
+      int ready_low_after, expected_edges, target;
       real width;
       bit pass, in_conversion, by_range, in_pulse;
       range_sel = 1'b1;
@@ -906,12 +1115,13 @@ module unasteer_ctrl_tb #(
         repeat (3) @(negedge clk);
         decision_count = 0;
         rst_n = 1'b1;
-        wait (decision_count == OFFSET_DECISIONS + SUB_DECISIONS + MSB_STEP_DECISIONS + MSB_STEP_DECISIONS / 2);
+        target = OFFSET_DECISIONS + SUB_DECISIONS + msb_step_decisions() + msb_step_decisions() / 2;
+        wait (decision_count == target);
       end
 
       ready_low_after = 0;
-      expected_edges  = READY_AFTER_RESET;
-      if (by_range) expected_edges = READY_AFTER_RANGE;
+      expected_edges  = ready_after_reset();
+      if (by_range) expected_edges = ready_after_range();
       width = CLOCK_HIGH_NS;
       case (run)
         0: name = "reset in a drive pulse in MSB1";
@@ -1010,6 +1220,253 @@ module unasteer_ctrl_tb #(
              $sformatf("%0d of 6 codes wrong (0 63 64 511 512 1023), %0d latency errors, %s", mismatches,
                        latency_errors, results_text()));
     end
+
+    // CN-7: noiseless, the product's count must store the corrections of one decision per bit, because every
+    // final decision on t0 keeps and every one on t0 + 1 drops, so both phases estimate t0 + 1/2
+    for (int run = 0; run < 8; run++) begin
+      int single [4], single_trim, single_edges, product_edges, rule_errors;
+      real error_lsb, offset, mirror;
+      bit swap, pass;
+      error_lsb = (run % 2) ? -2.75 : 3.5;
+      offset    = (run % 4 < 2) ? 0.5 : -1.5;
+      mirror    = (run % 3 == 0) ? 0.01 : -0.02;
+      swap      = run >= 4;
+      range_sel = run % 2;
+      set_errors(0.3 * error_lsb, -0.45, error_lsb, 0.15 - error_lsb);
+      set_array(0.35, mirror, offset, swap);
+      use_product = 1'b0;
+      calibrate(edges);
+      single_edges = ready_after_reset();
+      read_results();
+      for (int k = 0; k < 4; k++)
+        single[k] = corrections[k];
+      single_trim = trim;
+      use_product   = 1'b1;
+      repeat_errors = 0;
+      calibrate(product_edges);
+      read_results();
+      rule_errors = 0;
+      for (int step = 1; step <= 4; step++)
+        if (stored_delta(step) != tracked_delta(step) || keeps_a[step] != PRODUCT_REPEATS / 2
+            || keeps_b[step] != PRODUCT_REPEATS / 2)
+          rule_errors++;
+      use_product = 1'b0;
+      pass = ready === 1'b1 && cal_err === 1'b0 && edges == single_edges && product_edges == ready_after_reset()
+             && single[0] == corrections[0] && single[1] == corrections[1] && single[2] == corrections[2]
+             && single[3] == corrections[3] && single_trim == trim && rule_errors == 0 && repeat_errors == 0;
+      report($sformatf("CN-7 noiseless, %0d final decisions against one decision per bit, array %0d, %s, order %s",
+                       PRODUCT_REPEATS, run, range_sel ? "2 mA" : "0.5 mA", swap ? "BA" : "AB"), pass,
+             $sformatf("c = %0d %0d %0d %0d q, s = %0d with one decision; %s; ready after %0d and %0d clocks; %0d steps off the rule, %0d final trial codes wrong",
+                       single[0], single[1], single[2], single[3], single_trim, results_text(), edges, product_edges,
+                       rule_errors, repeat_errors));
+    end
+
+    // CN-1: balances inside a code with 0.5 code rms of decision noise, the same array over 32 seeds at each count
+    // The source errors are not whole quarter LSB, so each step's true delta lies inside a code, where a search
+    // that ends on whole codes is off by up to one code.
+    begin
+      localparam int SEEDS = 32;
+      real error_sum [2][5];
+      real error_abs [2][5];
+      real truth [5];
+      int  rule_errors;
+      bit  pass;
+      string figures;
+      for (int count = 0; count < 2; count++)
+        for (int step = 1; step <= 4; step++) begin
+          error_sum[count][step] = 0.0;
+          error_abs[count][step] = 0.0;
+        end
+      rule_errors   = 0;
+      repeat_errors = 0;
+      range_sel     = 1'b0;
+      set_errors(0.3, -0.45, 0.8, 0.15);
+      for (int count = 0; count < 2; count++) begin
+        use_product = count[0];
+        for (int seed = 0; seed < SEEDS; seed++) begin
+          set_array(0.35, 0.0, 0.5, seed % 2);
+          noise_codes = 0.5;
+          noise_seed  = 1000 + 100 * count + seed;
+          calibrate(edges);
+          read_results();
+          for (int step = 1; step <= 4; step++) begin
+            real miss;
+            truth[step] = 4.0 * step_truth(step, trim);
+            miss = tracked_delta(step) - truth[step];
+            error_sum[count][step] += miss;
+            error_abs[count][step] += (miss < 0.0) ? -miss : miss;
+            if (stored_delta(step) != tracked_delta(step))
+              rule_errors++;
+          end
+        end
+      end
+      noise_codes = 0.0;
+      use_product = 1'b0;
+      pass = rule_errors == 0 && repeat_errors == 0;
+      figures = "";
+      for (int step = 1; step <= 4; step++) begin
+        real mean_product;
+        mean_product = error_sum[1][step] / SEEDS;
+        pass &= (mean_product < 0.0 ? -mean_product : mean_product) <= 0.25;
+        figures = {figures, $sformatf("; MSB %0d error mean %+.3f, mean magnitude %.3f (one decision per bit %+.3f, %.3f)",
+                                      64 << (step - 1), mean_product, error_abs[1][step] / SEEDS,
+                                      error_sum[0][step] / SEEDS, error_abs[0][step] / SEEDS)};
+      end
+      report($sformatf("CN-1 delta with 0.5 code rms of decision noise, %0d seeds, 0.5 mA", SEEDS), pass,
+             $sformatf("errors in codes against the true delta%s; %0d deltas off the rounding rule, %0d final trial codes wrong",
+                       figures, rule_errors, repeat_errors));
+    end
+    range_sel = 1'b1;
+
+    // CN-1: major carries after calibration with 0.7 code rms on every decision, which is the MSB 512 step's
+    // figure at 0.5 mA and pessimistic for the smaller steps. Unit errors of 0.5 LSB sigma, the comparator
+    // offset 4 LSB sigma and the mirror ratio 1% sigma are drawn for every array, and each array is calibrated
+    // at both counts with its own noise seed.
+    begin
+      localparam int ARRAYS = 40;
+      real worst [2];
+      real square_sum [2];
+      int  errors_flagged [2];
+      int  above_half [2];
+      int  saturated;
+      bit  pass;
+      for (int count = 0; count < 2; count++) begin
+        worst[count]          = 0.0;
+        square_sum[count]     = 0.0;
+        errors_flagged[count] = 0;
+        above_half[count]     = 0;
+      end
+      saturated = 0;
+      range_sel = 1'b0;
+      for (int array = 0; array < ARRAYS; array++) begin
+        real unit [4], dummy_error, offset, mirror;
+        for (int k = 0; k < 4; k++)
+          unit[k] = array_draw(0.5 * $sqrt(2.0 ** k));
+        dummy_error = array_draw(0.5);
+        offset      = array_draw(4.0);
+        mirror      = array_draw(0.01);
+        for (int count = 0; count < 2; count++) begin
+          real carry;
+          use_product = count[0];
+          set_errors(unit[0], unit[1], unit[2], unit[3]);
+          set_array(dummy_error, mirror, offset, array % 2);
+          noise_codes = 0.7;
+          noise_seed  = 5000 + 2 * array + count;
+          calibrate(edges);
+          if (count == 1)
+            for (int step = 1; step <= 4; step++)
+              saturated += (keeps_a[step] % PRODUCT_REPEATS == 0) + (keeps_b[step] % PRODUCT_REPEATS == 0);
+          worst_major_carry(carry);
+          square_sum[count] += carry * carry;
+          if (carry > worst[count]) worst[count] = carry;
+          if (carry > 0.5) above_half[count]++;
+          if (cal_err !== 1'b0) errors_flagged[count]++;
+        end
+      end
+      noise_codes = 0.0;
+      use_product = 1'b0;
+      range_sel   = 1'b1;
+      pass = worst[1] < 0.8 * worst[0] && square_sum[1] < 0.36 * square_sum[0] && above_half[1] < above_half[0]
+             && errors_flagged[0] == 0 && errors_flagged[1] == 0;
+      report($sformatf("CN-1 major carries of %0d random arrays with 0.7 code rms of decision noise, 0.5 mA", ARRAYS), pass,
+             $sformatf("worst %.3f LSB, rms %.3f LSB, %0d above 0.5 LSB with %0d final decisions (%0d of %0d phases kept all or none); worst %.3f LSB, rms %.3f LSB, %0d above 0.5 LSB with one decision per bit; cal_err in %0d and %0d",
+                       worst[1], $sqrt(square_sum[1] / ARRAYS), above_half[1], PRODUCT_REPEATS, saturated, 8 * ARRAYS,
+                       worst[0], $sqrt(square_sum[0] / ARRAYS), above_half[0], errors_flagged[1], errors_flagged[0]));
+    end
+
+    // DR-8 at the product's count, where the first final decision may repeat the search's last trial code
+    timing_watch    = 1'b1;
+    timing_errors   = 0;
+    timed_decisions = 0;
+    use_product     = 1'b1;
+    set_errors(0.0, 0.0, 0.0, 0.0);
+    set_array(0.0, 0.0, 0.0, 1'b0);
+    calibrate(edges);
+    timing_watch = 1'b0;
+    report("DR-8 decision timing with final decisions", timing_errors == 0 && timed_decisions == decisions()
+           && edges == ready_after_reset(),
+           $sformatf("%0d decisions, %0d timing errors, ready after %0d clocks (expected %0d)", timed_decisions,
+                     timing_errors, edges, ready_after_reset()));
+
+    // DR-9 and CR-11 at the product's count: restarts in a search and in the final decisions must give the
+    // undisturbed results, which noiseless are those of one decision per bit
+    set_errors(1.25, -2.5, 3.0, -4.75);
+    for (int r = 0; r < 2; r++) begin
+      bit pass;
+      set_array(0.75, 0.005, 0.3, 1'b0);
+      range_sel = r[0];
+      calibrate(edges);
+      read_results();
+      pass = ready === 1'b1 && edges == ready_after_reset() && same_as_reference(r) && cal_err === 1'b0;
+      report($sformatf("CN-7 restart reference at %s with final decisions", r ? "2 mA" : "0.5 mA"), pass,
+             $sformatf("%s, equal to one decision per bit %b", results_text(), same_as_reference(r)));
+    end
+
+    for (int run = 0; run < 4; run++) begin
+      string name;
+      int ready_low_after, expected_edges, target;
+      bit pass;
+      range_sel = 1'b1;
+      set_array(0.75, 0.005, 0.3, 1'b0);
+      @(negedge clk);
+      rst_n = 1'b0;
+      repeat (3) @(negedge clk);
+      decision_count = 0;
+      rst_n = 1'b1;
+
+      expected_edges  = ready_after_range();
+      ready_low_after = 0;
+      case (run)
+        0: begin
+          name   = "RANGE edge in the search of MSB 128";
+          target = OFFSET_DECISIONS + SUB_DECISIONS + msb_step_decisions() + 3;
+        end
+        1: begin
+          name   = "RANGE edge in the final decisions of MSB 256, phase B";
+          target = OFFSET_DECISIONS + SUB_DECISIONS + 2 * msb_step_decisions() + msb_phase_decisions() + MSB_SEARCH_BITS + 5;
+        end
+        2: begin
+          name   = "RANGE edge on a capture edge in the final decisions of MSB 64";
+          target = OFFSET_DECISIONS + SUB_DECISIONS + MSB_SEARCH_BITS + 2;
+        end
+        default: begin
+          name   = "reset in the final decisions of MSB 512";
+          target = OFFSET_DECISIONS + SUB_DECISIONS + 3 * msb_step_decisions() + MSB_SEARCH_BITS + 9;
+        end
+      endcase
+      wait (decision_count == target);
+      if (run == 2) begin
+        repeat (7) @(negedge clk);
+        range_sel = !range_sel;
+      end else if (run < 3) begin
+        repeat (4) @(negedge clk);
+        range_sel = !range_sel;
+      end else begin
+        repeat (5) @(negedge clk);
+        assert_reset(ready_low_after);
+        decision_count = 0;
+        rst_n = 1'b1;
+        expected_edges = ready_after_reset();
+      end
+
+      wait_ready(edges);
+      edges += ready_low_after;
+      read_results();
+      pass = ready === 1'b1 && ready_low_after <= 3 && edges == expected_edges && same_as_reference(range_sel)
+             && cal_err === 1'b0;
+      report($sformatf("CN-7 %s", name), pass,
+             $sformatf("ready again after %0d clocks (expected %0d), %s", edges, expected_edges, results_text()));
+    end
+    use_product = 1'b0;
+    range_sel   = 1'b1;
+    calibrate(edges);
+
+    report("LATCH timing in every decision", latch_errors == 0 && latch_captures > 0
+           && strobe_to_latch_least > 14.999 && strobe_to_latch_most < 15.001
+           && latch_to_capture_least > 9.999 && latch_to_capture_most < 10.001,
+           $sformatf("STROBE to LATCH %.3f to %.3f ns, LATCH to capture %.3f to %.3f ns over %0d captures, %0d errors",
+                     strobe_to_latch_least, strobe_to_latch_most, latch_to_capture_least, latch_to_capture_most,
+                     latch_captures, latch_errors));
 
     report("RELEASE mirror and comparator disabled before READY", release_errors == 0 && release_checks > 0,
            $sformatf("%0d READY rises checked, %0d errors (ENABLE must fall %0d edges before READY with no source on CALA or CALB)",

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from measure import (MeasureError, carry_dnl, decide_margin, endpoint_lsb, ratio_error, read_values, search_limits,
-                     settle_time, wrong_codes)
+                     settle_time, window_margin, wrong_codes)
 
 LSB = 1.953e-6
 
@@ -218,11 +218,46 @@ def test_search_limits_fail_on_bad_logs():
 def test_ready_edge_matches_the_controller():
     from stimulus import CLOCK, READY_EDGES, ready_edge, rising_edge
 
-    # the controller testbench sees READY 1063 edges after a release between two edges
-    assert READY_EDGES == 1063
+    # the controller testbench sees READY 1223 edges after a release between two edges
+    assert READY_EDGES == 1223
     release = rising_edge(3) + CLOCK / 2
-    assert ready_edge(release) == pytest.approx(rising_edge(3 + 1063))
-    assert ready_edge(release + CLOCK) == pytest.approx(rising_edge(4 + 1063))
+    assert ready_edge(release) == pytest.approx(rising_edge(3 + 1223))
+    assert ready_edge(release + CLOCK) == pytest.approx(rising_edge(4 + 1223))
+
+
+def window_log(margins):
+    phases = [(step, phase) for step in (1, 2, 3, 4) for phase in "ab"]
+    lines = [f"unasteer_ctrl: search step=0 phase=a result=7"]
+    for index, margin in enumerate(margins):
+        step, phase = phases[index % 8]
+        lines += [f"unasteer_ctrl: search step={step} phase={phase} result={63 - margin}",
+                  f"unasteer_ctrl: window step={step} phase={phase} margin={margin}"]
+    return "\n".join(lines)
+
+
+def test_window_margin():
+    assert window_margin(window_log([40, 33, 12, 50, 61, 7, 30, 30])) == 7
+    # the least margin wherever it sits, and over two calibrations
+    assert window_margin(window_log([3, 40, 40, 40, 40, 40, 40, 40])) == 3
+    assert window_margin(window_log([40, 40, 40, 40, 40, 40, 40, 3])) == 3
+    assert window_margin(window_log([20] * 8 + [5] + [20] * 7)) == 5
+    assert window_margin(window_log([5] + [20] * 15)) == 5
+    assert window_margin(window_log([0] + [20] * 7)) == 0
+
+
+def test_window_margin_fails_on_bad_logs():
+    with pytest.raises(MeasureError):
+        window_margin("no windows here")
+    with pytest.raises(MeasureError):
+        window_margin(window_log([20] * 7))
+    with pytest.raises(MeasureError):
+        window_margin(window_log([20] * 8).replace("margin=20", "margin=x", 1))
+    with pytest.raises(MeasureError):
+        window_margin(window_log([20] * 8).replace("margin=20", "margin=-3", 1))
+    with pytest.raises(MeasureError):
+        window_margin(window_log([20] * 8).replace("window step=3", "window step=2", 1))
+    with pytest.raises(MeasureError):
+        window_margin(window_log([20] * 8).replace("phase=b margin", "phase=a margin", 1))
 
 
 def test_power_from_a_log():

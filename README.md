@@ -24,8 +24,8 @@ extracted netlist and the schematics of the other blocks. The design is not sign
         |  input register, correction adder, calibration controller,      |
         |  clock gates for the drivers and the DECIDE capture             |
         +--+------------+-----------------+------------------+-----------+
-           | 19 x       | drive_clk       | EN, STROBE       ^ DECIDE, captured
-           | (data,cal) | (gated)         |                  | on capture_clk (gated)
+           | 19 x       | drive_clk       | EN, STROBE,      ^ DECIDE, captured
+           | (data,cal) | (gated)         | LATCH            | on capture_clk (gated)
   +--------v------------v--+    +---------v--------+   +-----+---------------+
   | 19 x unasteer_driver   |    | unasteer_mirror  |-->| unasteer_comparator |
   | latched, retimed on    |    | CALA/CALB held   |   | INA, INB            |
@@ -58,19 +58,40 @@ The controller gates the drivers' clock. In conversion it passes every cycle. In
 pulse per decision, on the edge that applies the next trial code, and the flip-flop that captures DECIDE
 gets one pulse per decision too. While the comparator resolves, nothing in the analog netlist switches at
 the clock rate, which keeps switching charge off CALA and CALB and keeps the whole-circuit runs inside
-CI's time. A calibration makes 78 decisions of 10 clocks, 3.9 us in all, after a wait of 240 clocks
-(1.2 us) for the bias, the mirror and the comparator to settle:
+CI's time. A calibration makes 206 decisions of 10 clocks, 10.3 us in all, after a wait of 400 clocks
+(2 us) for the bias, the mirror and the comparator to settle:
 
 | step | searches | what it finds |
 |---|---|---|
 | offset | two 7-bit searches, the dummy on CALA and then on CALB, SUBDAC at mid code | the comparator's offset current (6 bits of 0.5 uA and a sign), set to the mean of the two results and held to the end |
 | SUB | two 4-bit searches | the dummy's trim against the LSB path |
-| MSB 64 to 512 | two 7-bit searches each | the correction c_k; each window is centred where the previous steps predict the balance |
+| MSB 64 to 512 | two 7-bit searches each, each followed by 16 final decisions | the correction c_k; each window is centred where the previous steps predict the balance |
+
+A decision starts on the drive pulse that applies its trial code. STROBE releases the comparator's reset at
+the start of clock 4, LATCH turns its latch on at the start of clock 7, after 15 ns of integration, and the
+capture pulse takes DECIDE at the start of clock 9, 10 ns later. STROBE and LATCH fall together on the next
+decision's drive pulse.
+
+| signal | rises on edge | falls on edge |
+|---|---|---|
+| drive_clk pulse (trial code applied, drivers retime half a clock later) | 0 | |
+| STROBE | 4 (20 ns) | 10 |
+| LATCH | 7 (35 ns) | 10 |
+| capture_clk pulse | 9 (45 ns) | |
+
+Each MSB search ends on a whole trial code t0, a quarter LSB, and decision noise moves it by about as much
+in silicon. So after each MSB search phase the controller makes 16 more decisions, on t0 and t0 + 1 in
+turn, and counts the k that kept the trial code. The phase's balance is taken as t0 - 1/2 + 2k/16 codes
+(t0 + 1/2 without noise), and delta is the difference of the two phases' estimates rounded to a whole
+code, with halves rounded up. The noise dithers the counts, so delta follows the balance inside a code. In
+a noiseless transient run every repeat returns the same DECIDE, so the whole-circuit benches load a build
+with FINAL_REPEATS = 0 (one decision per bit, 78 decisions, delta = t_B - t_A), and the controller
+testbench covers the final decisions.
 
 The mirror and comparator are disabled on the last decision's end, when every source leaves CALA and CALB,
 and READY rises 40 clocks later, once the edge of CALA and CALB rising to VDD has left the outputs. READY
-rises 1063 clocks after the release of reset (1064 after a RANGE edge, which passes one more synchroniser
-clock).
+rises 2503 clocks after the release of reset (2504 after a RANGE edge, which passes one more synchroniser
+clock), and 1223 clocks (1224) in the benches' build.
 
 ## Results
 
@@ -135,7 +156,9 @@ parts side by side, then the dac bench), found no wrong code, and gave a calibra
 every correction at zero. `make test` runs what CI runs: the measurement tests, the controller testbench, `signoff run` on
 `signoff/msb_array.toml` and then on `signoff/unasteer.toml`.
 `make dac-05` and `make power` run the 0.5 mA dac bench and the power bench at tt, and `make stimulus`
-writes the generated stimulus files again. `make layout` draws the MSB array into build/layout/ with
+writes the generated stimulus files again. `make ctrl-product` builds the controller with the product's 16
+final decisions (build/ctrl/unasteer_ctrl_product.vvp) for a dac run at that count, while the bench
+scripts load the build of `make ctrl`. `make layout` draws the MSB array into build/layout/ with
 Magic, extracts it and merges its fingers into the netlist that the whole-circuit benches simulate,
 `make signoff-msb` signs off the array alone (`signoff/msb_array.toml`), and `make layout-png` renders
 doc/msb_array.png.
@@ -189,10 +212,11 @@ user time), within the 90-minute budget but above the 60 we aim at. Open on the 
 - model_agreement, inl_cal and sfdr: the real-number model is not built.
 - flow_routing, flow_slack_slow and flow_slack_fast: the flow script for the controller is not built.
 - Calibration noise (second review R2-2): the noise bench estimates 0.40 to 0.50 LSB rms per decision in
-  the 0.5 mA range, about 1.4 LSB at 3 sigma, which the DNL budget can't carry. A quieter mirror or
-  repeated decisions are still to do.
+  the 0.5 mA range, about 1.4 LSB at 3 sigma, which the DNL budget can't carry. The controller now
+  repeats the final decisions of every MSB search phase, which the controller testbench covers, but the
+  noise bench does not count them yet, no dac run at the product's count is recorded, and a quieter
+  mirror is still to do.
 - CALA sits 0.25 to 0.33 V below the output level in the MSB 512 step at 2 mA, over its 0.2 V budget.
-- The controller's wait of 240 clocks after reset is less than twice the 835 ns start-up.
 - The enable_kick deck gave no value at the crossed corner fs, 0.5 mA, -40 C (see below).
 - The convert bench no longer runs a RANGE edge after a finished 2 mA calibration on transistors (its
   0.5 mA part switches RANGE before its first decision), which the function rows describe.
