@@ -8,7 +8,7 @@ COSIM := rtl/unasteer_ctrl_cosim.sv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all ctrl ctrl-product layout layout-png stimulus convert dac dac-05 power logic test pytest signoff signoff-msb clean
+.PHONY: all ctrl ctrl-product layout layout-png stimulus noise-table convert dac dac-05 dac-product power logic test pytest signoff signoff-msb clean
 
 all: ctrl convert dac
 
@@ -22,7 +22,8 @@ build/ctrl/unasteer_ctrl.vvp: $(RTL) $(COSIM)
 	iverilog -g2012 -s unasteer_ctrl_cosim -o $@ $(RTL) $(COSIM)
 
 # The same wrapper with the product's 16 final decisions per MSB phase, for the recorded dac run at that
-# count. Its calibration is 128 decisions longer, so READY comes 1,280 clocks later than with the bench build.
+# count. Its calibration is 128 decisions longer, so READY comes 1,280 clocks later than with the bench build,
+# and the bench scripts load it with that schedule when UNASTEER_FINAL_REPEATS is 16.
 PRODUCT_REPEATS := 16
 
 ctrl-product: build/ctrl/unasteer_ctrl_product.vvp
@@ -53,6 +54,10 @@ stimulus:
 	$(PYTHON) scripts/comparator_stimulus.py
 	$(PYTHON) scripts/stability_netlist.py
 
+# rms of delta against the decision noise, with and without the final decisions, for the decks
+noise-table:
+	$(PYTHON) scripts/final_decisions.py
+
 # typical-corner conversion and the major-carry figures, without mismatch
 convert: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
@@ -62,6 +67,10 @@ dac: ctrl layout
 
 dac-05: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) dac --corner tt --at full_scale_ma=0.5 --samples 0
+
+# the 0.5 mA dac run at the product's count of final decisions
+dac-product: ctrl-product layout
+	UNASTEER_FINAL_REPEATS=$(PRODUCT_REPEATS) $(SIGNOFF) sim $(CONFIG) dac --corner tt --at full_scale_ma=0.5 --samples 0 --out build/signoff/dac_product
 
 power: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) power --corner tt

@@ -402,19 +402,63 @@ Empty sensitivity list in the one-decision build
    is not zero, and a constant zero takes its place otherwise.
 
 Final decisions that keep all or none
-   In the testbench's case with 0.7 code rms per decision on 40 random arrays at 0.5 mA, the worst major
-   carry was 0.504 LSB with 16 final decisions against 0.653 LSB with one decision per bit, and the rms
-   0.207 against 0.397 LSB. The one array above 0.5 LSB had its MSB 512 search end 1.6 codes below the
-   balance in phase A, so all 16 final decisions kept and the estimate stopped at t0 + 3/2. Such a count
-   is capped at 1.5 codes from t0, and 16 of the 320 MSB phases ended that way. The final decisions still
-   alternate between t0 and t0 + 1 only, so this case is open.
+   The final decisions first alternated between t0 and t0 + 1 and estimated the balance as
+   t0 - 1/2 + 2k/16 from the count k of kept decisions, which caps the estimate at 1.5 codes from t0. In
+   the testbench's case with 0.7 code rms per decision on 40 random arrays at 0.5 mA, 16 of the 320 MSB
+   phases kept all or none, and the worst major carry was 0.504 LSB (rms 0.207 LSB). That array had its
+   MSB 512 search end 1.6 codes below the balance in phase A, so all 16 final decisions kept and the
+   estimate stopped at t0 + 3/2. The final decisions are now a tracking walk: the first is on t0,
+   each later one a code above the one before after a kept decision and a code below otherwise, within the
+   window, and the estimate is the mean of the 16 codes decided on. Without noise the walk alternates
+   between t0 and t0 + 1, so the corrections are those of one decision per bit (case CN-7). On the same
+   arrays and noise seeds no phase keeps all or none, and 29 phases end with a mean more than a code from
+   t0 + 1/2, beyond the reach of the alternation. The window margin that the cosim wrapper prints now counts
+   every code the walk visited, so a walk that reaches a window end gives 0.
 
-Halves of delta rounded upward
-   With 16 final decisions the difference of the two estimates falls on eighths of a code, and a half code
-   comes up whenever k_B - k_A is 4 or 12 away from zero. Halves are rounded up, toward a larger delta, which
-   is simple to state and to build but not free of bias. In the testbench's case with 0.5 code rms per
-   decision, over 32 seeds the mean error of delta was +0.04 to +0.15 code at every MSB step, against a
-   mean magnitude of 0.24 to 0.49 code (0.61 to 0.89 code with one decision per bit).
+   .. list-table:: Major carries of 40 random arrays at 0.5 mA (controller testbench, Icarus)
+      :header-rows: 1
+
+      * - noise per decision
+        - count
+        - worst
+        - rms
+        - above 0.5 LSB
+      * - 0.7 code rms
+        - 16 final decisions
+        - 0.312 LSB
+        - 0.164 LSB
+        - 0
+      * - 0.7 code rms
+        - one decision per bit
+        - 0.653 LSB
+        - 0.397 LSB
+        - 7
+      * - 0.3 code rms
+        - 16 final decisions
+        - 0.199 LSB
+        - 0.131 LSB
+        - 0
+      * - 0.3 code rms
+        - one decision per bit
+        - 0.392 LSB
+        - 0.219 LSB
+        - 0
+
+Halves of delta rounded upward (fixed)
+   With 16 final decisions delta is (sum_B - sum_A) / 16, and a half code comes up in about one delta in
+   eight at 0.5 code rms per decision (scripts/final_decisions.py, balances uniform within a code). The
+   first version rounded halves up, which in that model moved delta by +0.064 code on average. Halves now go
+   to the even code, which is symmetric in the sign of delta and moves it by under 0.002 code in the same
+   model. Rounding halves away from zero is symmetric too, but it adds to the magnitude of delta at every
+   half. In the testbench's case with 0.5 code rms per decision on one array over 32 seeds, the
+   mean error of delta is +0.137, +0.181, -0.119 and -0.069 code at MSB 64 to 512, against mean magnitudes
+   of 0.24 to 0.49 code (0.61 to 0.89 code with one decision per bit). Those means follow where that
+   array's balances lie inside their codes.
+
+Cast of width zero at one final decision
+   With FINAL_REPEATS = 1 Icarus stopped on an assertion in the rounding of delta, whose remainder then had
+   no bits, before it reported the parameter check. The rounding is now generated for two or more final
+   decisions only, so the check's message comes out.
 
 Testbenches
 -----------

@@ -4,9 +4,10 @@
 // After reset release or a RANGE change we let the comparator and mirrors settle, trim the dummy against
 // the LSB path with the SUBDAC, then measure every MSB against the dummy plus the MSBs below it, each with
 // a two-phase successive-approximation search of ten clocks per decision.
-// In the MSB steps each search is followed by FINAL_REPEATS decisions that alternate between its result t0
-// and t0 + 1. Their count of kept decisions places the balance inside the code, and delta is rounded to a
-// whole code from these estimates (FINAL_REPEATS = 0 gives one decision per bit and delta = t_B - t_A).
+// In the MSB steps each search is followed by FINAL_REPEATS decisions that walk from its result t0, one code
+// up after a kept decision and one down otherwise. The mean of the codes decided on places the balance inside
+// the code, and delta is rounded to a whole code from the two phases' means (FINAL_REPEATS = 0 gives one
+// decision per bit and delta = t_B - t_A).
 // In conversion the stored corrections of the set MSBs are added to the LSB code, and the sum drives the
 // dummy, the LSB array and the CALDAC while the SUBDAC follows the dummy by its trim.
 // The drivers' retiming clock and the DECIDE capture clock leave here gated, so that in calibration the
@@ -51,8 +52,8 @@ module unasteer_ctrl #(
     $error("OFFSET_BITS must lie between 2 and 6");
   end
 
-  if (FINAL_REPEATS < 0 || FINAL_REPEATS % 2 != 0) begin : final_repeats_check
-    $error("FINAL_REPEATS must be 0 or an even number of 2 or more");
+  if (FINAL_REPEATS < 0 || FINAL_REPEATS == 1 || (FINAL_REPEATS & (FINAL_REPEATS - 1)) != 0) begin : final_repeats_check
+    $error("FINAL_REPEATS must be 0 or a power of two of 2 or more");
   end
 
   // Group positions in sw_data and sw_cal
@@ -94,8 +95,10 @@ module unasteer_ctrl #(
   localparam int         MSB_SPAN  = 1 << MSB_SEARCH_BITS;
   localparam logic [7:0] MSB_TOP   = 8'(MSB_SPAN - 1);
 
-  // Repeat and keep counters hold 0 to FINAL_REPEATS
-  localparam int REPEAT_WIDTH = (FINAL_REPEATS > 0) ? $clog2(FINAL_REPEATS + 1) : 1;
+  // Final decision counter, and a phase's sum of FINAL_REPEATS trial codes
+  localparam int REPEAT_WIDTH = (FINAL_REPEATS > 1) ? $clog2(FINAL_REPEATS) : 1;
+  localparam int REPEAT_SHIFT = (FINAL_REPEATS > 1) ? $clog2(FINAL_REPEATS) : 0;
+  localparam int SUM_WIDTH    = 8 + REPEAT_SHIFT;
 
   // Corrections are limited to +-16 LSB and their magnitudes to 32 LSB in all
   localparam int CORRECTION_LIMIT = 64;
@@ -144,9 +147,9 @@ module unasteer_ctrl #(
   // Final decisions of an MSB phase
   logic                    repeating, repeating_next;
   logic [REPEAT_WIDTH-1:0] repeat_count, repeat_count_next;
-  logic [REPEAT_WIDTH-1:0] keep_count;
-  logic [REPEAT_WIDTH-1:0] keep_a;
   logic [7:0]              final_trial;
+  logic [SUM_WIDTH-1:0]    walk_sum;
+  logic [SUM_WIDTH-1:0]    walk_sum_a;
 
   // Results
   logic [3:0]       trim, trim_next;
@@ -165,7 +168,8 @@ module unasteer_ctrl #(
   logic       repeat_start;
   logic       repeat_last;
   logic [7:0] trial_kept;
-  logic [7:0] final_trial_up;
+  logic [7:0] walk_next;
+  logic [SUM_WIDTH-1:0] walk_total;
   logic [7:0] phase_result;
 
   assign restart        = (state != START) && (range_sync != range_used);
@@ -176,8 +180,14 @@ module unasteer_ctrl #(
   assign repeat_last    = repeating && (repeat_count == REPEAT_WIDTH'(FINAL_REPEATS - 1));
   assign phase_end      = (search_end && !repeat_start) || (decision_end && repeat_last);
   assign trial_kept     = decide ? (trial & ~mask) : trial;
-  assign final_trial_up = (final_trial == MSB_TOP) ? final_trial : final_trial + 8'd1;
-  assign phase_result   = repeating ? final_trial : trial_kept;
+
+  // The window prediction and the SUB and offset steps take t0 of the search as the phase's result
+  assign phase_result = repeating ? final_trial : trial_kept;
+
+  // Walk step, clipped to the window
+  assign walk_next  = decide ? ((trial == 8'd0) ? trial : trial - 8'd1)
+                             : ((trial == MSB_TOP) ? trial : trial + 8'd1);
+  assign walk_total = walk_sum + SUM_WIDTH'(trial);
 
   always_comb begin
     state_next        = state;
@@ -222,7 +232,7 @@ module unasteer_ctrl #(
             trial_next        = trial_kept;
           end else if (repeating && !repeat_last) begin
             repeat_count_next = repeat_count + 1'b1;
-            trial_next        = repeat_count[0] ? final_trial : final_trial_up;
+            trial_next        = walk_next;
           end else if (!phase_b) begin
             phase_b_next   = 1'b1;
             mask_next      = (step == STEP_SUB) ? SUB_FIRST : (step == STEP_OFFSET) ? OFFSET_FIRST : MSB_FIRST;
@@ -311,33 +321,27 @@ module unasteer_ctrl #(
       offset_next = (offset_mean < -OFFSET_LIMIT) ? -8'sd1 * OFFSET_LIMIT : offset_mean;
   end
 
-  // Fractional part of delta from the final decisions
-  // Each phase's balance is estimated as b = t0 - 1/2 + 2k/FINAL_REPEATS codes, with k its kept decisions, so
-  // delta = t0_B - t0_A + 2 (k_B - k_A) / FINAL_REPEATS. The fraction lies within +-2 codes and is rounded to
-  // a whole code by comparing 4 (k_B - k_A) against FINAL_REPEATS and 3 FINAL_REPEATS, with halves rounded
-  // up, toward a larger delta, so delta = floor(b_B - b_A + 1/2).
-  logic [REPEAT_WIDTH-1:0]        keep_total;
-  logic signed [REPEAT_WIDTH+3:0] keep_scaled;
-  logic signed [2:0]              fraction_step;
+  // delta of an MSB step
+  // With final decisions each phase's balance is the mean of its FINAL_REPEATS trial codes, so delta is
+  // (sum_B - sum_A) / FINAL_REPEATS rounded to a whole code. Halves go to the even code. That is symmetric in
+  // the sign of delta, and unlike rounding halves away from zero it doesn't lengthen |delta| on average.
+  logic signed [9:0] delta_new;
 
-  assign keep_total  = keep_count + REPEAT_WIDTH'(!decide);
-  assign keep_scaled = 4 * ($signed({3'b000, keep_total}) - $signed({3'b000, keep_a}));
+  if (FINAL_REPEATS > 1) begin : walk_delta
+    localparam logic [REPEAT_SHIFT-1:0] HALF = REPEAT_SHIFT'(FINAL_REPEATS / 2);
 
-  if (FINAL_REPEATS > 0) begin : fraction
-    always_comb begin
-      if (keep_scaled >= 3 * FINAL_REPEATS)
-        fraction_step = 3'sd2;
-      else if (keep_scaled >= FINAL_REPEATS)
-        fraction_step = 3'sd1;
-      else if (keep_scaled >= -FINAL_REPEATS)
-        fraction_step = 3'sd0;
-      else if (keep_scaled >= -3 * FINAL_REPEATS)
-        fraction_step = -3'sd1;
-      else
-        fraction_step = -3'sd2;
-    end
-  end else begin : no_fraction
-    assign fraction_step = '0;
+    logic signed [SUM_WIDTH:0] sum_difference;
+    logic signed [SUM_WIDTH:0] quotient;
+    logic [REPEAT_SHIFT-1:0]   remainder;
+    logic                      round_up;
+
+    assign sum_difference = $signed({1'b0, walk_total}) - $signed({1'b0, walk_sum_a});
+    assign quotient       = sum_difference >>> REPEAT_SHIFT;
+    assign remainder      = sum_difference[REPEAT_SHIFT-1:0];
+    assign round_up       = (remainder > HALF) || (remainder == HALF && quotient[0]);
+    assign delta_new      = 10'(quotient + $signed({1'b0, round_up}));
+  end else begin : search_delta
+    assign delta_new = $signed({2'b00, phase_result}) - $signed({2'b00, trial_a});
   end
 
   // Pair sums of the corrections
@@ -397,9 +401,9 @@ module unasteer_ctrl #(
       range_used <= 1'b0;
       repeating    <= 1'b0;
       repeat_count <= '0;
-      keep_count   <= '0;
-      keep_a       <= '0;
       final_trial  <= '0;
+      walk_sum     <= '0;
+      walk_sum_a   <= '0;
       trim       <= 4'd8;
       offset     <= '0;
       delta      <= '0;
@@ -420,19 +424,19 @@ module unasteer_ctrl #(
 
       if (repeat_start) begin
         final_trial <= trial_kept;
-        keep_count  <= '0;
+        walk_sum    <= '0;
       end else if (repeating && decision_end) begin
-        keep_count <= keep_total;
+        walk_sum <= walk_total;
       end
 
       if (phase_end && !phase_b) begin
-        trial_a <= phase_result;
-        keep_a  <= keep_total;
+        trial_a    <= phase_result;
+        walk_sum_a <= walk_total;
       end
 
       pending <= '0;
       if (phase_end && phase_b && msb_step) begin
-        delta   <= $signed({2'b00, phase_result}) - $signed({2'b00, trial_a}) + fraction_step;
+        delta   <= delta_new;
         pending <= 4'b0001 << (step - 3'd1);
       end
 

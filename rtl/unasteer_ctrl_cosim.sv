@@ -5,7 +5,8 @@
 // and a wider port hangs the simulation at its first output change. ngspice joins the ports in order, so the
 // instance still takes one list of 52 nodes, the offset sign first and ready after the offset size.
 // FINAL_REPEATS is 0 here, one decision per bit, because a transient run has no noise and a repeated
-// decision returns the same DECIDE. The product's count is built separately (make ctrl-product).
+// decision returns the same DECIDE. The product's count is built separately (make ctrl-product), and the
+// bench scripts load that build when UNASTEER_FINAL_REPEATS names it.
 module unasteer_ctrl_cosim #(
   parameter int FINAL_REPEATS = 0
 ) (
@@ -74,26 +75,35 @@ module unasteer_ctrl_cosim #(
              $signed(ctrl.correction[0]), $signed(ctrl.correction[1]), $signed(ctrl.correction[2]),
              $signed(ctrl.correction[3]), ctrl.trim, cal_err, $signed(ctrl.offset));
 
-  // Result of every search, for the benches: a search that ends at either end of its range has clipped.
-  // An MSB search also prints its window margin, the distance of its result from the nearer window end.
+  // Result of every search, for the benches, where a search that ends at either end of its range has clipped.
+  // Each MSB phase then prints its window margin once its final decisions are done: the least distance from
+  // either window end of t0 and of every trial code that the final decisions visited, 0 where any of them
+  // railed. One process keeps the codes and prints, so that the last decision counts before the print.
+  logic [7:0] least;
+  logic [7:0] largest;
   logic [7:0] margin;
 
-  always @(posedge level[14])
+  always @(posedge level[14]) begin
     if (ctrl.search_end) begin
       $display("unasteer_ctrl: search step=%0d phase=%s result=%0d", ctrl.step, ctrl.phase_b ? "b" : "a",
                ctrl.trial_kept);
-      if (ctrl.msb_step) begin
-        margin = ctrl.MSB_TOP - ctrl.trial_kept;
-        if (ctrl.trial_kept < margin)
-          margin = ctrl.trial_kept;
-        $display("unasteer_ctrl: window step=%0d phase=%s margin=%0d", ctrl.step, ctrl.phase_b ? "b" : "a", margin);
-      end
+      least   = ctrl.trial_kept;
+      largest = ctrl.trial_kept;
+    end else if (ctrl.repeating && ctrl.decision_end) begin
+      if (ctrl.trial < least)   least   = ctrl.trial;
+      if (ctrl.trial > largest) largest = ctrl.trial;
     end
 
-  // Kept decisions of each phase's final decisions, with the product's count
-  always @(posedge level[14])
-    if (FINAL_REPEATS > 0 && ctrl.phase_end && ctrl.msb_step)
-      $display("unasteer_ctrl: final step=%0d phase=%s result=%0d kept=%0d of %0d", ctrl.step,
-               ctrl.phase_b ? "b" : "a", ctrl.final_trial, ctrl.keep_total, FINAL_REPEATS);
+    if (ctrl.phase_end && ctrl.msb_step) begin
+      margin = ctrl.MSB_TOP - largest;
+      if (least < margin)
+        margin = least;
+      if (FINAL_REPEATS > 0)
+        $display("unasteer_ctrl: final step=%0d phase=%s result=%0d sum=%0d mean=%.4f least=%0d largest=%0d of %0d",
+                 ctrl.step, ctrl.phase_b ? "b" : "a", ctrl.final_trial, ctrl.walk_total,
+                 real'(ctrl.walk_total) / FINAL_REPEATS, least, largest, FINAL_REPEATS);
+      $display("unasteer_ctrl: window step=%0d phase=%s margin=%0d", ctrl.step, ctrl.phase_b ? "b" : "a", margin);
+    end
+  end
 
 endmodule

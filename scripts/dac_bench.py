@@ -10,15 +10,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, carry_dnl, decide_margin, ratio_error, read_values, search_limits,  # noqa: E402
                      window_margin)
-from stimulus import (CARRIES, CLOCK, DECISION_CLOCKS, EDGE, FINAL_REPEATS, MSB_SEARCH_BITS,  # noqa: E402
-                      falling_edge_after, pwl_bits, pwl_lines, ramp, ready_edge, sine_clock)
-from whole_circuit import main, preamble, run, top_text  # noqa: E402
+from stimulus import (CARRIES, CLOCK, DECISION_CLOCKS, EDGE, MSB_SEARCH_BITS, falling_edge_after,  # noqa: E402
+                      pwl_bits, pwl_lines, ramp, ready_edge, ready_edges, sine_clock)
+from whole_circuit import final_repeats, main, preamble, run, top_text  # noqa: E402
 
 # The supply and reference ramp up from zero before reset is released. An operating point at full supply
 # needed source stepping, and the pivot order that Sparse chose there made every later factorisation slow.
 SUPPLY_RAMP = 10e-9
 RESET_RELEASE = falling_edge_after(20e-9)
-MSB512_STEP = 2 * (MSB_SEARCH_BITS + FINAL_REPEATS) * DECISION_CLOCKS * CLOCK
+
+
+def msb512_step(repeats):
+    """Length of the MSB 512 step, both phases with their final decisions."""
+    return 2 * (MSB_SEARCH_BITS + repeats) * DECISION_CLOCKS * CLOCK
+
+
+def ready_time(repeats):
+    """Edge on which READY must rise, for the build with repeats final decisions."""
+    return ready_edge(RESET_RELEASE, ready_edges(repeats))
+
 
 # After READY the clock slows down, because static DNL is a DC figure: each code is retimed once and held
 # for one slow period, and its current is averaged over the last part of that period.
@@ -77,8 +87,8 @@ def schedule(slow_from):
     return windows, bypass_at
 
 
-def deck(full_scale_ma, vdd):
-    ready_at = ready_edge(RESET_RELEASE)
+def deck(full_scale_ma, vdd, repeats):
+    ready_at = ready_time(repeats)
     slow_from = ready_at + 0.75 * CLOCK
     windows, bypass_at = schedule(slow_from)
     stop = windows[-1][3] + SETTLE + WINDOW + 1e-9
@@ -114,7 +124,7 @@ def deck(full_scale_ma, vdd):
         for side in ("p", "n"):
             lines.append(f"meas tran i{side}_{index} avg i(vm{side}) from={low:.6g} to={high:.6g}")
     lines.append(f"meas tran t_ready when v(ready)={vdd / 2:.6g} rise=1")
-    lines.append("let t_from = t_ready - " + f"{MSB512_STEP:.6g}")
+    lines.append("let t_from = t_ready - " + f"{msb512_step(repeats):.6g}")
     for node in ("cala", "calb"):
         lines.append(f"meas tran {node}_min min v(xdut.xcore.{node}) from=$&t_from to=$&t_ready")
     full = next(index for index, (_, code, bypass, _) in enumerate(windows) if code == 1023 and not bypass)
@@ -160,8 +170,9 @@ def figures():
     folder = Path(os.environ["SIGNOFF_DIR"])
     full_scale_ma = float(os.environ["SIGNOFF_FULL_SCALE_MA"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    lines, windows, ready_at = deck(full_scale_ma, vdd)
-    log, cpu, attempts = run("dac", lines)
+    repeats = final_repeats()
+    lines, windows, ready_at = deck(full_scale_ma, vdd, repeats)
+    log, cpu, attempts = run("dac", lines, repeats=repeats)
 
     names = [f"i{side}_{index}" for index in range(len(windows)) for side in ("p", "n")]
     names += ["t_ready", "cala_min", "calb_min", "out_level", "source_margin", "cascode_margin"]
@@ -191,6 +202,7 @@ def figures():
     margin = decide_margin(times, decide, crossings(times, strobe, vdd / 2), crossings(times, capture, vdd / 2), vdd,
                            capture_edge=1)
 
+    yield "final_repeats", repeats
     yield "dnl_cal_lsb", f"{dnl_cal:.4f}"
     yield "dnl_raw_lsb", f"{dnl_raw:.4f}"
     for carry in cal_steps:

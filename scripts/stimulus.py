@@ -8,15 +8,29 @@ WAIT_CLOCKS = 400       # the controller's WAIT_CLOCKS
 MSB_SEARCH_BITS = 7     # the controller's MSB_SEARCH_BITS
 OFFSET_BITS = 6         # the controller's OFFSET_BITS
 FINAL_REPEATS = 0       # the d_cosim wrapper's FINAL_REPEATS, one decision per bit in the transistor benches
+PRODUCT_REPEATS = 16    # the controller's FINAL_REPEATS, in the build of make ctrl-product
 DECISION_CLOCKS = 10
-DECISIONS = 2 * (OFFSET_BITS + 1) + 2 * 4 + 4 * 2 * (MSB_SEARCH_BITS + FINAL_REPEATS)
 CARRIES = (64, 128, 256, 512)
 
 RELEASE_CLOCKS = 40     # the controller's RELEASE_CLOCKS, from the mirror's disable to READY
 
-# READY rises on this rising edge after a release of reset that falls between two edges: two synchroniser
-# clocks, START, the wait, the decisions, the release (STORE, CHECK and the rest) and the output register.
-READY_EDGES = WAIT_CLOCKS + DECISION_CLOCKS * DECISIONS + RELEASE_CLOCKS + 3
+
+def decisions(repeats=FINAL_REPEATS):
+    """Decisions of a calibration: the offset and SUB steps, then each MSB phase's search and final decisions."""
+    return 2 * (OFFSET_BITS + 1) + 2 * 4 + 4 * 2 * (MSB_SEARCH_BITS + repeats)
+
+
+def ready_edges(repeats=FINAL_REPEATS):
+    """Rising edge on which READY rises after a release of reset that falls between two edges.
+
+    Two synchroniser clocks, START, the wait, the decisions, the release (STORE, CHECK and the rest) and the
+    output register.
+    """
+    return WAIT_CLOCKS + DECISION_CLOCKS * decisions(repeats) + RELEASE_CLOCKS + 3
+
+
+DECISIONS = decisions()
+READY_EDGES = ready_edges()
 
 # A RANGE edge passes the pin synchroniser (two clocks) and restarts the sequence one clock later.
 RANGE_READY_EDGES = READY_EDGES + 1

@@ -7,9 +7,18 @@ import sys
 import threading
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from stimulus import FINAL_REPEATS, PRODUCT_REPEATS  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 VVP = ROOT / "build" / "ctrl" / "unasteer_ctrl.vvp"
+PRODUCT_VVP = ROOT / "build" / "ctrl" / "unasteer_ctrl_product.vvp"
+
+# UNASTEER_FINAL_REPEATS picks the controller build of a run by its count of final decisions, the bench
+# build (make ctrl) when it is not set and the product's (make ctrl-product) when it names that count.
+REPEATS_VARIABLE = "UNASTEER_FINAL_REPEATS"
 TOP_FILES = ("unasteer_core.spice", "unasteer.spice")
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|time reversal")
 INCLUDE = re.compile(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$')
@@ -60,6 +69,26 @@ class BenchError(RuntimeError):
     """A whole-circuit run that failed or could not start."""
 
 
+def final_repeats(environment=None):
+    """Count of final decisions that UNASTEER_FINAL_REPEATS asks for, that of the bench build when unset."""
+    text = (os.environ if environment is None else environment).get(REPEATS_VARIABLE, "").strip()
+    if not text:
+        return FINAL_REPEATS
+    try:
+        repeats = int(text)
+    except ValueError:
+        raise BenchError(f"{REPEATS_VARIABLE} must be a whole number, not {text!r}") from None
+    if repeats not in (FINAL_REPEATS, PRODUCT_REPEATS):
+        raise BenchError(f"{REPEATS_VARIABLE} must be {FINAL_REPEATS} or {PRODUCT_REPEATS}, the counts that "
+                         "make builds")
+    return repeats
+
+
+def controller_build(repeats):
+    """The Icarus build of the controller with repeats final decisions."""
+    return PRODUCT_VVP if repeats == PRODUCT_REPEATS else VVP
+
+
 def top_text():
     """The core and top subcircuits, with the controller loaded from the run folder."""
     text = "\n".join((ROOT / "analog" / name).read_text() for name in TOP_FILES)
@@ -104,19 +133,26 @@ def ngspice(deck, log_path):
     return os.waitstatus_to_exitcode(status), usage.ru_utime
 
 
-def run(name, lines, attempts=ATTEMPTS):
+def run(name, lines, attempts=ATTEMPTS, repeats=FINAL_REPEATS):
     """Write NAME.sp in the run folder, run it, and return (log, CPU seconds of ngspice, attempts).
 
     lines holds OPTIONS as one line, which each attempt replaces by its own options, in the order given.
+    repeats is the count of final decisions that the deck's schedule was made for. It must be the one that
+    UNASTEER_FINAL_REPEATS asks for, because READY comes 1,280 clocks later in the product's build.
     """
+    asked = final_repeats()
+    if asked != repeats:
+        raise BenchError(f"the {name} deck is scheduled for {repeats} final decisions, and {REPEATS_VARIABLE} "
+                         f"asks for {asked}")
+    vvp = controller_build(repeats)
     folder = Path(os.environ["SIGNOFF_DIR"])
-    if not VVP.exists():
-        raise BenchError(f"{VVP} is missing; run make first")
+    if not vvp.exists():
+        raise BenchError(f"{vvp} is missing; run make first")
     link = folder / "ctrl.vvp"
     with LINK_LOCK:
-        if not (link.is_symlink() and Path(os.readlink(link)) == VVP):
+        if not (link.is_symlink() and Path(os.readlink(link)) == vvp):
             link.unlink(missing_ok=True)
-            link.symlink_to(VVP)
+            link.symlink_to(vvp)
     if OPTIONS not in lines:
         raise BenchError(f"the {name} deck has no options line to set")
     cpu = 0.0

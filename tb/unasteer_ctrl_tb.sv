@@ -296,15 +296,20 @@ module unasteer_ctrl_tb #(
 
   // Search tracking from the pins
   // A calibration makes the offset decisions, the SUB decisions (one phase, then the other), then those of each
-  // MSB step. The offset results are not kept. With final decisions each MSB phase follows its search with
-  // them, on t0 and t0 + 1 in turn (t0 alone at the top of the window), and keeps_a and keeps_b count those
-  // that kept the trial code.
+  // MSB step. The offset results are not kept. With final decisions each MSB phase follows its search with a
+  // walk that starts on t0 and moves one code up after a kept decision and one down otherwise, clipped to the
+  // window. sums_a and sums_b add up the trial codes decided on, keeps_a and keeps_b count the kept
+  // decisions, and walk_far counts the phases whose mean lay more than a code from t0 + 1/2.
   int decision_count;
   int trial_a [5];
   int trial_b [5];
   int keeps_a [5];
   int keeps_b [5];
+  int sums_a [5];
+  int sums_b [5];
   int window_base [5];
+  int walk_code;
+  int walk_far;
   int repeat_errors;
   int seen_sub_trial;
   int seen_msb_trial;
@@ -340,43 +345,66 @@ module unasteer_ctrl_tb #(
     // The first trial of an MSB phase is the middle of its window
     if (step >= 1 && step <= 4 && bit_in_phase == 0) begin
       window_base[step] = seen_msb_trial - (1 << (MSB_SEARCH_BITS - 1));
-      if (second) keeps_b[step] = 0;
-      else        keeps_a[step] = 0;
+      if (second) begin
+        keeps_b[step] = 0;
+        sums_b[step]  = 0;
+      end else begin
+        keeps_a[step] = 0;
+        sums_a[step]  = 0;
+      end
     end
     if (step <= 4 && bit_in_phase == (step == 0 ? SUB_SEARCH_BITS : MSB_SEARCH_BITS) - 1) begin
       if (second) trial_b[step] = final_trial;
       else        trial_a[step] = final_trial;
     end
     if (step >= 1 && step <= 4 && bit_in_phase >= MSB_SEARCH_BITS) begin
-      int t0, expected;
-      t0       = second ? trial_b[step] : trial_a[step];
-      expected = t0 + (bit_in_phase - MSB_SEARCH_BITS) % 2;
-      if (expected >= window_base[step] + (1 << MSB_SEARCH_BITS))
-        expected = t0;
-      if (seen_msb_trial != expected)
+      int t0, sum;
+      t0 = second ? trial_b[step] : trial_a[step];
+      if (bit_in_phase == MSB_SEARCH_BITS)
+        walk_code = t0;
+      if (seen_msb_trial != walk_code)
         repeat_errors++;
+      if (second) sums_b[step] += seen_msb_trial;
+      else        sums_a[step] += seen_msb_trial;
       if (!seen_decide) begin
         if (second) keeps_b[step]++;
         else        keeps_a[step]++;
+      end
+
+      // Next code of the walk, from this code as the pins showed it
+      walk_code = seen_msb_trial + (seen_decide ? -1 : 1);
+      if (walk_code < window_base[step])
+        walk_code = window_base[step];
+      if (walk_code > window_base[step] + (1 << MSB_SEARCH_BITS) - 1)
+        walk_code = window_base[step] + (1 << MSB_SEARCH_BITS) - 1;
+
+      // 2 sum - N (2 t0 + 1) compares the mean against t0 + 1/2 without a division
+      if (bit_in_phase == msb_phase_decisions() - 1) begin
+        sum = second ? sums_b[step] : sums_a[step];
+        if (2 * sum - final_repeats() * (2 * t0 + 1) > 2 * final_repeats()
+            || 2 * sum - final_repeats() * (2 * t0 + 1) < -2 * final_repeats())
+          walk_far++;
       end
     end
     decision_count++;
   end
 
   // delta of an MSB step in trial codes as the controller forms it from the pins: t_B - t_A, or with final
-  // decisions the nearest whole code to b_B - b_A, b = t0 - 1/2 + 2 keeps / FINAL_REPEATS, halves upward
+  // decisions (sum_B - sum_A) / FINAL_REPEATS rounded to the nearest whole code, halves to the even code
   function automatic int tracked_delta(input int step);
-    int difference, scaled, divisor;
-    difference = trial_b[step] - trial_a[step];
+    int difference, quotient, remainder;
     if (final_repeats() == 0)
-      return difference;
+      return trial_b[step] - trial_a[step];
 
-    // floor((4 (k_B - k_A) + N) / 2N), where integer division truncates toward zero
-    scaled  = 4 * (keeps_b[step] - keeps_a[step]) + final_repeats();
-    divisor = 2 * final_repeats();
-    if (scaled < 0)
-      scaled -= divisor - 1;
-    return difference + scaled / divisor;
+    // Integer division truncates toward zero, so the quotient is moved down to the floor first
+    difference = sums_b[step] - sums_a[step];
+    quotient   = difference / final_repeats();
+    if (quotient * final_repeats() > difference)
+      quotient--;
+    remainder = difference - quotient * final_repeats();
+    if (2 * remainder > final_repeats() || (2 * remainder == final_repeats() && (quotient & 1)))
+      quotient++;
+    return quotient;
   endfunction
 
   // Bits are checked one at a time because Icarus 13 returned 1 from $isunknown on some known concatenations of nets
@@ -1221,8 +1249,8 @@ module unasteer_ctrl_tb #(
                        latency_errors, results_text()));
     end
 
-    // CN-7: noiseless, the product's count must store the corrections of one decision per bit, because every
-    // final decision on t0 keeps and every one on t0 + 1 drops, so both phases estimate t0 + 1/2
+    // CN-7: noiseless, the product's count must store the corrections of one decision per bit, because the
+    // walk keeps on t0 and drops on t0 + 1, so it alternates between them and both phases' means are t0 + 1/2
     for (int run = 0; run < 8; run++) begin
       int single [4], single_trim, single_edges, product_edges, rule_errors;
       real error_lsb, offset, mirror;
@@ -1248,7 +1276,9 @@ module unasteer_ctrl_tb #(
       rule_errors = 0;
       for (int step = 1; step <= 4; step++)
         if (stored_delta(step) != tracked_delta(step) || keeps_a[step] != PRODUCT_REPEATS / 2
-            || keeps_b[step] != PRODUCT_REPEATS / 2)
+            || keeps_b[step] != PRODUCT_REPEATS / 2
+            || sums_a[step] != PRODUCT_REPEATS * trial_a[step] + PRODUCT_REPEATS / 2
+            || sums_b[step] != PRODUCT_REPEATS * trial_b[step] + PRODUCT_REPEATS / 2)
           rule_errors++;
       use_product = 1'b0;
       pass = ready === 1'b1 && cal_err === 1'b0 && edges == single_edges && product_edges == ready_after_reset()
@@ -1318,26 +1348,27 @@ module unasteer_ctrl_tb #(
     end
     range_sel = 1'b1;
 
-    // CN-1: major carries after calibration with 0.7 code rms on every decision, which is the MSB 512 step's
-    // figure at 0.5 mA and pessimistic for the smaller steps. Unit errors of 0.5 LSB sigma, the comparator
-    // offset 4 LSB sigma and the mirror ratio 1% sigma are drawn for every array, and each array is calibrated
-    // at both counts with its own noise seed.
-    begin
+    // CN-1: major carries after calibration with decision noise on every decision, 0.7 code rms (the MSB 512
+    // step's figure at 0.5 mA, pessimistic for the smaller steps) and 0.3 code rms. Unit errors of 0.5 LSB
+    // sigma, the comparator offset 4 LSB sigma and the mirror ratio 1% sigma are drawn for every array, the
+    // same 40 arrays at both noise levels, and each array is calibrated at both counts with its own noise seed.
+    for (int level = 0; level < 2; level++) begin
       localparam int ARRAYS = 40;
-      real worst [2];
-      real square_sum [2];
-      int  errors_flagged [2];
-      int  above_half [2];
-      int  saturated;
+      real noise, worst [2], square_sum [2];
+      int  errors_flagged [2], above_half [2], saturated, far;
       bit  pass;
+      noise = (level == 0) ? 0.7 : 0.3;
       for (int count = 0; count < 2; count++) begin
         worst[count]          = 0.0;
         square_sum[count]     = 0.0;
         errors_flagged[count] = 0;
         above_half[count]     = 0;
       end
-      saturated = 0;
-      range_sel = 1'b0;
+      saturated  = 0;
+      walk_far   = 0;
+      far        = 0;
+      array_seed = 20070601;
+      range_sel  = 1'b0;
       for (int array = 0; array < ARRAYS; array++) begin
         real unit [4], dummy_error, offset, mirror;
         for (int k = 0; k < 4; k++)
@@ -1350,12 +1381,14 @@ module unasteer_ctrl_tb #(
           use_product = count[0];
           set_errors(unit[0], unit[1], unit[2], unit[3]);
           set_array(dummy_error, mirror, offset, array % 2);
-          noise_codes = 0.7;
-          noise_seed  = 5000 + 2 * array + count;
+          noise_codes = noise;
+          noise_seed  = 5000 + 2000 * level + 2 * array + count;
           calibrate(edges);
-          if (count == 1)
+          if (count == 1) begin
             for (int step = 1; step <= 4; step++)
               saturated += (keeps_a[step] % PRODUCT_REPEATS == 0) + (keeps_b[step] % PRODUCT_REPEATS == 0);
+            far = walk_far;
+          end
           worst_major_carry(carry);
           square_sum[count] += carry * carry;
           if (carry > worst[count]) worst[count] = carry;
@@ -1366,12 +1399,15 @@ module unasteer_ctrl_tb #(
       noise_codes = 0.0;
       use_product = 1'b0;
       range_sel   = 1'b1;
-      pass = worst[1] < 0.8 * worst[0] && square_sum[1] < 0.36 * square_sum[0] && above_half[1] < above_half[0]
-             && errors_flagged[0] == 0 && errors_flagged[1] == 0;
-      report($sformatf("CN-1 major carries of %0d random arrays with 0.7 code rms of decision noise, 0.5 mA", ARRAYS), pass,
-             $sformatf("worst %.3f LSB, rms %.3f LSB, %0d above 0.5 LSB with %0d final decisions (%0d of %0d phases kept all or none); worst %.3f LSB, rms %.3f LSB, %0d above 0.5 LSB with one decision per bit; cal_err in %0d and %0d",
+      // At 0.3 code rms the rounding of delta sets most of the error, so only half the power is asked for there
+      pass = worst[1] < 0.8 * worst[0] && square_sum[1] < (level == 0 ? 0.36 : 0.5) * square_sum[0]
+             && above_half[1] == 0 && errors_flagged[0] == 0 && errors_flagged[1] == 0;
+      report($sformatf("CN-1 major carries of %0d random arrays with %.1f code rms of decision noise, 0.5 mA", ARRAYS,
+                       noise), pass,
+             $sformatf("worst %.3f LSB, rms %.3f LSB, %0d above 0.5 LSB with %0d final decisions (%0d of %0d phases kept all or none, %0d with a mean more than a code from t0 + 1/2); worst %.3f LSB, rms %.3f LSB, %0d above 0.5 LSB with one decision per bit; cal_err in %0d and %0d",
                        worst[1], $sqrt(square_sum[1] / ARRAYS), above_half[1], PRODUCT_REPEATS, saturated, 8 * ARRAYS,
-                       worst[0], $sqrt(square_sum[0] / ARRAYS), above_half[0], errors_flagged[1], errors_flagged[0]));
+                       far, worst[0], $sqrt(square_sum[0] / ARRAYS), above_half[0], errors_flagged[1],
+                       errors_flagged[0]));
     end
 
     // DR-8 at the product's count, where the first final decision may repeat the search's last trial code

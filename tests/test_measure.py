@@ -281,6 +281,7 @@ def fake_ngspice(monkeypatch, tmp_path, logs):
     vvp.write_text("")
     monkeypatch.setattr(whole_circuit, "VVP", vvp)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv(whole_circuit.REPEATS_VARIABLE, raising=False)
     decks = []
 
     def ngspice(deck, log_path):

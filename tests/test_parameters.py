@@ -30,6 +30,16 @@ def test_testbench_waits_as_the_controller():
                                                                                           "FINAL_REPEATS")
 
 
+def test_product_count_is_the_controllers():
+    import final_decisions
+
+    product = default("rtl/unasteer_ctrl.sv", "FINAL_REPEATS")
+    assert stimulus.PRODUCT_REPEATS == product
+    assert final_decisions.PRODUCT_REPEATS == product
+    assert final_decisions.read_table(final_decisions.TABLE.read_text())["final_repeats"] == product
+    assert re.search(rf"(?m)^PRODUCT_REPEATS := {product}$", (ROOT / "Makefile").read_text())
+
+
 def test_default_reader_finds_one_value():
     import pytest
 

@@ -80,13 +80,28 @@ decision's drive pulse.
 | capture_clk pulse | 9 (45 ns) | |
 
 Each MSB search ends on a whole trial code t0, a quarter LSB, and decision noise moves it by about as much
-in silicon. So after each MSB search phase the controller makes 16 more decisions, on t0 and t0 + 1 in
-turn, and counts the k that kept the trial code. The phase's balance is taken as t0 - 1/2 + 2k/16 codes
-(t0 + 1/2 without noise), and delta is the difference of the two phases' estimates rounded to a whole
-code, with halves rounded up. The noise dithers the counts, so delta follows the balance inside a code. In
-a noiseless transient run every repeat returns the same DECIDE, so the whole-circuit benches load a build
-with FINAL_REPEATS = 0 (one decision per bit, 78 decisions, delta = t_B - t_A), and the controller
-testbench covers the final decisions.
+in silicon, sometimes by a code or two. So after each MSB search phase the controller makes 16 more
+decisions as a tracking walk. The first is on t0, and each later one is one code above the one before if
+that decision kept its trial code and one code below if not, within the search window. The phase's balance
+is taken as the mean of the 16 codes decided on, and delta is the difference of the two phases' sums
+divided by 16 and rounded to a whole code, with halves going to the even code. Without noise the walk
+alternates between t0 and t0 + 1, so both means are t0 + 1/2 and delta is t_B - t_A as with one decision
+per bit. With noise the walk follows the balance, also where the search ended off it, and the noise
+dithers the mean, so delta follows the balance inside a code. In a noiseless transient run every repeat
+returns the same DECIDE, so the whole-circuit benches load a build with FINAL_REPEATS = 0 (one decision per
+bit, 78 decisions, delta = t_B - t_A), and the controller testbench covers the final decisions.
+
+scripts/final_decisions.py models this final stage alone (a balance uniform within a code, the search's t0
+from one noisy decision, the walk and the rounding of the controller) and writes the rms error of delta in
+codes against the noise of one decision to benches/noise_final.inc, with 16 final decisions and with one
+decision per bit:
+
+| noise per decision (codes rms) | 0 | 0.2 | 0.35 | 0.5 | 0.7 | 1.0 |
+|---|---|---|---|---|---|---|
+| rms error of delta, 16 final decisions (codes) | 0.41 | 0.37 | 0.36 | 0.38 | 0.44 | 0.56 |
+| rms error of delta, one decision per bit (codes) | 0.41 | 0.50 | 0.64 | 0.81 | 1.07 | 1.45 |
+
+Without noise both are the quantisation of delta alone, 1/sqrt(6) code.
 
 The mirror and comparator are disabled on the last decision's end, when every source leaves CALA and CALB,
 and READY rises 40 clocks later, once the edge of CALA and CALB rising to VDD has left the outputs. READY
@@ -157,14 +172,16 @@ every correction at zero. `make test` runs what CI runs: the measurement tests, 
 `signoff/msb_array.toml` and then on `signoff/unasteer.toml`.
 `make dac-05` and `make power` run the 0.5 mA dac bench and the power bench at tt, and `make stimulus`
 writes the generated stimulus files again. `make ctrl-product` builds the controller with the product's 16
-final decisions (build/ctrl/unasteer_ctrl_product.vvp) for a dac run at that count, while the bench
-scripts load the build of `make ctrl`. `make layout` draws the MSB array into build/layout/ with
+final decisions (build/ctrl/unasteer_ctrl_product.vvp). The bench scripts load the build of `make ctrl`,
+or that one with its later READY edge when UNASTEER_FINAL_REPEATS is 16, which only the dac bench accepts
+(it prints the count as `final_repeats`). `make dac-product` makes that dac run at tt, 0.5 mA, without
+mismatch, into build/signoff/dac_product, and `make noise-table` writes benches/noise_final.inc again. `make layout` draws the MSB array into build/layout/ with
 Magic, extracts it and merges its fingers into the netlist that the whole-circuit benches simulate,
 `make signoff-msb` signs off the array alone (`signoff/msb_array.toml`), and `make layout-png` renders
 doc/msb_array.png.
 
 The project needs `signoff`, the sign-off tool installed on this machine (read `signoff help`), together
-with ngspice 45 with d_cosim, Icarus Verilog 13, Magic 8.3, Python 3 with pytest, and the IHP SG13G2 kit under
+with ngspice 45 with d_cosim, Icarus Verilog 13, Magic 8.3, Python 3 with pytest and numpy, and the IHP SG13G2 kit under
 `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`), which CI
 prints.
@@ -195,9 +212,9 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 | layout/ | Magic script that draws the MSB array |
 | rtl/ | controller, clock gate, correction adder, synchroniser, and the d_cosim wrapper |
 | tb/ | controller testbench (Icarus) |
-| benches/ | ngspice decks; the stimulus files (`*_stimulus.inc`) are generated by scripts/make_benches.py and scripts/comparator_stimulus.py |
-| scripts/ | the whole-circuit bench runners (dac, convert, power), the stimulus generators, the measurements they share, the finger merge of the extracted array and its picture |
-| tests/ | tests of the measurement and netlist code; tests/cases/ holds the planted faults |
+| benches/ | ngspice decks; the stimulus files (`*_stimulus.inc`) are generated by scripts/make_benches.py and scripts/comparator_stimulus.py, and noise_final.inc by scripts/final_decisions.py |
+| scripts/ | the whole-circuit bench runners (dac, convert, power), the stimulus generators, the measurements they share, the model of the final decisions, the finger merge of the extracted array and its picture |
+| tests/ | tests of the measurement, netlist, schedule and noise-model code; tests/cases/ holds the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, design notes and the picture of the MSB array |
 
@@ -213,9 +230,9 @@ user time), within the 90-minute budget but above the 60 we aim at. Open on the 
 - flow_routing, flow_slack_slow and flow_slack_fast: the flow script for the controller is not built.
 - Calibration noise (second review R2-2): the noise bench estimates 0.40 to 0.50 LSB rms per decision in
   the 0.5 mA range, about 1.4 LSB at 3 sigma, which the DNL budget can't carry. The controller now
-  repeats the final decisions of every MSB search phase, which the controller testbench covers, but the
-  noise bench does not count them yet, no dac run at the product's count is recorded, and a quieter
-  mirror is still to do.
+  follows every MSB search phase with a walk of 16 final decisions, which the controller testbench covers
+  and benches/noise_final.inc tabulates, but the noise bench does not read that table yet, no dac run at
+  the product's count is recorded (`make dac-product`), and a quieter mirror is still to do.
 - CALA sits 0.25 to 0.33 V below the output level in the MSB 512 step at 2 mA, over its 0.2 V budget.
 - The enable_kick deck gave no value at the crossed corner fs, 0.5 mA, -40 C (see below).
 - The convert bench no longer runs a RANGE edge after a finished 2 mA calibration on transistors (its
