@@ -8,7 +8,7 @@ COSIM := rtl/unasteer_ctrl_cosim.sv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all ctrl ctrl-product layout layout-png stimulus noise-table convert dac dac-05 dac-product power logic test pytest signoff signoff-msb clean
+.PHONY: all ctrl ctrl-product layout layout-png stimulus noise-table convert dac dac-05 dac-product dac-crossed power logic test pytest signoff signoff-msb clean
 
 all: ctrl convert dac
 
@@ -68,9 +68,15 @@ dac: ctrl layout
 dac-05: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) dac --corner tt --at full_scale_ma=0.5 --samples 0
 
-# the 0.5 mA dac run at the product's count of final decisions
+# Long dac runs, recorded in the README: the 0.5 mA range at the product's count of final decisions, and
+# both ranges at the crossed process corners sf and fs (1.2 V, 27 C), without mismatch
+LONG := benches/long_runs.toml
+
 dac-product: ctrl-product layout
-	UNASTEER_FINAL_REPEATS=$(PRODUCT_REPEATS) $(SIGNOFF) sim $(CONFIG) dac --corner tt --at full_scale_ma=0.5 --samples 0 --out build/signoff/dac_product
+	UNASTEER_FINAL_REPEATS=$(PRODUCT_REPEATS) $(SIGNOFF) sim $(LONG) dac --corner tt --at full_scale_ma=0.5 --out build/signoff/dac_product
+
+dac-crossed: ctrl layout
+	$(SIGNOFF) sim $(LONG) dac --corner sf,fs --out build/signoff/dac_crossed
 
 power: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
