@@ -741,6 +741,20 @@ Codes off the line at 200 MS/s: the bias moved after READY (fixed)
 Open findings
 -------------
 
+MSB 256 step off by 0.7 LSB at fs, 0.5 mA
+   A dac run at fs, 1.2 V, 27 C, 0.5 mA without mismatch (signoff sim of benches/long_runs.toml, the
+   comparator and mirror before the integration phase) calibrated the 256 carry from +0.099 LSB raw to
+   -0.705 LSB, with c_1 to c_4 = 0, -0.25, -1.0 and -1.25 LSB, where the array needs almost none. Its first
+   attempt stopped on a time step too small after READY, and the two attempts did not search alike. The
+   first (charge tolerance 1e-12) found 64 and 64 for MSB 128 and 63 and 64 for MSB 256, the second (1e-13)
+   63 and 64, then 63 and 66, so the MSB 256 result moved by two codes (0.5 LSB) with the simulator's
+   tolerance alone. A noiseless comparator that settles before it decides can move its result by one code
+   at most that way, so near the balance the decisions at fs depended on what the tolerance changes, the
+   mirror's residue after its 3 clocks or the comparator's memory of the previous decision. The first
+   attempt's stop was traced in a raw file to node OUTP at 5.546 us, on the first drive-clock edge of a slow
+   code window. There the bench clock's crossing fell inside a 1 ns step, so the bridge's edge came 0.8 ns
+   after it, and the Newton iteration failed during that 100 ps edge. The second attempt carried the run.
+
 Time steps too small in calibration
    Whole-circuit runs still stop now and then on a time step too small in calibration, with "cause
    unrecorded", after the last time point took over 1,400 Newton iterations. A raw file of the convert
