@@ -1,4 +1,4 @@
-* noise bench: input-referred noise of one calibration decision at the MSB 512 step, from .noise
+* noise bench: sigma(delta) of the MSB 512 step, an estimate from .noise (transient runs are noiseless)
 .include ../analog/unasteer_bias.spice
 .include ../analog/unasteer_msb_array.spice
 .include ../analog/unasteer_lsb_array.spice
@@ -14,11 +14,19 @@ VRANGE range_s 0 {full_scale_ma > 1 ? vdd : 0}
 RRANGE range_s range 1k
 VFS fs 0 {full_scale_ma}
 
-* mirror and comparator enabled, comparator held in reset, offset current off
+* decision timing
+* final_repeats must equal the controller's FINAL_REPEATS default.
+.param final_repeats=16
+.param integration_ns=15
+VREP repeats 0 {final_repeats}
+VINT integration 0 {integration_ns}
+
+* mirror and comparator enabled, comparator integrating: reset switches open, latch off, offset current off
 VONE one 0 {vdd}
 VZERO zero 0 0
 REN one en 1k
-RSTB zero strobe 1k
+RSTB one strobe 1k
+RLAT zero latch 1k
 ROFS zero ofs_sign 1k
 ROF5 zero ofs5 1k
 ROF4 zero ofs4 1k
@@ -37,7 +45,19 @@ CDEC decide 0 5f
 * noise input, zero at DC
 IIN 0 cala dc 0 ac 1
 
-* Switch gates in the MSB 512 step, phase A, trial code zero. The drivers are left out and each gate line
+* gain-node difference, the bench's output
+EGAIN gain 0 xcmp.xa xcmp.xb 1
+
+* With the reset switches open nothing holds the gain nodes apart at DC, and the few uA left between the
+* sides would rail them. A noiseless bench servo trims CALA until the gain nodes balance. Its loop gain
+* falls through one below 1 Hz, far below the bench's lowest frequency. Its current is limited to 20 uA,
+* because an unlimited servo let the operating point settle with CALA below ground (tt, 0.5 mA).
+GSENSE trim 0 gain 0 1m
+CTRIM trim 0 1
+BTRIM cala 0 I = 20u * tanh(v(trim))
+.nodeset v(trim)=0
+
+* Switch gates in the MSB 512 step, phase A, near the balance. The drivers are left out and each gate line
 * is fed from a rail through 1 kohm, because a driver holds its outputs at static rails here and adds no
 * noise path of its own.
 
@@ -65,7 +85,7 @@ RSN_DM zero sn_dm 1k
 RSA_DM zero sa_dm 1k
 RSB_DM one sb_dm 1k
 
-* LSB array on CALB
+* LSB array split, LSB 32 on CALA and the rest on CALB, so that the sides differ by about 1 LSB
 RSP_L0 zero sp_l0 1k
 RSN_L0 zero sn_l0 1k
 RSA_L0 zero sa_l0 1k
@@ -88,12 +108,10 @@ RSA_L4 zero sa_l4 1k
 RSB_L4 one sb_l4 1k
 RSP_L5 zero sp_l5 1k
 RSN_L5 zero sn_l5 1k
-RSA_L5 zero sa_l5 1k
-RSB_L5 one sb_l5 1k
+RSA_L5 one sa_l5 1k
+RSB_L5 zero sb_l5 1k
 
 * CALDAC and SUBDAC parked on OUTN
-* In calibration the controller puts some of these quarter-LSB sources on CALA or CALB. Moving LSB 32
-* to CALA, for a balanced trial point, changed the figure by 0.5% at tt, 0.5 mA.
 RSP_K0 zero sp_k0 1k
 RSN_K0 one sn_k0 1k
 RSA_K0 zero sa_k0 1k
@@ -138,6 +156,12 @@ XLSB outp outn cala calb vbn vbc sp_l0 sn_l0 sa_l0 sb_l0 sp_l1 sn_l1 sa_l1 sb_l1
 XMIR cala calb ina inb en vbp vdd 0 unasteer_mirror
 XCMP ina inb en strobe ofs_sign ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 decide vbp vdd 0 unasteer_comparator
 
+* The present comparator turns its latch tails on with STROBE and has no LATCH input. Until it has one,
+* these two bench sources hold the latch heads where both cross-coupled pairs are off, and they go once
+* XCMP takes latch.
+VHEAD xcmp.hd 0 0.2
+VFOOT xcmp.fd 0 {vdd}
+
 * wiring between the blocks
 XCW_OUTP outp 0 cparasitic c=80f
 XCW_OUTN outn 0 cparasitic c=80f
@@ -150,36 +174,89 @@ XCW_VBP vbp 0 cparasitic c=30f
 .control
 op
 let lsb = v(fs) * 1e-3 / 1024
+let repeats = v(repeats)
 let cala_drop_mv = (v(vdd) - v(cala)) * 1e3
 let calb_drop_mv = (v(vdd) - v(calb)) * 1e3
-let ina_v = v(ina)
-let switch_ohm = 1 / @n.xcmp.xmsi.nsg13_lv_nmos[gds]
-print cala_drop_mv calb_drop_mv ina_v switch_ohm
+let balance_ua = 20 * tanh(v(trim))
+print cala_drop_mv calb_drop_mv balance_ua
 set lsb_value = $&lsb
+set repeats_value = $&repeats
+let integration_s = v(integration) * 1e-9
+set integration_value = $&integration_s
 
-* transfer from CALA to the reset switch
-ac dec 20 1k 100g
-let transfer = mag(v(ina) - v(inb))
-let gain_ohm = transfer[0]
-let relative = transfer / gain_ohm
-meas ac bandwidth_hz when relative=0.7071 fall=1
-let bandwidth_mhz = bandwidth_hz / 1e6
-print gain_ohm bandwidth_mhz
+* transfer from CALA to the gain nodes
+ac dec 20 1k 2g
+let transfer = mag(v(gain))
+let gain_kohm = transfer[0] / 1e3
+let relative = transfer / transfer[0]
+meas ac pole_hz when relative=0.7071 fall=1
+let tau_ns = 1e9 / (2 * pi * pole_hz)
+print gain_kohm tau_ns
+set pole_value = $&pole_hz
 
-* A decision integrates the input current from the strobe until DECIDE is captured 4 clocks (20 ns) later,
-* a noise bandwidth of 1/(2 x 20 ns) = 25 MHz, so the input-referred density is integrated up to 25 MHz.
-* A latch that resolves sooner integrates for less time and sees more noise. Above the window the reset
-* switch's own noise dominates the output, and the charge it leaves as it opens is small. The integral
-* starts at 1 kHz and so keeps flicker noise that the swap of the two phases partly cancels.
+* The gain nodes integrate the difference current for the integration time and forget it with tau, so a
+* decision weights the input by an exponential window, which tends to the boxcar sinc for tau >> T_int.
+* Here tau is 7 to 17 ns, no longer than T_int, so the boxcar would understate the noise.
+* The cosines are averaged over each frequency bin, because 4 sin^2(pi f T) swings faster than the
+* log grid can follow above about 1 MHz.
 set sqrnoise
-noise v(ina, inb) iin dec 20 1k 100g 1
+noise v(gain) iin dec 20 1k 2g 1
 setplot noise1
-let input_cumulative = integ(inoise_spectrum)
-let below_window = frequency le 25e6
-let window_ua_rms = sqrt(vecmax(input_cumulative * below_window)) * 1e6
-let window_lsb_rms = window_ua_rms * 1e-6 / $lsb_value
-let window_3sigma_lsb = 3 * window_lsb_rms
-let white_pa_rthz = sqrt(inoise_spectrum[100]) * 1e12
-print white_pa_rthz window_ua_rms window_lsb_rms window_3sigma_lsb
+let f = frequency
+let omega = 2 * pi * f
+* bin width of the dec 20 grid
+let step = 10 ^ (1 / 40)
+let bin = f * (step - 1 / step)
+let hold = $integration_value
+let swap_s = (7 + $repeats_value) * 10 * 5e-9
+let decay = 2 * pi * $pole_value
+let q = exp(-decay * hold)
+let smear_window = sin(pi * bin * hold) / (pi * bin * hold)
+let smear_swap = sin(pi * bin * swap_s) / (pi * bin * swap_s)
+let window = decay ^ 2 * (1 - 2 * q * cos(omega * hold) * smear_window + q ^ 2) / ((decay ^ 2 + omega ^ 2) * (1 - q) ^ 2)
+let swap = 2 - 2 * cos(omega * swap_s) * smear_swap
+
+* The front end's own roll-off is kept (the dominant pole is divided out of the transfer), because noise
+* born at the gain nodes is referred back through it and would otherwise grow without bound above it.
+let gain_sq = onoise_spectrum / inoise_spectrum
+let front = gain_sq * (1 + (f / $pole_value) ^ 2) / gain_sq[0]
+let weight = window * swap * front / 2
+let decision_power = integ(inoise_spectrum * weight)
+let sigma_d_ua = sqrt(vecmax(decision_power)) * 1e6
+let sigma_d_code = sigma_d_ua * 1e-6 / (0.5 * $lsb_value)
+* The variance of the balance from the counts of the repeated decisions holds while sigma_d stays below
+* about half a code.
+let sigma_delta_code = sqrt(4 * sigma_d_code / (sqrt(pi) * $repeats_value))
+let sigma_delta_lsb = 0.25 * sigma_delta_code
+let sigma_delta_single_lsb = 0.25 * sqrt(2) * sigma_d_code
+let density_10mhz_pa_rthz = sqrt(inoise_spectrum[80]) * 1e12
+print density_10mhz_pa_rthz sigma_d_ua sigma_d_code sigma_delta_single_lsb
+print sigma_delta_lsb
+
+* shares of the weighted noise power by group
+let scale = weight / gain_sq
+let total_power = vecmax(decision_power)
+let mirror_power = 0
+foreach device xm1a.nsg13_lv_pmos xm2a.nsg13_lv_pmos xm1b.nsg13_lv_pmos xm2b.nsg13_lv_pmos xr1a.nr1 xr2a.nr1 xr1b.nr1 xr2b.nr1 xmfa.nsg13_lv_pmos xmfb.nsg13_lv_pmos xmsa.nsg13_lv_nmos xmsb.nsg13_lv_nmos xmca.nsg13_lv_pmos xmcb.nsg13_lv_pmos xmga.nsg13_lv_pmos xmgb.nsg13_lv_pmos xmna.nsg13_lv_nmos xmnb.nsg13_lv_nmos xmma.nsg13_lv_nmos xmmb.nsg13_lv_nmos xmha.nsg13_lv_pmos xmhb.nsg13_lv_pmos xmbp.nsg13_lv_pmos xmbs.nsg13_lv_pmos xmbn.nsg13_lv_nmos xrlv.nr1 xmrt.nsg13_lv_pmos xmrd.nsg13_lv_pmos xmrs.nsg13_lv_nmos
+  let mirror_power = mirror_power + vecmax(integ(onoise_n.xmir.{$device} * scale))
+end
+let sink_power = 0
+foreach device xmna1 xmna2 xmnb1 xmnb2
+  let sink_power = sink_power + vecmax(integ(onoise_n.xcmp.{$device}.nsg13_lv_nmos * scale))
+end
+let input_power = 0
+foreach device xmca xmcb
+  let input_power = input_power + vecmax(integ(onoise_n.xcmp.{$device}.nsg13_lv_nmos * scale))
+end
+let latch_power = 0
+foreach device xmka.nsg13_lv_pmos xmkb.nsg13_lv_pmos xmja.nsg13_lv_nmos xmjb.nsg13_lv_nmos
+  let latch_power = latch_power + vecmax(integ(onoise_n.xcmp.{$device} * scale))
+end
+let mirror_pct = 100 * mirror_power / total_power
+let sink_pct = 100 * sink_power / total_power
+let input_pct = 100 * input_power / total_power
+let latch_pct = 100 * latch_power / total_power
+let other_pct = 100 - mirror_pct - sink_pct - input_pct - latch_pct
+print mirror_pct sink_pct input_pct latch_pct other_pct
 .endc
 .end
