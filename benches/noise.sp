@@ -237,7 +237,7 @@ print sigma_delta_lsb
 let scale = weight / gain_sq
 let total_power = vecmax(decision_power)
 let mirror_power = 0
-foreach device xm1a.nsg13_lv_pmos xm2a.nsg13_lv_pmos xm1b.nsg13_lv_pmos xm2b.nsg13_lv_pmos xr1a.nr1 xr2a.nr1 xr1b.nr1 xr2b.nr1 xmfa.nsg13_lv_pmos xmfb.nsg13_lv_pmos xmsa.nsg13_lv_nmos xmsb.nsg13_lv_nmos xmca.nsg13_lv_pmos xmcb.nsg13_lv_pmos xmga.nsg13_lv_pmos xmgb.nsg13_lv_pmos xmna.nsg13_lv_nmos xmnb.nsg13_lv_nmos xmma.nsg13_lv_nmos xmmb.nsg13_lv_nmos xmha.nsg13_lv_pmos xmhb.nsg13_lv_pmos xmbp.nsg13_lv_pmos xmbs.nsg13_lv_pmos xmbn.nsg13_lv_nmos xrlv.nr1 xmrt.nsg13_lv_pmos xmrd.nsg13_lv_pmos xmrs.nsg13_lv_nmos
+foreach device xm1a.nsg13_lv_pmos xm2a.nsg13_lv_pmos xm1b.nsg13_lv_pmos xm2b.nsg13_lv_pmos xmfa.nsg13_lv_pmos xmfb.nsg13_lv_pmos xmsa.nsg13_lv_nmos xmsb.nsg13_lv_nmos xmca.nsg13_lv_pmos xmcb.nsg13_lv_pmos xmga.nsg13_lv_pmos xmgb.nsg13_lv_pmos xmna.nsg13_lv_nmos xmnb.nsg13_lv_nmos xmma.nsg13_lv_nmos xmmb.nsg13_lv_nmos xmha.nsg13_lv_pmos xmhb.nsg13_lv_pmos xmbp.nsg13_lv_pmos xmbs.nsg13_lv_pmos xmbn.nsg13_lv_nmos xmrt.nsg13_lv_pmos xmrd.nsg13_lv_pmos xmrs.nsg13_lv_nmos
   let mirror_power = mirror_power + vecmax(integ(onoise_n.xmir.{$device} * scale))
 end
 let sink_power = 0

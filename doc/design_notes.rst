@@ -297,50 +297,37 @@ Decision noise from .noise, as a decision sees it
    falling transfer and grow without bound. The weighting is checked on a resistor with a capacitor,
    whose white density gives sigma in closed form (tests/test_noise_window.py).
 
-Mirror noise near 2qI at 0.5 mA
+Mirror noise near 2qI at 0.5 mA (open)
    At the MSB 512 step in the 0.5 mA range each of XM1A, XM2A, XM1B and XM2B carries about 0.38 mA in
-   weak inversion, and together they gave 67 to 71% of the weighted noise power (noise bench, slow and
-   fast, 0.5 mA), for sigma(delta) of 0.085 and 0.094 LSB against 0.07. Each device now has a kit poly
-   resistor in its source, 100 ohm, and the level reference has a resistor of 120 times that value in
-   series, so that CALA sits lower by the resistor's drop at 1.2 mA and tracks its sheet resistance. The
-   mirror's share fell to 54 to 56% and sigma(delta) to 0.077 and 0.087 LSB (slow and fast, 0.5 mA).
-   The comparator's sinks (25 to 29%) and the rest (15 to 19%, the arrays' own sources among them) are left,
-   so the mirror alone can't bring the 0.5 mA range within 0.07 LSB.
+   weak inversion, and together they give about two thirds of the weighted noise power (noise bench,
+   0.5 mA). A degenerated mirror was built and then taken out again. Each of the four devices had a
+   100 ohm kit poly resistor in its source, and the level reference a resistor of 120 times that value
+   in series, so that CALA sat lower by the resistor's drop at 1.2 mA. The mirror's share fell to 54 to
+   56% and sigma(delta) from 0.085 and 0.094 LSB to 0.077 and 0.087 LSB (slow and fast, 0.5 mA), still
+   above 0.07, because the comparator's sinks (25 to 29%) and the rest (15 to 19%, the arrays' own
+   sources among them) were left. CALA then fell by up to 0.39 V when EN fell, and the enable_kick bench
+   gave 0.246 LSB at tt, 85 C and 0.268 LSB at slow, 85 C (0.5 mA) against 0.25, so the old mirror is
+   back. A mirror that sits low only while enabled and releases CALA slowly would be the next try.
 
    On the way there:
 
    - 180 ohm put XM1A and XM2A 42 to 62 mV into triode at 1.1 mA (tt, 85 C). At slow the level
      reference collapsed, VB fell to 0.09 V with XMRS in triode, and CALA stayed 0.25 to 0.28 V below VDD.
      A sense device four times as wide lowered its VSG enough for the level, but the input loop's phase
-     margin fell to 44.8 deg (tt, strobed, 1.1 mA). It is twice as wide now (48 deg).
+     margin fell to 44.8 deg (tt, strobed, 1.1 mA). Twice as wide gave 48 deg.
    - At slow, 85 C the copy servo ran out of range. The cascode XMCA, with its source lowered to the new
      level and its bulk on VDD, needed more gate drive than ZA could give (ZA at its floor of 0.24 V), so
-     XMGA took up to 206 uA and the copy gain fell to 0.88. XMCA is twice as wide with its bulk on DA,
-     XMNA and XMMA are four times as wide so that ZA can fall to 0.1 V, and the input and copy devices
-     have their bulks on their own sources.
+     XMGA took up to 206 uA and the copy gain fell to 0.88. XMCA twice as wide with its bulk on DA,
+     XMNA and XMMA four times as wide (ZA down to 0.1 V), and the input and copy devices with their bulks
+     on their own sources brought it back to 0.95.
    - 150 and 120 ohm left the input device 13 to 51 mV into triode at slow, 85 C, because the level
-     reference can't go lower there. 100 ohm keeps 9.8 mV.
+     reference can't go lower there. 100 ohm kept 9.8 mV.
 
-   Hand runs of the mirror bench after the change (signoff sim, schematic). The ratio error is largest at
-   31 uA and shared by both sides, as before.
-
-   ============  ===========  =========  ====================  =====================  ==============  =========
-   corner        ratio error  copy gain  copy saturation (mV)  input saturation (mV)  CALA drop (mV)  step (ns)
-   ============  ===========  =========  ====================  =====================  ==============  =========
-   tt, -40 C     23.1%        0.98       +150                  +83                    307 to 332      10.8
-   tt, 85 C      36.3%        0.98       +185                  +91                    262 to 386      10.9
-   slow, -40 C   23.8%        0.94       +92                   +42                    290 to 302      11.9
-   slow, 85 C    1.7%         0.95       +76                   +9.8                   269 to 317      12.0
-   fast, -40 C   73.5%        1.00       +139                  +60                    269 to 299      9.9
-   fast, 85 C    76.0%        0.99       +209                  +73                    222 to 371      10.0
-   ============  ===========  =========  ====================  =====================  ==============  =========
-
-   The lower level costs little accuracy. The cal_level bench gives a shift of delta between the
-   calibration level and the output level of at most 0.004 LSB over 3 mismatch samples at tt, slow and
-   fast in both ranges, although each source moves by 0.12 to 0.34 LSB, because X and R move together.
-   The stability bench gives a worst phase margin of 48.1 deg (tt), 52.6 deg (slow) and 52.9 deg (fast)
-   with the wells of the degenerated devices and cascodes as estimated loads, and the startup bench
-   gives 184 ns from EN at slow (168 ns before).
+   With 100 ohm every mirror bench figure held (copy gain 0.94 to 1.00, copy and input saturation
+   margins at least 76 and 9.8 mV, step 9.9 to 12.0 ns, CALA 222 to 386 mV below VDD), the stability
+   bench gave at least 48.1 deg, and the cal_level bench a shift of delta of at most 0.004 LSB over 3
+   mismatch samples, although each source moved by 0.12 to 0.34 LSB between the two levels, because X
+   and R move together.
 
 Controller and co-simulation
 ----------------------------
