@@ -277,6 +277,58 @@ EN start-up past 160 ns at slow, -40 C
    320 ns (64 clocks), and it now covers twice the bias start-up (424 ns at slow) as well, see "Wait too
    short for the bias after reset and RANGE edges".
 
+Decision noise from .noise, as a decision sees it
+   The first noise bench integrated the input-referred density up to 25 MHz with the comparator in reset,
+   so it counted the reset switch, which is open while a decision integrates, and ignored the swap
+   between the phases and the repeated final decisions. It now reads the density at CALA against the
+   gain-node difference with the reset switches open and the latch off, and weights it the way a
+   decision does. A DC current difference would rail the open gain nodes, so a noiseless bench servo
+   balances them below 1 Hz. Unlimited, it let the operating point settle with CALA below ground (tt,
+   0.5 mA), so its current is limited to 20 uA and starts from a nodeset, without which the limited
+   servo failed gmin and source stepping (slow, 2 mA). With the present comparator, STROBE high also
+   turns the latch on, and the gain-node pole then sat at 221 MHz (tt, 2 mA), a regenerating latch
+   rather than an integrator. Two bench sources hold the latch heads off until the comparator gets its
+   LATCH input.
+
+   The gain nodes are not ideal integrators. Their pole lies at 9 to 24 MHz (tau 7 to 17 ns, close to the
+   15 ns integration), so the bench uses the exponentially weighted window with the tau read from the
+   AC transfer, which tends to the boxcar sinc when tau is long. The front end's roll-off above the
+   pole is kept, because noise born on the gain nodes would otherwise be referred back through a
+   falling transfer and grow without bound. The weighting is checked on a resistor with a capacitor,
+   whose white density gives sigma in closed form (tests/test_noise_window.py).
+
+Mirror noise near 2qI at 0.5 mA (open)
+   At the MSB 512 step in the 0.5 mA range each of XM1A, XM2A, XM1B and XM2B carries about 0.38 mA in
+   weak inversion, and together they give about two thirds of the weighted noise power (noise bench,
+   0.5 mA). A degenerated mirror was built and then taken out again. Each of the four devices had a
+   100 ohm kit poly resistor in its source, and the level reference a resistor of 120 times that value
+   in series, so that CALA sat lower by the resistor's drop at 1.2 mA. The mirror's share fell to 54 to
+   56% and sigma(delta) from 0.085 and 0.094 LSB to 0.077 and 0.087 LSB (slow and fast, 0.5 mA), still
+   above 0.07, because the comparator's sinks (25 to 29%) and the rest (15 to 19%, the arrays' own
+   sources among them) were left. CALA then fell by up to 0.39 V when EN fell, and the enable_kick bench
+   gave 0.246 LSB at tt, 85 C and 0.268 LSB at slow, 85 C (0.5 mA) against 0.25, so the old mirror is
+   back. A mirror that sits low only while enabled and releases CALA slowly would be the next try.
+
+   On the way there:
+
+   - 180 ohm put XM1A and XM2A 42 to 62 mV into triode at 1.1 mA (tt, 85 C). At slow the level
+     reference collapsed, VB fell to 0.09 V with XMRS in triode, and CALA stayed 0.25 to 0.28 V below VDD.
+     A sense device four times as wide lowered its VSG enough for the level, but the input loop's phase
+     margin fell to 44.8 deg (tt, strobed, 1.1 mA). Twice as wide gave 48 deg.
+   - At slow, 85 C the copy servo ran out of range. The cascode XMCA, with its source lowered to the new
+     level and its bulk on VDD, needed more gate drive than ZA could give (ZA at its floor of 0.24 V), so
+     XMGA took up to 206 uA and the copy gain fell to 0.88. XMCA twice as wide with its bulk on DA,
+     XMNA and XMMA four times as wide (ZA down to 0.1 V), and the input and copy devices with their bulks
+     on their own sources brought it back to 0.95.
+   - 150 and 120 ohm left the input device 13 to 51 mV into triode at slow, 85 C, because the level
+     reference can't go lower there. 100 ohm kept 9.8 mV.
+
+   With 100 ohm every mirror bench figure held (copy gain 0.94 to 1.00, copy and input saturation
+   margins at least 76 and 9.8 mV, step 9.9 to 12.0 ns, CALA 222 to 386 mV below VDD), the stability
+   bench gave at least 48.1 deg, and the cal_level bench a shift of delta of at most 0.004 LSB over 3
+   mismatch samples, although each source moved by 0.12 to 0.34 LSB between the two levels, because X
+   and R move together.
+
 Controller and co-simulation
 ----------------------------
 
