@@ -21,10 +21,10 @@ build/ctrl/unasteer_ctrl.vvp: $(RTL) $(COSIM)
 	mkdir -p build/ctrl
 	iverilog -g2012 -s unasteer_ctrl_cosim -o $@ $(RTL) $(COSIM)
 
-# The same wrapper with the product's 16 final decisions per MSB phase, for the recorded dac run at that
+# The same wrapper with the product's 32 final decisions per MSB phase, for the recorded dac run at that
 # count. Its calibration is 128 decisions longer, so READY comes 1,280 clocks later than with the bench build,
 # and the bench scripts load it with that schedule when UNASTEER_FINAL_REPEATS is 16.
-PRODUCT_REPEATS := 16
+PRODUCT_REPEATS := 32
 
 ctrl-product: build/ctrl/unasteer_ctrl_product.vvp
 

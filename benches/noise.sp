@@ -16,7 +16,7 @@ VFS fs 0 {full_scale_ma}
 
 * decision timing
 * final_repeats must equal the controller's FINAL_REPEATS default.
-.param final_repeats=16
+.param final_repeats=32
 .param integration_ns=15
 VREP repeats 0 {final_repeats}
 VINT integration 0 {integration_ns}

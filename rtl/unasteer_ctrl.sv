@@ -19,7 +19,7 @@ module unasteer_ctrl #(
   parameter int WAIT_CLOCKS     = 400,
   parameter int MSB_SEARCH_BITS = 7,
   parameter int OFFSET_BITS     = 6,
-  parameter int FINAL_REPEATS   = 16
+  parameter int FINAL_REPEATS   = 32
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "benches" / "noise_final.inc"
 
-PRODUCT_REPEATS = 16    # the controller's FINAL_REPEATS
+PRODUCT_REPEATS = 32    # the controller's FINAL_REPEATS
 SEED = 20070601
 TRIALS = 20000
 SIGMA_STEP = 0.05

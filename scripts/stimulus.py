@@ -8,7 +8,7 @@ WAIT_CLOCKS = 400       # the controller's WAIT_CLOCKS
 MSB_SEARCH_BITS = 7     # the controller's MSB_SEARCH_BITS
 OFFSET_BITS = 6         # the controller's OFFSET_BITS
 FINAL_REPEATS = 0       # the d_cosim wrapper's FINAL_REPEATS, one decision per bit in the transistor benches
-PRODUCT_REPEATS = 16    # the controller's FINAL_REPEATS, in the build of make ctrl-product
+PRODUCT_REPEATS = 32    # the controller's FINAL_REPEATS, in the build of make ctrl-product
 DECISION_CLOCKS = 10
 CARRIES = (64, 128, 256, 512)
 

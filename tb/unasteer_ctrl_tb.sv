@@ -6,7 +6,7 @@ module unasteer_ctrl_tb #(
 );
 
   localparam int  WAIT_CLOCKS     = 400;
-  localparam int  PRODUCT_REPEATS = 16;
+  localparam int  PRODUCT_REPEATS = 32;
   localparam real CLOCK_HIGH_NS   = 2.5;
 
   // Search lengths as the controller sets them
@@ -405,6 +405,13 @@ module unasteer_ctrl_tb #(
     if (2 * remainder > final_repeats() || (2 * remainder == final_repeats() && (quotient & 1)))
       quotient++;
     return quotient;
+  endfunction
+
+  // Fractional delta of the two phases' means, before the rounding to a whole code
+  function automatic real estimated_delta(input int step);
+    if (final_repeats() == 0)
+      return real'(trial_b[step] - trial_a[step]);
+    return real'(sums_b[step] - sums_a[step]) / final_repeats();
   endfunction
 
   // Bits are checked one at a time because Icarus 13 returned 1 from $isunknown on some known concatenations of nets
@@ -1293,11 +1300,13 @@ module unasteer_ctrl_tb #(
 
     // CN-1: balances inside a code with 0.5 code rms of decision noise, the same array over 32 seeds at each count
     // The source errors are not whole quarter LSB, so each step's true delta lies inside a code, where a search
-    // that ends on whole codes is off by up to one code.
+    // that ends on whole codes is off by up to one code. The check is on the fractional estimate, because the
+    // stored delta is then rounded to a whole code, which is off by up to half a code for a fixed array.
     begin
       localparam int SEEDS = 32;
       real error_sum [2][5];
       real error_abs [2][5];
+      real estimate_sum [5];
       real truth [5];
       int  rule_errors;
       bit  pass;
@@ -1306,6 +1315,7 @@ module unasteer_ctrl_tb #(
         for (int step = 1; step <= 4; step++) begin
           error_sum[count][step] = 0.0;
           error_abs[count][step] = 0.0;
+          estimate_sum[step]     = 0.0;
         end
       rule_errors   = 0;
       repeat_errors = 0;
@@ -1325,6 +1335,8 @@ module unasteer_ctrl_tb #(
             miss = tracked_delta(step) - truth[step];
             error_sum[count][step] += miss;
             error_abs[count][step] += (miss < 0.0) ? -miss : miss;
+            if (count == 1)
+              estimate_sum[step] += estimated_delta(step) - truth[step];
             if (stored_delta(step) != tracked_delta(step))
               rule_errors++;
           end
@@ -1335,11 +1347,11 @@ module unasteer_ctrl_tb #(
       pass = rule_errors == 0 && repeat_errors == 0;
       figures = "";
       for (int step = 1; step <= 4; step++) begin
-        real mean_product;
-        mean_product = error_sum[1][step] / SEEDS;
-        pass &= (mean_product < 0.0 ? -mean_product : mean_product) <= 0.25;
-        figures = {figures, $sformatf("; MSB %0d error mean %+.3f, mean magnitude %.3f (one decision per bit %+.3f, %.3f)",
-                                      64 << (step - 1), mean_product, error_abs[1][step] / SEEDS,
+        real mean_estimate;
+        mean_estimate = estimate_sum[step] / SEEDS;
+        pass &= (mean_estimate < 0.0 ? -mean_estimate : mean_estimate) <= 0.25;
+        figures = {figures, $sformatf("; MSB %0d estimate error mean %+.3f, rounded error mean %+.3f, mean magnitude %.3f (one decision per bit %+.3f, %.3f)",
+                                      64 << (step - 1), mean_estimate, error_sum[1][step] / SEEDS, error_abs[1][step] / SEEDS,
                                       error_sum[0][step] / SEEDS, error_abs[0][step] / SEEDS)};
       end
       report($sformatf("CN-1 delta with 0.5 code rms of decision noise, %0d seeds, 0.5 mA", SEEDS), pass,

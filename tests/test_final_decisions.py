@@ -103,7 +103,6 @@ def test_table_reads_back_and_garbled_tables_fail():
             read_table(garbled)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_reads_the_table_as_vectors(tmp_path):
     deck = tmp_path / "table.sp"
     deck.write_text(f"""* reading the final-decision table
@@ -136,7 +135,7 @@ echo last $&last_sigma $&last_final $&last_single
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment, capture_output=True,
                           text=True, timeout=60)
     read = read_table(TABLE.read_text())
-    assert "repeats 16 points 31" in done.stdout
+    assert f"repeats {final_decisions.PRODUCT_REPEATS} points 31" in done.stdout
     last = next(line for line in done.stdout.splitlines() if line.startswith("last"))
     assert [float(word) for word in last.split()[1:]] == pytest.approx([read["sigma"][-1], read["final"][-1],
                                                                         read["single"][-1]], rel=1e-4)

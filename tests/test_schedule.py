@@ -69,7 +69,6 @@ def run_probe(tmp_path, repeats, balance=128):
     return done.stdout
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 @pytest.mark.parametrize("repeats", [stimulus.FINAL_REPEATS, stimulus.PRODUCT_REPEATS])
 def test_ready_edge_follows_the_controller(tmp_path, repeats):
     log = run_probe(tmp_path, repeats)
@@ -90,22 +89,26 @@ def test_ready_edge_follows_the_controller(tmp_path, repeats):
 def test_schedule_arithmetic():
     assert stimulus.ready_edges(0) == stimulus.READY_EDGES == 1223
     assert stimulus.ready_edges(16) == 2503
+    assert stimulus.ready_edges(32) == 3783
     assert stimulus.decisions(16) - stimulus.decisions(0) == 128
+    assert stimulus.decisions(32) - stimulus.decisions(0) == 256
     from dac_bench import msb512_step, ready_time
 
     assert ready_time(16) - ready_time(0) == pytest.approx(1280 * stimulus.CLOCK)
+    assert ready_time(32) - ready_time(0) == pytest.approx(2560 * stimulus.CLOCK)
     assert msb512_step(16) == pytest.approx(2 * 23 * 10 * stimulus.CLOCK)
+    assert msb512_step(32) == pytest.approx(2 * 39 * 10 * stimulus.CLOCK)
 
 
 def test_repeats_come_from_the_environment():
     assert whole_circuit.final_repeats({}) == 0
     assert whole_circuit.final_repeats({"UNASTEER_FINAL_REPEATS": " "}) == 0
-    assert whole_circuit.final_repeats({"UNASTEER_FINAL_REPEATS": "16"}) == 16
+    assert whole_circuit.final_repeats({"UNASTEER_FINAL_REPEATS": "32"}) == 32
     assert whole_circuit.final_repeats({"UNASTEER_FINAL_REPEATS": "0"}) == 0
-    for text in ("12", "32", "x", "16.0", "-16"):
+    for text in ("12", "16", "x", "32.0", "-32"):
         with pytest.raises(whole_circuit.BenchError):
             whole_circuit.final_repeats({"UNASTEER_FINAL_REPEATS": text})
-    assert whole_circuit.controller_build(16) == whole_circuit.PRODUCT_VVP
+    assert whole_circuit.controller_build(32) == whole_circuit.PRODUCT_VVP
     assert whole_circuit.controller_build(0) == whole_circuit.VVP
 
 
@@ -117,28 +120,28 @@ def test_run_refuses_a_deck_scheduled_for_another_count(monkeypatch, tmp_path):
     monkeypatch.setattr(whole_circuit, "ngspice", lambda deck, log_path: (log_path.write_text("x = 1"), (0, 1.0))[1])
     lines = ["* title", whole_circuit.OPTIONS, ".end"]
 
-    monkeypatch.setenv("UNASTEER_FINAL_REPEATS", "16")
+    monkeypatch.setenv("UNASTEER_FINAL_REPEATS", str(stimulus.PRODUCT_REPEATS))
     with pytest.raises(whole_circuit.BenchError):
         whole_circuit.run("convert", lines)
     assert not (tmp_path / "convert.1.sp").exists()
-    whole_circuit.run("dac", lines, repeats=16)
+    whole_circuit.run("dac", lines, repeats=stimulus.PRODUCT_REPEATS)
     assert (tmp_path / "ctrl.vvp").resolve() == product.resolve()
 
     monkeypatch.delenv("UNASTEER_FINAL_REPEATS")
     with pytest.raises(whole_circuit.BenchError):
-        whole_circuit.run("dac", lines, repeats=16)
+        whole_circuit.run("dac", lines, repeats=stimulus.PRODUCT_REPEATS)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
 def test_walk_to_the_window_end_shows_no_margin(tmp_path):
     # The first window spans codes 64 to 191. A balance at 190 ends the search at 126, one code inside, and
     # the walk then visits 127 at the window end. The later windows are centred on the balance.
     assert window_margin(run_probe(tmp_path, 0, 190)) == 1
     log = run_probe(tmp_path, stimulus.PRODUCT_REPEATS, 190)
     assert window_margin(log) == 0
-    assert "final step=1 phase=a result=126 sum=2024 mean=126.5000 least=126 largest=127 of 16" in log
+    count = stimulus.PRODUCT_REPEATS
+    assert f"final step=1 phase=a result=126 sum={126 * count + count // 2} mean=126.5000 least=126 largest=127 of {count}" in log
 
     # At 191 the search ends on the window end, and every final decision keeps there
     log = run_probe(tmp_path, stimulus.PRODUCT_REPEATS, 191)
     assert window_margin(log) == 0
-    assert "final step=1 phase=a result=127 sum=2032 mean=127.0000 least=127 largest=127 of 16" in log
+    assert f"final step=1 phase=a result=127 sum={127 * count} mean=127.0000 least=127 largest=127 of {count}" in log
