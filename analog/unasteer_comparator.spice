@@ -1,84 +1,84 @@
-* Current comparator: common-gate input, split-sink common-mode feedback, regenerative latch
-.subckt unasteer_comparator INA INB EN STROBE OFS_SIGN OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 DECIDE VBP VDD VSS
+* Current comparator: common-gate inputs, own-node voltage-current feedback, common-mode loop, clocked latch
+.subckt unasteer_comparator INA INB EN STROBE LATCH OFS_SIGN OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 DECIDE VBP VDD VSS
 
-* enable and strobe inverters
+* enable, strobe and latch inverters
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMSTN STB STROBE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMSTP STB STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMLTN LTB LATCH VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMLTP LTB LATCH VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* input level: INA and INB sit one R1 diode above VSS
-* R1 runs at a tenth of the sinks' density at 31 uA, so XA stays above INA by about a Vdsat of XMCA at the
-* lowest current; at 1.1 mA and 85 C the sinks then sit at the edge of saturation.
-XMRU NR1 VBP VDD VDD sg13_lv_pmos w=2u l=1u  $ VBP unit, 10 uA
-XMRW VCG ENB NR1 VDD sg13_lv_pmos w=2u l=0.13u
-XMR2 VCG VCG NL VSS sg13_lv_nmos w=4u l=0.5u  $ replica of XMCA at its density
-XMR1 NL NL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=8  $ a fifth of the sinks' density at 10 uA sets INA near 0.1 to 0.3 V
-XMRO VCG ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* input level: INA and INB settle at NB, the level of a diode at about a quarter of the sinks' density at 1.1 mA
+XMRC1 NRC VBP VDD VDD sg13_lv_pmos w=2u l=1u  $ VBP unit, 10 uA
+XMRC2 VCG ENB NRC VDD sg13_lv_pmos w=2u l=0.13u
+XMRC VCG VCG NB VSS sg13_lv_nmos w=20u l=2u ng=2  $ replica of XMCA at its density
+XMRB NB NB VSS VSS sg13_lv_nmos w=2u l=1u m=2
+XMRP VCG ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* common-gate inputs, 100 uA each from ten VBP units
-* At 1.1 mA the sinks' output conductance takes part of the difference current, so XMCA needs a large gm.
-XMCA XA VCG INA VSS sg13_lv_nmos w=40u l=0.5u ng=4  $ common-gate input, 100 uA; just saturated at 31 uA, 85 C
-XMCB XB VCG INB VSS sg13_lv_nmos w=40u l=0.5u ng=4  $ as XMCA
-XMLA LA VBP VDD VDD sg13_lv_pmos w=2u l=1u m=10
-XMWA XA ENB LA VDD sg13_lv_pmos w=8u l=0.13u
-XMLB LB VBP VDD VDD sg13_lv_pmos w=2u l=1u m=10
-XMWB XB ENB LB VDD sg13_lv_pmos w=8u l=0.13u
+* common-mode conductance at the inputs, split between INA and INB so that the difference does not see it
+XMPA1 INA INA VSS VSS sg13_lv_nmos w=2u l=1u m=6  $ 30 uA with INA at NB
+XMPA2 INA INB VSS VSS sg13_lv_nmos w=2u l=1u m=6
+XMPB1 INB INB VSS VSS sg13_lv_nmos w=2u l=1u m=6
+XMPB2 INB INA VSS VSS sg13_lv_nmos w=2u l=1u m=6
 
-* sinks, each input split between XA and XB gates
-* The halves see the common mode of XA and XB alone, so the sinks close the voltage-current loop for the
-* common mode and the difference current is left to the common-gate devices and their drains.
-XMNA1 INA XA VSS VSS sg13_lv_nmos w=40u l=0.25u ng=8  $ 1.1 mA with INA near 0.3 V at slow
-XMNA2 INA XB VSS VSS sg13_lv_nmos w=40u l=0.25u ng=8  $ as XMNA1
-XMNB1 INB XB VSS VSS sg13_lv_nmos w=40u l=0.25u ng=8  $ as XMNA1
-XMNB2 INB XA VSS VSS sg13_lv_nmos w=40u l=0.25u ng=8  $ as XMNA1
+* common-mode loop: copies of XMRB on INA and INB, against a copy on NB, integrate on the sinks' gate NG
+* The sinks' gates are the dominant pole. A rising input common mode turns the copies fully on, so NG is
+* pulled up fast; it falls at 30 uA.
+XMUA FU INA VSS VSS sg13_lv_nmos w=2u l=1u m=3  $ 15 uA with INA at NB
+XMUB FU INB VSS VSS sg13_lv_nmos w=2u l=1u m=3
+XMUD FU FU VDD VDD sg13_lv_pmos w=8u l=1u
+XMUM NG FU VDD VDD sg13_lv_pmos w=8u l=1u
+XMUR NG NB VSS VSS sg13_lv_nmos w=2u l=1u m=6  $ 30 uA
+XMUO NG ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMMA INA NG VSS VSS sg13_lv_nmos w=200u l=2u ng=20  $ common-mode sink, large against mismatch at 1.1 mA
+XMMB INB NG VSS VSS sg13_lv_nmos w=200u l=2u ng=20
 
-* loop compensation, XA to INA feeds the sink current forward and keeps one dominant pole
-XCCA XA INA cap_cmim w=10u l=10u  $ 150 fF: 80 to 118 deg of loop margin, 49 to 59 deg without
-XCCB XB INB cap_cmim w=10u l=10u  $ as XCCA
+* difference path: common-gate devices into the gain nodes XA and XB
+XMCA XA VCG INA VSS sg13_lv_nmos w=40u l=2u ng=4  $ 20 uA
+XMCB XB VCG INB VSS sg13_lv_nmos w=40u l=2u ng=4
 
-* reset while STROBE is low: inputs and gain nodes shorted, latch head cut
-XMSI INA STB INB VSS sg13_lv_nmos w=10u l=0.13u ng=2  $ INA sits near 0.2 V, so an NMOS alone shorts it well
+* gain node loads, split between XA and XB: diodes for the common mode, current sources for the difference
+XMLA1 XA XA VDD VDD sg13_lv_pmos w=10u l=1u
+XMLA2 XA XB VDD VDD sg13_lv_pmos w=10u l=1u
+XMLB1 XB XB VDD VDD sg13_lv_pmos w=10u l=1u
+XMLB2 XB XA VDD VDD sg13_lv_pmos w=10u l=1u
+
+* voltage-current feedback, each input fed back from its own gain node
+XMDA INA XA VDD VDD sg13_lv_pmos w=2u l=1u
+XMDB INB XB VDD VDD sg13_lv_pmos w=2u l=1u
+
+* reset while STROBE is low: inputs and gain nodes shorted
+XMSI INA STB INB VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMSX XA STB XB VSS sg13_lv_nmos w=4u l=0.13u
-XMSP XA STROBE XB VDD sg13_lv_pmos w=8u l=0.13u  $ XA reaches 0.7 V at slow, where the NMOS alone is nearly off
+XMSP XA STROBE XB VDD sg13_lv_pmos w=8u l=0.13u
 
-* latch while STROBE is high, cross-coupled on XA and XB
-* XA and XB follow the sinks' gate voltage from 0.27 V (fast, 31 uA) to 0.57 V (slow, 1.1 mA), so a PMOS
-* pair alone starves at the top and an NMOS pair alone at the bottom; both are used, each with its own tail.
-XMHU HU VBP VDD VDD sg13_lv_pmos w=2u l=1u m=2  $ 20 uA
-XMHW HW ENB HU VDD sg13_lv_pmos w=4u l=0.13u
-XMHS HD STB HW VDD sg13_lv_pmos w=4u l=0.13u
-XMHE HD ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ parks HD low when off
-XMKA XA XB HD VDD sg13_lv_pmos w=8u l=0.25u  $ 20 uA tail; a 60 uA latch decided -0.1 uA wrong at fast, 85 C
-XMKB XB XA HD VDD sg13_lv_pmos w=8u l=0.25u
-XMFU NU VBP VDD VDD sg13_lv_pmos w=2u l=1u  $ 10 uA into the foot mirror
-XMFW NF1 ENB NU VDD sg13_lv_pmos w=2u l=0.13u
-XMFD NF1 NF1 VSS VSS sg13_lv_nmos w=2u l=1u
-XMFO NF1 ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMFT FT NF1 VSS VSS sg13_lv_nmos w=2u l=1u  $ 10 uA, well below the 100 uA of each common-gate device
-XMFS FD STROBE FT VSS sg13_lv_nmos w=4u l=0.13u
-XMJA XA XB FD VSS sg13_lv_nmos w=8u l=0.25u  $ as XMKA, for gain nodes near 0.6 V at slow
-XMJB XB XA FD VSS sg13_lv_nmos w=8u l=0.25u
+* latch, PMOS-input and clocked by LATCH; outputs held low while LATCH is low
+XMLE TT ENB VDD VDD sg13_lv_pmos w=8u l=0.13u
+XMTL TL LTB TT VDD sg13_lv_pmos w=8u l=0.13u
+XMIA PA XA TL VDD sg13_lv_pmos w=8u l=0.25u
+XMIB PB XB TL VDD sg13_lv_pmos w=8u l=0.25u
+XMXA OA OB PA VDD sg13_lv_pmos w=4u l=0.13u
+XMXB OB OA PB VDD sg13_lv_pmos w=4u l=0.13u
+XMYA OA OB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMYB OB OA VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMZA PA LTB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMZB PB LTB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMQA OA LTB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMQB OB LTB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* output: OB rises when XB is the lower gain node, which is when INA carries more current
+XIOA OAB OA VDD VSS sg13g2_inv_1
+XIOB OBB OB VDD VSS sg13g2_inv_1
+XIOD DECIDE OBB VDD VSS sg13g2_inv_1
 
 * off state
 XMGA INA ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMGB INB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMGX XA ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMGY XB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* output stage, DECIDE low in reset
-XMOA SA XA VSS VSS sg13_lv_nmos w=1u l=0.25u
-XMOB SB XB VSS VSS sg13_lv_nmos w=1u l=0.25u
-XMXA OA EN SA VSS sg13_lv_nmos w=1u l=0.13u
-XMXB OB EN SB VSS sg13_lv_nmos w=1u l=0.13u
-XMPB OB OB VDD VDD sg13_lv_pmos w=2u l=0.25u
-XMPA OA OB VDD VDD sg13_lv_pmos w=4u l=0.25u  $ 2x XMPB, so an unresolved latch leaves OA high and DECIDE low
-XMUS OA STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMUE OA EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMVS OB STROBE VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMVE OB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMDN DECIDE OA VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMDP DECIDE OA VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMGX XA EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMGY XB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMGA2 OA ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMGB2 OB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * offset trim, binary 0.5 uA steps steered to either input, 31.5 uA in all
 XMT0A N0 VBP VDD VDD sg13_lv_pmos w=2u l=10u  $ two 1 uA units in series: 0.5 uA
@@ -110,6 +110,8 @@ XCIA INA VSS cparasitic c=30f
 XCIB INB VSS cparasitic c=30f
 XCXA XA VSS cparasitic c=10f
 XCXB XB VSS cparasitic c=10f
+XCG NG VSS cparasitic c=20f
 XCOA OA VSS cparasitic c=5f
+XCOB OB VSS cparasitic c=5f
 XCD DECIDE VSS cparasitic c=10f
 .ends unasteer_comparator

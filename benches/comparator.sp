@@ -1,4 +1,5 @@
-* comparator bench: mirror and comparator, resolve time and ties
+* comparator bench: mirror and comparator, resolve time, ties and input resistance
+.include ../analog/unasteer_bias.spice
 .include ../analog/unasteer_mirror.spice
 .include ../analog/unasteer_comparator.spice
 
@@ -8,9 +9,15 @@ Vddc vddc 0 {vdd}
 Vddf vddf 0 {vdd}
 Vref vdd 0 {vdd}
 
-* VBP stand-in: bias diode fed by 10 uA
-Ibp vbp 0 10u
-XMBD vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
+* bias from the reference current, 2 mA range
+IREF vdd iref 50u
+RREF vdd iref 10meg
+Vrange range_s 0 {vdd}
+Rrange range_s range 1k
+Xbias iref range vbn vbc vbp vdd 0 unasteer_bias
+XCW_VBN vbn 0 cparasitic c=40f
+XCW_VBC vbc 0 cparasitic c=40f
+XCW_VBP vbp 0 cparasitic c=30f
 
 * array side of the mirror: common-mode and differential current, switch-drain load
 Bcma cala 0 I = 1e-6*(v(cm) + 0.5*v(dif))
@@ -22,12 +29,24 @@ Ccalb calb 0 0.5p
 Ven en_s 0 PWL(0 0 5n 0 5.1n {vdd})
 Ren en_s en 1k
 Rstb stb_s strobe 1k
+Rlat lat_s latch 1k
 Rclk clk_s clk 1k
 
 * devices under test, DECIDE captured as in the top
 Xmirror cala calb ina inb en vbp vddm 0 unasteer_mirror
-Xcomp ina inb en strobe 0 0 0 0 0 0 0 decide vbp vddc 0 unasteer_comparator
+Xcomp ina inb en strobe latch 0 0 0 0 0 0 0 decide vbp vddc 0 unasteer_comparator
 Xcapture q clk decide vddf vddf 0 sg13g2_dfrbpq_1
+
+* input resistance: a second comparator held integrating (STROBE high, LATCH low) on ideal inputs, its
+* common mode 31 uA and then 1.1 mA, with a difference of +-0.25 uA
+Bria vdd ina_r I = 1e-6*(v(cm_r) + 0.5*v(dif_r))
+Brib vdd inb_r I = 1e-6*(v(cm_r) - 0.5*v(dif_r))
+Cria ina_r 0 0.5p
+Crib inb_r 0 0.5p
+Rrhi vdd strobe_r 1k
+Rrlo latch_r 0 1k
+Xrin ina_r inb_r en strobe_r latch_r 0 0 0 0 0 0 0 decide_r vbp vdd 0 unasteer_comparator
+Cdr decide_r 0 5f
 
 * checking: a wrong rail at capture adds 1000 ns to the case's time
 Bbad bad 0 V = v(exp) > 0.75 ? (v(decide) < 0.5*v(vdd) ? 1 : 0) : (v(exp) < 0.25 ? (v(decide) > 0.5*v(vdd) ? 1 : 0) : (abs(v(decide) - 0.5*v(vdd)) < 0.4*v(vdd) ? 1 : 0))
@@ -39,5 +58,6 @@ Rdist dist 0 1meg
 
 * sources, transient and measures of the cases
 .include benches/comparator_stimulus.inc
-.save v(decide) v(ina) v(inb) v(cala) v(calb) v(strobe) v(bad) v(late) v(dist) v(vdd) v(q) i(vddm) i(vddc)
+.save v(decide) v(ina) v(inb) v(cala) v(calb) v(strobe) v(latch) v(bad) v(late) v(dist) v(vdd) v(q) i(vddm) i(vddc)
+.save v(ina_r) v(inb_r)
 .end

@@ -26,7 +26,7 @@ Rstb strobe 0 1k
 Xmirror cala calb ina_m inb_m en vbp vdd 0 unasteer_mirror
 Vina ina_m ina 0
 Vinb inb_m inb 0
-Xcomp ina inb en strobe 0 0 0 0 0 0 0 decide vbp vdd 0 unasteer_comparator
+Xcomp ina inb en strobe 0 0 0 0 0 0 0 0 decide vbp vdd 0 unasteer_comparator
 Cdec decide 0 5f
 
 .control

@@ -1,12 +1,19 @@
 * offset trim bench: input-referred shift of each OFS setting at 31 uA common mode, found by decisions
+.include ../analog/unasteer_bias.spice
 .include ../analog/unasteer_mirror.spice
 .include ../analog/unasteer_comparator.spice
 
 Vdd vdd 0 {vdd}
 
-* VBP stand-in: bias diode fed by 10 uA
-Ibp vbp 0 10u
-XMBD vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
+* bias from the reference current, 2 mA range
+IREF vdd iref 50u
+RREF vdd iref 10meg
+Vrange range_s 0 {vdd}
+Rrange range_s range 1k
+Xbias iref range vbn vbc vbp vdd 0 unasteer_bias
+XCW_VBN vbn 0 cparasitic c=40f
+XCW_VBC vbc 0 cparasitic c=40f
+XCW_VBP vbp 0 cparasitic c=30f
 
 * routed currents: 31 uA per side, CALA minus CALB in uA
 .param dif=0
@@ -32,12 +39,14 @@ Ro2 o2_s o2 1k
 Ro1 o1_s o1 1k
 Ro0 o0_s o0 1k
 
-* enabled from the start, one strobe at 20 ns
+* enabled from the start, STROBE at 20 ns, LATCH 15 ns later
 Ren vdd en 1k
 Vstb stb_s 0 PWL(0 0 20n 0 20.1n {vdd})
 Rstb stb_s strobe 1k
+Vlat lat_s 0 PWL(0 0 35n 0 35.1n {vdd})
+Rlat lat_s latch 1k
 Xmirror cala calb ina inb en vbp vdd 0 unasteer_mirror
-Xcomp ina inb en strobe sg o5 o4 o3 o2 o1 o0 decide vbp vdd 0 unasteer_comparator
+Xcomp ina inb en strobe latch sg o5 o4 o3 o2 o1 o0 decide vbp vdd 0 unasteer_comparator
 Cdec decide 0 5f
 
 .control

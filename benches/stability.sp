@@ -1,4 +1,5 @@
 * stability bench: loop gain of every feedback loop of the mirror and comparator, at 31 uA and 1.1 mA
+.include ../analog/unasteer_bias.spice
 .include ../analog/unasteer_mirror.spice
 .include ../analog/unasteer_comparator.spice
 .include benches/stability_open.inc
@@ -6,15 +7,23 @@
 * Each loop is opened at a gate inside a generated copy of its block and closed again through a probe, so the
 * operating point and every load stay as built. A probe is an ammeter from the loop side into a junction, a
 * voltage source from the junction to the opened gates and a current source into the junction; two AC runs
-* inject voltage and current in turn (Middlebrook's double injection).
+* inject voltage and current in turn (Middlebrook's double injection). The comparator's difference loop is
+* driven at XA and XB in opposite phase, and its common-mode loop at the sinks' gate NG.
 
 Vdd vdd 0 {vdd}
 
-* VBP stand-in: bias diode fed by 10 uA
-Ibp vbp 0 10u
-XMBD vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
+* bias from the reference current, 2 mA range
+IREF vdd iref 50u
+RREF vdd iref 10meg
+Vrange range_s 0 {vdd}
+Rrange range_s range 1k
+Xbias iref range vbn vbc vbp vdd 0 unasteer_bias
+XCW_VBN vbn 0 cparasitic c=40f
+XCW_VBC vbc 0 cparasitic c=40f
+XCW_VBP vbp 0 cparasitic c=30f
 
-* routed currents per side and switch-drain load, enabled, comparator in reset or strobed
+* routed currents per side and switch-drain load, enabled, comparator in reset or integrating (STROBE high,
+* LATCH low)
 .param high=0 strobed=0
 .param icm={high > 0.5 ? 1.1m : 31u}
 Bcala cala 0 I = {icm}
@@ -25,11 +34,11 @@ Ren vdd en 1k
 Vstb strobe_s 0 {strobed*vdd}
 Rstb strobe_s strobe 1k
 Xmirror cala calb ina inb en vbp vdd 0 ya ya_o za za_o yb yb_o zb zb_o mirror_open
-Xcomp ina inb en strobe 0 0 0 0 0 0 0 decide vbp vdd 0 xa xa_o xb xb_o comparator_open
+Xcomp ina inb en strobe 0 0 0 0 0 0 0 0 decide vbp vdd 0 ng ng_o xa xa_o xb xb_o comparator_open
 Cdec decide 0 5f
 
 * Without these hints the operating point at 1.1 mA fails to converge (gmin and source stepping both fail).
-.nodeset v(cala)={vdd - 0.15} v(calb)={vdd - 0.15} v(ina)=0.25 v(inb)=0.25 v(xa)=0.5 v(xb)=0.5
+.nodeset v(cala)={vdd - 0.15} v(calb)={vdd - 0.15} v(ina)=0.3 v(inb)=0.3 v(xa)=0.6 v(xb)=0.6
 
 * probes
 Vxya ya jya 0
@@ -50,6 +59,9 @@ Iixa 0 jxa dc 0 ac 0
 Vxxb xb jxb 0
 Vvxb jxb xb_o dc 0 ac 0
 Iixb 0 jxb dc 0 ac 0
+Vxng ng jng 0
+Vvng jng ng_o dc 0 ac 0
+Iing 0 jng dc 0 ac 0
 
 .control
 set worst = 180
@@ -58,9 +70,18 @@ foreach strobed 0 1
     alterparam strobed = $strobed
     alterparam high = $high
     reset
-    foreach loop cal_a cal_b copy_a copy_b cm
-      * probe sites, the comparator's common-mode loop is driven at XA and XB together
-      set sites = ( xa xb )
+    * In reset XA and XB are shorted, so the difference loop is only opened while integrating.
+    set loops = ( cal_a cal_b copy_a copy_b cm )
+    if $strobed eq 1
+      set loops = ( cal_a cal_b copy_a copy_b cm diff )
+    end
+    foreach loop $loops
+      * probe sites; the second site of the difference loop is driven in opposite phase
+      set sites = ( ng )
+      strcmp is_diff $loop diff
+      if $is_diff eq 0
+        set sites = ( xa xb )
+      end
       strcmp differs $loop cal_a
       if $differs eq 0
         set sites = ( ya )
@@ -81,14 +102,23 @@ foreach strobed 0 1
       foreach site $sites
         alter vv{$site} acmag = 1
       end
+      if $is_diff eq 0
+        alter vvxb acphase = 180
+        alter iixb acphase = 180
+      end
       set before = $curplot
       ac dec 40 1k 20g
       strcmp stale $curplot $before
       let vret = 0*frequency
       let vapp = 0*frequency
       foreach site $sites
-        let vret = vret + v({$site})
-        let vapp = vapp + v({$site}_o)
+        let sign = 1
+        strcmp second $site xb
+        if $second eq 0
+          let sign = -1
+        end
+        let vret = vret + sign*v({$site})
+        let vapp = vapp + sign*v({$site}_o)
       end
       let tv = -vret/vapp
       set voltage_plot = $curplot
@@ -104,8 +134,13 @@ foreach strobed 0 1
       let iret = 0*frequency
       let igat = 0*frequency
       foreach site $sites
-        let iret = iret + i(vx{$site})
-        let igat = igat + i(vv{$site})
+        let sign = 1
+        strcmp second $site xb
+        if $second eq 0
+          let sign = -1
+        end
+        let iret = iret + sign*i(vx{$site})
+        let igat = igat + sign*i(vv{$site})
       end
       let ti = -iret/igat
       let tv = {$voltage_plot}.tv
@@ -150,6 +185,10 @@ foreach strobed 0 1
 
       foreach site $sites
         alter ii{$site} acmag = 0
+      end
+      if $is_diff eq 0
+        alter vvxb acphase = 0
+        alter iixb acphase = 0
       end
       destroy $voltage_plot
     end

@@ -277,6 +277,134 @@ EN start-up past 160 ns at slow, -40 C
    320 ns (64 clocks), and it now covers twice the bias start-up (424 ns at slow) as well, see "Wait too
    short for the bias after reset and RANGE edges".
 
+Comparator with an integration window and own-node feedback
+   The split-sink comparator above had three faults (design review, CN-1, CN-3 and CN-4). Its latch tails
+   turned on with the edge that opened the reset, so a decision integrated its input for a few ns. Every
+   sink was gated by both gain nodes, so the sinks answered the common mode only and the difference saw the
+   open-loop input of the common-gate devices. And the offset grew with the common mode, from 3.7 uA sigma
+   at 31 uA to 23.5 uA sigma at 1.1 mA (fast, 3 samples), because small sinks carried the whole input.
+
+   The comparator now works in three phases. STROBE low is reset: INA is shorted to INB and XA to XB.
+   STROBE high with LATCH low is the integration window (15 ns in the calibration): the difference current
+   settles on the gain nodes XA and XB. LATCH high enables a PMOS-input clocked latch on XA and XB, whose
+   outputs are held low while LATCH is low, so DECIDE stays low until the latch has decided. The latch does
+   not load the gain nodes with regeneration, and XA and XB never swing to a rail, so the loops around them
+   do not have to recover between decisions.
+
+   ========================  =====================================================================
+   part                      what it does
+   ========================  =====================================================================
+   XMCA, XMCB                common-gate inputs, 20 uA each, gate VCG from the replica XMRC on NB
+   XMLA1 to XMLB2            gain node loads, each split between XA and XB: a diode for the common
+                             mode, a current source for the difference
+   XMDA, XMDB                voltage-current feedback, each input fed back from its own gain node
+                             (about 1 to 3 uA, 15 to 30 uS)
+   XMMA, XMMB                common-mode sinks, 200u/2u each, gate NG
+   XMUA, XMUB, XMUR          common-mode loop: copies of the NB diode on INA and INB against a copy on
+                             NB, integrating on NG; the sinks' gates are the dominant pole
+   XMPA1 to XMPB2            common-mode conductance at the inputs, split so that the difference does
+                             not see it
+   XMIA to XMQB              clocked latch, PMOS inputs matched to the loads' level
+   ========================  =====================================================================
+
+   Each input's feedback device is a PMOS from VDD gated by its own gain node. Its gate sits one load
+   VSG below VDD, as the loads do, so its current and gm follow the load current and not the input
+   common mode, and the difference gain is the same at 31 uA and 1.1 mA (about 2.4 mV for 0.1 uA at
+   31 uA and 1.8 mV at 1.1 mA, tt, just before LATCH). With 15 to 30 uS the loop settles in about
+   8 to 10 ns, close to the window, so the latch's offset and noise reach the input multiplied by that
+   small gm. The common mode of XA and XB is held at one level by the split loads and the fixed current
+   of the common-gate devices, and the latch inputs match the loads, so the latch works at one level.
+
+   The input level NB is a diode at about a quarter of the sinks' density at 1.1 mA. INA sits at 0.26 to
+   0.43 V over the corners, which keeps the sinks saturated at 1.1 mA except at the fast corner, where
+   they are at the edge, and leaves the common-gate devices 0.1 V at slow.
+
+   Alternatives that were tried, in order:
+
+   - A second common-gate pair on the inputs whose shared drain drove the sinks' gate directly (the old
+     split sinks, with one gate node). The sinks' gate then had to sit a Vdsat above the inputs at 31 uA,
+     while the inputs had to sit above the sinks' Vdsat at 1.1 mA. With low-offset sinks (gm/I of 5 to 7
+     at 1.1 mA) both can't hold: the pair went into triode at 31 uA at every corner.
+   - A common-mode amplifier sensing the load current of XA and XB and integrating on the sinks' gate.
+     Its small-signal gain and its slew rate are tied together (slew over loop bandwidth is the load
+     current over the sinks' gm, a few mV), so a 500 uA step of the input common mode would have taken
+     tens of ns to follow.
+   - The present loop senses the inputs themselves. Copies of the NB diode on INA and INB pull NG up
+     harder the further the inputs rise, so the up-steps of the calibration (each step doubles the common
+     mode) are followed quickly, while NG falls at 30 uA. With twice that loop gain the loop followed
+     31 uA to 1.1 mA within 15 ns at every corner, but its phase margin at 1.1 mA was 29 to 37 deg (tt),
+     so the gain was halved. The split input conductance XMPA1 to XMPB2 takes the first part of a step
+     and pushes the input pole out.
+   - Own-node sinks of larger gm give a lower input resistance but a smaller signal on XA and XB and more
+     of the latch's offset and noise at the input. 1 uA feedback devices (15 uS) gave 4 to 6 kohm of
+     differential input resistance; 2 uA gives the figures below. The loop gain is limited by the
+     intrinsic gain of the common-gate devices (about 30, drain-induced barrier lowering at 2 um).
+
+   Hand runs (signoff sim, schematic; offset with 3 samples):
+
+   ========================================  ===========================================================
+   figure                                    value
+   ========================================  ===========================================================
+   resolve_ns, 0.1 uA, from STROBE           17.0 and 16.7 ns (tt, -40 and 85 C), 18.5 and 17.5 ns (slow),
+                                             16.4 and 16.3 ns (fast); 0.05 uA within 0.1 ns of these, ties
+                                             at a rail
+   rin_diff_31u_ohm                          874 to 1107 ohm (tt), 1694 to 1856 (slow), 601 to 780 (fast)
+   rin_diff_1m1_ohm                          751 to 941 ohm (tt), 1098 to 1360 (slow), 541 to 637 (fast)
+   current of mirror and comparator          845 to 1010 uA at 31 uA, 2.8 uA or less with EN low
+   phase margin, worst loop                  55.3 deg (tt), 52.5 deg (slow), 63.6 deg (fast); the
+                                             comparator's own loops 60 to 137 deg
+   offset of mirror and comparator, 31 uA    -4.1, 0.7, 1.1 uA (tt); -4.9, 1.2, 1.6 (slow); -3.5, 0.3, 0.9
+                                             (fast)
+   offset of mirror and comparator, 1.1 mA   -12.7, 1.5, 4.2 uA (tt); -13.5, 1.7, 7.0 (slow); -12.2, 1.1,
+                                             2.7 (fast)
+   offset of the comparator alone, 31 uA     0.6, 0.1, -1.0 uA (tt); 0.4, 0.2, -1.4 (slow); 1.0, 0.1, -0.6
+                                             (fast)
+   offset of the comparator alone, 1.1 mA    3.8, 0.8, -2.0 uA (tt); 3.5, 0.9, -2.0 (slow); 4.4, 0.7, -1.6
+                                             (fast)
+   offset current, range and largest step    33.1 uA and 0.57 uA (tt)
+   ========================================  ===========================================================
+
+   The offset bench now bisects a second comparator fed straight from ideal currents in the same runs,
+   so the comparator's share is printed beside the row's figure (comparator_offset_*). The rest, about
+   -16, 1 and 6 to 9 uA at 1.1 mA in the three samples at every corner, is the mirror's.
+
+   Operating point with STROBE high and LATCH low (comparator alone on ideal inputs, scratch DC runs):
+   the gain nodes sit at 0.67 and 0.69 V at tt (31 uA and 1.1 mA per side), 0.53 and 0.55 V at slow,
+   0.82 and 0.86 V at fast and 0.54 and 0.58 V at slow, 85 C; INA sits at 0.34 and 0.36 V, 0.42 and 0.43 V,
+   0.26 and 0.28 V and 0.36 and 0.39 V, and NG at 0.17 and 0.45 V at tt. The comparator alone draws about
+   120 uA besides its inputs.
+
+   With the stand-in VBP diode and INA and INB held at 0.3 V, the mirror alone gave 20 to 29 uA in two of
+   three samples at 1.1 mA (tt and fast, a scratch DC run), so the mirror also set most of the 31.1 uA of
+   the review's worst sample.
+
+   The benches that load the comparator (comparator, offset, offset_trim, stability) take VBP from
+   unasteer_bias with IREF at 50 uA and RANGE high, in place of the 10 uA stand-in diode. Every one of
+   them converged without new node hints.
+
+Common-mode steps faster than the loop (open)
+   In scratch transient runs of the comparator alone on ideal inputs, every decision at +-0.1 uA was right
+   15 ns after a step of the common mode from 550 uA to 1.1 mA and back, at tt, slow, fast and slow, 85 C.
+   A step from 31 uA to 1.1 mA within 15 ns is followed at tt, slow and fast but gave the wrong sign at
+   slow, 85 C, and after a step down from 1.1 mA to 31 uA NG needs 50 to 80 ns, because it falls at 30 uA.
+   The calibration only steps up, doubling at each step, and the comparator bench leaves 50 ns after its
+   step down, so neither shows there. The first decision of each step is the one at risk.
+
+   The mirror bench shows the same limit. Its step from 31 uA to 1.1 mA, with the comparator in reset,
+   settles in 15.5 and 23.7 ns at slow (-40 and 85 C) against 5.8 and 7.1 ns before, because the inputs
+   rise until NG has caught up and the copies' cascodes lose their margin meanwhile (stretch row
+   mirror_step, 15 ns; tt 7.1 to 11.9 ns and fast 5.8 to 8.7 ns are met). A PMOS that adds pull-up on NG
+   only once FU falls a threshold below its level did not change the 15 ns case at slow, 85 C, and was
+   left out.
+
+EN start-up of the new comparator
+   A scratch deck of bias, mirror and comparator (supply ramp, then EN at 1 us, comparator integrating)
+   puts the last node within 1% at 217 ns at tt and fast and 361 ns at slow with 31 uA per side, and at
+   193 to 199 ns with 1.1 mA. The last node at 31 uA is NG: there the split input conductance carries the
+   whole input, the sinks are nearly off and the common-mode loop has little gain (4 dB at slow), so NG
+   creeps. The mirror's own nodes settle in 71 to 199 ns as before, and the bias start-up from the supply
+   ramp (814 to 835 ns) still sets the controller's wait.
+
 Controller and co-simulation
 ----------------------------
 

@@ -17,8 +17,8 @@ OPENINGS = [
         ("XMCA", "ZA", "ZA_O"), ("XMCB", "ZB", "ZB_O"),
     ]),
     ("unasteer_comparator", "comparator_open", [
-        ("XMNA1", "XA", "XA_O"), ("XMNB2", "XA", "XA_O"),
-        ("XMNA2", "XB", "XB_O"), ("XMNB1", "XB", "XB_O"),
+        ("XMDA", "XA", "XA_O"), ("XMDB", "XB", "XB_O"),
+        ("XMMA", "NG", "NG_O"), ("XMMB", "NG", "NG_O"),
     ]),
 ]
 GATE = 2
