@@ -336,7 +336,7 @@ Comparator with an integration window and own-node feedback
      so the gain was halved. The split input conductance XMPA1 to XMPB2 takes the first part of a step
      and pushes the input pole out.
    - Own-node sinks of larger gm give a lower input resistance but a smaller signal on XA and XB and more
-     of the latch's offset and noise at the input. 1 uA feedback devices (15 uS) gave 4 to 6 kohm of
+     of the latch's offset and noise at the input. 1 uA feedback devices (15 uS) gave 2 to 6 kohm of
      differential input resistance; 2 uA gives the figures below. The loop gain is limited by the
      intrinsic gain of the common-gate devices (about 30, drain-induced barrier lowering at 2 um).
 
@@ -352,7 +352,7 @@ Comparator with an integration window and own-node feedback
    rin_diff_1m1_ohm                          751 to 941 ohm (tt), 1098 to 1360 (slow), 541 to 637 (fast)
    current of mirror and comparator          845 to 1010 uA at 31 uA, 2.8 uA or less with EN low
    phase margin, worst loop                  55.3 deg (tt), 52.5 deg (slow), 63.6 deg (fast); the
-                                             comparator's own loops 60 to 137 deg
+                                             comparator's own loops 57 to 137 deg
    offset of mirror and comparator, 31 uA    -4.1, 0.7, 1.1 uA (tt); -4.9, 1.2, 1.6 (slow); -3.5, 0.3, 0.9
                                              (fast)
    offset of mirror and comparator, 1.1 mA   -12.7, 1.5, 4.2 uA (tt); -13.5, 1.7, 7.0 (slow); -12.2, 1.1,
@@ -361,7 +361,8 @@ Comparator with an integration window and own-node feedback
                                              (fast)
    offset of the comparator alone, 1.1 mA    3.8, 0.8, -2.0 uA (tt); 3.5, 0.9, -2.0 (slow); 4.4, 0.7, -1.6
                                              (fast)
-   offset current, range and largest step    33.1 uA and 0.57 uA (tt)
+   offset current, range and largest step    33.1 uA and 0.57 uA (tt), 31.9 and 0.53 (slow), 33.0 and 0.55
+                                             (fast)
    ========================================  ===========================================================
 
    The offset bench now bisects a second comparator fed straight from ideal currents in the same runs,
