@@ -46,7 +46,7 @@ XLSB outp outn cala calb vbn vbc
 REN vdd en 1k
 RSTB strobe 0 1k
 XMIR cala_mirror calb_mirror ina inb en vbp vdd 0 unasteer_mirror
-XCMP ina inb en strobe 0 0 0 0 0 0 0 decide vbp vdd 0 unasteer_comparator
+XCMP ina inb en strobe strobe 0 0 0 0 0 0 0 decide vbp vdd 0 unasteer_comparator
 CDEC decide 0 5f
 
 * wiring between the blocks

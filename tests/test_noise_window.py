@@ -14,7 +14,6 @@ KELVIN = 300.15
 REPEATS = 16
 INTEGRATION = 15e-9
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def weighting():
