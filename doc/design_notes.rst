@@ -281,21 +281,28 @@ Decision noise from .noise, as a decision sees it
    The first noise bench integrated the input-referred density up to 25 MHz with the comparator in reset,
    so it counted the reset switch, which is open while a decision integrates, and ignored the swap
    between the phases and the repeated final decisions. It now reads the density at CALA against the
-   gain-node difference with the reset switches open and the latch off, and weights it the way a
-   decision does. A DC current difference would rail the open gain nodes, so a noiseless bench servo
-   balances them below 1 Hz. Unlimited, it let the operating point settle with CALA below ground (tt,
-   0.5 mA), so its current is limited to 20 uA and starts from a nodeset, without which the limited
-   servo failed gmin and source stepping (slow, 2 mA). With the present comparator, STROBE high also
-   turns the latch on, and the gain-node pole then sat at 221 MHz (tt, 2 mA), a regenerating latch
-   rather than an integrator. Two bench sources hold the latch heads off until the comparator gets its
-   LATCH input.
+   gain-node difference with the reset switches open and the latch off (STROBE high, LATCH low), and
+   weights it the way a decision does. A decision near the balance sees the gain nodes balanced, so a
+   noiseless bench servo trims CALA below 1 Hz until they are. Unlimited, it let the operating point
+   settle with CALA below ground (tt, 0.5 mA, the earlier comparator), so its current is limited to 20 uA
+   and starts from a nodeset, without which the limited servo failed gmin and source stepping. The first
+   cut of the bench ran on the earlier comparator, whose latch turned on with STROBE, and held the latch
+   heads off with two bench sources. They went with the LATCH input.
 
-   The gain nodes are not ideal integrators. Their pole lies at 9 to 24 MHz (tau 7 to 17 ns, close to the
-   15 ns integration), so the bench uses the exponentially weighted window with the tau read from the
-   AC transfer, which tends to the boxcar sinc when tau is long. The front end's roll-off above the
-   pole is kept, because noise born on the gain nodes would otherwise be referred back through a
-   falling transfer and grow without bound. The weighting is checked on a resistor with a capacitor,
+   The gain nodes are not ideal integrators. Their pole lies near 19 to 20 MHz (tau 8 to 9 ns at 0.5 mA,
+   shorter than the 15 ns integration), so the bench uses the exponentially weighted window with the tau
+   read from the AC transfer, which tends to the boxcar sinc when tau is long. The front end's roll-off
+   above the pole is kept, because noise born on the gain nodes would otherwise be referred back through
+   a falling transfer and grow without bound. The weighting is checked on a resistor with a capacitor,
    whose white density gives sigma in closed form (tests/test_noise_window.py).
+
+   The first formula for the repeated decisions, sqrt(4 sigma_d / (sqrt(pi) R)) codes, holds for decisions
+   that alternate on two codes while sigma_d is under half a code. At 0.5 mA sigma_d is 0.8 to 1.0 code,
+   and the controller now walks, so the bench gives sigma(delta) = sigma_d sqrt(pi / R), the noise of the
+   two phases' means of R binary decisions near the balance, and beside it the rms error of delta with the
+   walk and the rounding together from the table that scripts/final_decisions.py writes. In that table the
+   walk with 32 decisions at 0.87 code of noise gives 0.415 code rms, about what the rounding alone leaves
+   without noise (0.410 code), because the noise dithers the rounding away as fast as it adds its own.
 
 Mirror noise near 2qI at 0.5 mA (open)
    At the MSB 512 step in the 0.5 mA range each of XM1A, XM2A, XM1B and XM2B carries about 0.38 mA in

@@ -36,9 +36,13 @@ RETRY_OPTIONS = ".option method=gear chgtol=1e-13 rshunt=1e12"
 RETRIED = re.compile(r"Timestep too small")
 
 # The dac run at slow, 0.5 mA, mismatch sample 2 ended on a time step too small with both (at 4.65 us and
-# 2.56 us) and passed with 3e-12, so that is the last attempt of every bench.
+# 2.56 us) and passed with 3e-12, so that is the last attempt of the dac and power benches.
+# With the comparator's integration phase, 1e-12 first ended on a time step too small in five of nine dac
+# runs without mismatch (tt and slow in both ranges, sf at 0.5 mA, mostly within 1 ns after a decision's
+# last edge), and 1e-13 then passed in all five, for about 25% more CPU than a passing 1e-12 run. So the
+# dac and power benches start with 1e-13 too.
 WIDE_OPTIONS = ".option method=gear chgtol=3e-12 rshunt=1e12"
-ATTEMPTS = (OPTIONS, RETRY_OPTIONS, WIDE_OPTIONS)
+ATTEMPTS = (RETRY_OPTIONS, OPTIONS, WIDE_OPTIONS)
 
 # The convert deck ended on a time step too small with chgtol=1e-12 at tt (9.24 us of 9.73 us) and at slow
 # (3.99 us) and passed with 1e-13 at both, so its first attempt wasted half an hour. It starts with 1e-13.

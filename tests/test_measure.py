@@ -301,7 +301,7 @@ def test_run_retries_a_failed_time_step(monkeypatch, tmp_path):
     assert attempts == 2
     assert cpu == pytest.approx(3.0)
     assert log == "x = 1"
-    assert whole_circuit.OPTIONS in decks[0] and whole_circuit.RETRY_OPTIONS in decks[1]
+    assert whole_circuit.RETRY_OPTIONS in decks[0] and whole_circuit.OPTIONS in decks[1]
 
 
 def test_run_fails_on_other_errors_and_on_a_second_failure(monkeypatch, tmp_path):

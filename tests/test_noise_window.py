@@ -11,8 +11,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
-REPEATS = 16
 INTEGRATION = 15e-9
+TABLE = ROOT / "benches" / "noise_final.inc"
+REPEATS = int(re.search(r"(?m)^\.param final_repeats=(\d+)", (ROOT / "benches" / "noise.sp").read_text())[1])
 
 
 
@@ -27,6 +28,7 @@ def weighting():
 def run(tmp_path, element_lines, full_scale_ma=0.5):
     deck = "\n".join([
         "* resistor in place of the calibration front end",
+        f".include {TABLE}",
         f"VFS fs 0 {full_scale_ma}",
         f"VREP repeats 0 {REPEATS}",
         f"VINT integration 0 {INTEGRATION * 1e9}",
@@ -63,8 +65,17 @@ def expected(resistance, tau, full_scale_ma):
     variance = density * decay * (1 + q) / (4 * (1 - q))
     lsb = full_scale_ma * 1e-3 / 1024
     sigma_d_code = math.sqrt(variance) / (0.5 * lsb)
-    sigma_delta_lsb = 0.25 * math.sqrt(4 * sigma_d_code / (math.sqrt(math.pi) * REPEATS))
+    sigma_delta_lsb = 0.25 * sigma_d_code * math.sqrt(math.pi / REPEATS)
     return sigma_d_code, sigma_delta_lsb
+
+
+def table_rms_lsb(sigma_d_code):
+    """rms of delta in LSB from the walk's table, interpolated as the bench does."""
+    import numpy as np
+    from final_decisions import read_table
+
+    read = read_table(TABLE.read_text())
+    return 0.25 * float(np.interp(sigma_d_code, read["sigma"], read["final"]))
 
 
 @pytest.mark.parametrize("resistance, capacitance", [(1e3, 9e-12), (10e3, 100e-12)])
@@ -74,6 +85,7 @@ def test_white_resistor(tmp_path, resistance, capacitance):
     assert figures["sigma_d_code"] == pytest.approx(sigma_d_code, rel=0.03)
     assert figures["sigma_delta_lsb"] == pytest.approx(sigma_delta_lsb, rel=0.03)
     assert figures["sigma_delta_single_lsb"] == pytest.approx(0.25 * math.sqrt(2) * sigma_d_code, rel=0.03)
+    assert figures["delta_rms_lsb"] == pytest.approx(table_rms_lsb(figures["sigma_d_code"]), rel=1e-3)
 
 
 def test_long_tau_tends_to_boxcar(tmp_path):
