@@ -7,6 +7,7 @@
 .option reltol=1e-4
 
 * supply, reference and range
+* 2 mA unless signoff's parameter line sets the range; every run prints fs_ma first
 .param full_scale_ma=2
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
@@ -60,6 +61,8 @@ XCW_VBP vbp 0 cparasitic c=30f
 
 .control
 op
+let fs_ma = v(fs)
+print fs_ma
 let supply = v(vdd)
 let lsb = v(fs) * 1e-3 / 1024
 set supply_value = $&supply
