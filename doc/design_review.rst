@@ -258,3 +258,109 @@ mirror ratios. A second reading covered the change of the clocking and its CPU b
        edge from READY on.
      - Controller testbench case ``CR-11`` (exists). convert applies its first code on the first edge
        after READY (exists).
+
+Review of the corners and the drawn array
+-----------------------------------------
+
+The landing that closed the corners and drew the MSB array was read as a design review: the netlists of
+the mirror and comparator, the noise, offset and sources benches, the finger merge, the pending list and
+the README. The reviewer ran the noise bench with every device's contribution written out, a DC sweep of
+the array with CALA and CALB forced, the offset bench at fast over 3 samples, the controller RTL against a
+behavioural array with seeded decision noise, and the dac bench at corners and draws that CI does not use.
+The figures in the last two columns come from hand runs of ``signoff sim`` made for the fix (schematic,
+extracted MSB array where the bench uses it) unless a CI run is named.
+
+.. list-table:: Review of the corners and the drawn array
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Status and fix
+     - Covered by
+   * - CN-1
+     - The calibration is noise-limited. The latch tails turned on with the edge that opened the reset
+       switch, so a decision integrated for a few ns, and sigma(delta), the noise on one step's result,
+       was 0.24 to 0.46 LSB at 0.5 mA against a need of about 0.07 LSB.
+     - high
+     - Fixed. The comparator integrates for 15 ns between STROBE and a new LATCH input, and every MSB search
+       phase ends in a walk of 32 final decisions whose mean is the phase's result. The noise bench gives
+       sigma(delta) of 0.023 to 0.027 LSB at 2 mA and 0.059 to 0.068 LSB at 0.5 mA at tt, slow and fast.
+       The mirror gives 80 to 83% of it. A degenerated mirror lowered its share but raised the enable kick
+       to 0.268 LSB at slow, 85 C, and was taken out again (design notes).
+     - noise bench, project row ``calibration_noise`` (exists). Controller testbench, cases ``CN-1`` with
+       seeded noise at 0.3, 0.5 and 0.7 code (exist). dac run at the product's count, ``make dac-product``
+       (exists). Model over 40 seeds with noise (not built).
+   * - CN-2
+     - No row could see the noise, calibration_offset and offset_trim_range had no limits, and the README
+       gave noiseless DNL figures without saying so.
+     - high
+     - Fixed. Rows with limits: ``calibration_noise`` (0.07 LSB), ``calibration_offset`` (20 uA),
+       ``calibration_offset_shift`` (15 uA), ``offset_trim_range`` (at least 25 uA), ``search_window``
+       (at least 1 code) and ``calibration_level`` (0.03 LSB). The README gives the noise estimate beside the
+       calibrated DNL.
+     - The rows above (exist).
+   * - CN-3
+     - The comparator's sinks answered the common mode only, so the difference saw the open-loop input.
+     - medium
+     - Fixed. Each input gets a PMOS from its own gain node (the voltage-current feedback for the
+       difference), and the input common mode goes through large sinks driven by a loop of its own. The
+       differential input resistance is 541 to 1,856 ohm at 31 uA and 1.1 mA. resolve_ns is 16.3 to 18.5 ns
+       from STROBE, 15 ns of it integration, and the worst phase margin 52.5 deg.
+     - comparator bench prints ``rin_diff_31u_ohm`` and ``rin_diff_1m1_ohm`` (exists). stability bench opens
+       the difference and common-mode loops (exists).
+   * - CN-4
+     - The offset grew with the common mode, 23.5 uA sigma at 1.1 mA (fast), about 18 LSB at 3 sigma at
+       2 mA against a window of +-16 LSB.
+     - medium
+     - Fixed. With the common mode in large sinks and the difference gain set at one level, the comparator
+       alone has at most 4.4 uA, and mirror and comparator together at most 13.5 uA over 3 samples at tt,
+       slow and fast. The change from 31 uA to 1.1 mA is at most 8.7 uA. The mirror now gives most of it
+       (``comparator_mismatch`` on the pending list).
+     - offset bench over 3 samples, rows ``calibration_offset`` and ``calibration_offset_shift`` (exist).
+       dac prints ``window_margin``, row ``search_window`` (exists).
+   * - CN-5
+     - The CALA level budget of 0.2 V was no accuracy limit.
+     - low
+     - Fixed. The budget is the level's effect on delta. The cal_level bench holds the MSB 512 step's
+       sources at the mirror's own level and at the output level: the shift is under 1e-5 LSB without
+       mismatch and -0.0028 to +0.0044 LSB over 3 samples, both ranges, tt, slow and fast.
+     - cal_level bench, row ``calibration_level`` (exists).
+   * - CN-6
+     - The controller waited 240 clocks against a start-up of up to 904 ns, and the comparator and offset
+       benches took VBP from a stand-in diode.
+     - medium
+     - Fixed. WAIT_CLOCKS is 400 (2 us), and the benches' READY schedule follows it. The comparator,
+       offset, offset_trim and stability benches take VBP from unasteer_bias. The startup bench gives
+       808 ns at tt with the new comparator.
+     - startup bench and row (exists). tests/test_parameters.py holds the benches' constants to the RTL
+       (exists).
+   * - CN-7
+     - Each search ended on a whole code, so delta carried up to a code of quantisation: at sf, 0.5 mA the
+       128 carry went from -0.012 LSB raw to -0.318 LSB calibrated.
+     - medium
+     - Fixed in the product. The walk's mean places each balance inside a code, the noise dithering it, and
+       delta is rounded to the nearest code with halves to even. In the transistor benches, which are
+       noiseless and run one decision per bit, the quantisation stays. The sf dac run at 0.5 mA now gives
+       0.010 LSB (raw 0.011 LSB), because the new comparator's balance falls elsewhere in the code.
+     - Controller testbench, case ``CN-1`` with 0.5 code of noise, mean error of the fractional estimate
+       within 0.05 code (exists). ``make dac-crossed`` (exists). Model (not built).
+   * - CN-8
+     - At fs, 1.2 V, 27 C, 0.5 mA the 256 carry went from +0.099 LSB raw to -0.705 LSB calibrated, and the
+       first attempt stopped on a time step too small.
+     - high
+     - Mended with the new comparator. A rerun of the old circuit reproduced 0.705 LSB, and its two attempts
+       found MSB 256 results two codes apart, so near the balance the old comparator's decisions depended
+       on the simulator's tolerance. The new one, reset in both its inputs and gain nodes and integrating
+       for a fixed time, gives 0.145 LSB (raw 0.101 LSB) in one attempt. The old run's time-step stop was
+       traced to node OUTP on the first drive edge of a slow code window. It is not mended, and the runs
+       now start with a tighter charge tolerance (``time_step_stops`` on the pending list).
+     - ``make dac-crossed`` at sf and fs in both ranges (exists, results in the README).
+
+Of the smaller findings, the decks that set their own range (sources, noise, cal_level) print ``fs_ma``
+first, so a hand run says which range it ran, and enable_kick takes the range from signoff alone. The
+singular-matrix warning at xlsb.xs0.src2 came from the noise deck's operating point, and the rewritten
+deck, which starts from a node hint, no longer prints it in its runs at tt, slow and fast. LVS still runs
+on the drawn array before the finger merge, so the merged netlist is held to the extraction only by the
+merge's own tests.
