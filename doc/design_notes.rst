@@ -304,7 +304,7 @@ Decision noise from .noise, as a decision sees it
    walk with 32 decisions at 0.87 code of noise gives 0.415 code rms, about what the rounding alone leaves
    without noise (0.410 code), because the noise dithers the rounding away as fast as it adds its own.
 
-Mirror noise near 2qI at 0.5 mA (open)
+Mirror noise near 2qI at 0.5 mA
    At the MSB 512 step in the 0.5 mA range each of XM1A, XM2A, XM1B and XM2B carries about 0.38 mA in
    weak inversion, and together they give about two thirds of the weighted noise power (noise bench,
    0.5 mA). A degenerated mirror was built and then taken out again. Each of the four devices had a
@@ -315,6 +315,9 @@ Mirror noise near 2qI at 0.5 mA (open)
    sources among them) were left. CALA then fell by up to 0.39 V when EN fell, and the enable_kick bench
    gave 0.246 LSB at tt, 85 C and 0.268 LSB at slow, 85 C (0.5 mA) against 0.25, so the old mirror is
    back. A mirror that sits low only while enabled and releases CALA slowly would be the next try.
+   Instead the walk of final decisions went from 16 to 32. With the new comparator sigma(delta) is then
+   0.059 to 0.068 LSB at 0.5 mA (tt, slow, fast), under the 0.07 LSB of the budget, and the mirror still
+   gives about 80% of it.
 
    On the way there:
 
@@ -942,6 +945,11 @@ MSB 256 step off by 0.7 LSB at fs, 0.5 mA
    attempt's stop was traced in a raw file to node OUTP at 5.546 us, on the first drive-clock edge of a slow
    code window. There the bench clock's crossing fell inside a 1 ns step, so the bridge's edge came 0.8 ns
    after it, and the Newton iteration failed during that 100 ps edge. The second attempt carried the run.
+   With the comparator's integration phase the same run gives 0.145 LSB at the 128 and 512 carries (raw
+   0.101 LSB, corrections 0, -0.25, -0.25 and -0.75 LSB) in its first attempt, sf gives 0.010 and
+   0.019 LSB and fs at 2 mA 0.044 LSB (signoff sim of make dac-crossed). The old comparator's memory is the
+   likely cause, because the new one resets its inputs and gain nodes and integrates for a fixed time, but
+   this was not isolated in a run of its own, and the time-step stop on OUTP is not mended.
 
 Time steps too small in calibration
    Whole-circuit runs still stop now and then on a time step too small in calibration, with "cause
@@ -958,7 +966,18 @@ Time steps too small in calibration
    that needed all three would pass its 100-minute time-out and CI's budget; the cause of these failures
    still has to be found.
 
-Start-up was longer than half the wait
+   With the new comparator they became common: with 1e-12 C the first attempt stopped in five of nine dac
+   runs without mismatch (tt in both ranges, slow at 2 mA, sf at 0.5 mA and the product-count run), at
+   2.4 to 4.0 us, and 1e-13 C then passed in each. Three of the four distinct points lay 0.6 to 1.1 ns
+   after a decision's last edge, where the drive pulse rises and STROBE and LATCH fall, the fourth 2.8 ns
+   after a capture edge, with "trouble with node" naming xcore.ina once. A raw file of the tt, 0.5 mA deck
+   up to its stop at 2.537 us showed the comparator reset with the gain nodes 0.3 V apart and the drivers'
+   clock falling in the same nanosecond, and no node out of its range. The same deck with every node saved
+   ran past that point, so the stop depends on the step sequence itself. Every whole-circuit run now
+   starts with 1e-13 C, about 25% more CPU than a passing 1e-12 C run. Taking STROBE and LATCH down half a
+   clock after the capture edge, away from the drive pulse, is the next thing to try.
+
+Start-up was longer than half the wait (closed)
    The startup bench settles in 814 to 835 ns at tt, slow and fast (CI) and 736 to 904 ns at the crossed
    corners, against 425 to 568 ns before the comparator and bias changed. The controller waited 240 clocks
    (1.2 us) after reset or a RANGE edge, less than twice the slow start-up. It now waits 400 clocks
@@ -966,7 +985,7 @@ Start-up was longer than half the wait
    clocks after a release of reset in the benches' build. A test checks that scripts/stimulus.py takes
    the controller's parameters.
 
-Decision noise at 0.5 mA
+Decision noise at 0.5 mA (closed)
    The noise bench (a .noise run at the MSB 512 step, comparator in reset, input at CALA) gives 0.40 to
    0.50 LSB rms per decision at 0.5 mA and 0.17 to 0.18 LSB rms at 2 mA over tt, slow and fast (CI run of
    e73f0ad), integrating the input-referred density from 1 kHz up to 25 MHz, the noise bandwidth of the
@@ -978,4 +997,6 @@ Decision noise at 0.5 mA
    for the signal. In the same hand runs, leaving out the reset switch's noise (the switch is off while a
    decision integrates) gave 0.376 LSB, and also starting the integral at 1 MHz, where the swap of the two
    phases removes slower noise, gave 0.311 LSB. The budget needs the noise under
-   about 0.07 LSB rms, so source degeneration in the mirror, repeated decisions, or both, are still to do.
+   about 0.07 LSB rms. The comparator's integration phase and the walk of 32 final decisions now bring
+   sigma(delta) to 0.059 to 0.068 LSB at 0.5 mA (see "Decision noise from .noise, as a decision sees it"
+   and "Mirror noise near 2qI at 0.5 mA").

@@ -58,14 +58,14 @@ The controller gates the drivers' clock. In conversion it passes every cycle. In
 pulse per decision, on the edge that applies the next trial code, and the flip-flop that captures DECIDE
 gets one pulse per decision too. While the comparator resolves, nothing in the analog netlist switches at
 the clock rate, which keeps switching charge off CALA and CALB and keeps the whole-circuit runs inside
-CI's time. A calibration makes 206 decisions of 10 clocks, 10.3 us in all, after a wait of 400 clocks
-(2 us) for the bias, the mirror and the comparator to settle:
+CI's time. A calibration makes 334 decisions of 10 clocks, 16.7 us in all, after a wait of 400 clocks
+(2 us, twice the slowest start-up) for the bias, the mirror and the comparator to settle:
 
 | step | searches | what it finds |
 |---|---|---|
 | offset | two 7-bit searches, the dummy on CALA and then on CALB, SUBDAC at mid code | the comparator's offset current (6 bits of 0.5 uA and a sign), set to the mean of the two results and held to the end |
 | SUB | two 4-bit searches | the dummy's trim against the LSB path |
-| MSB 64 to 512 | two 7-bit searches each, each followed by 16 final decisions | the correction c_k; each window is centred where the previous steps predict the balance |
+| MSB 64 to 512 | two 7-bit searches each, each followed by 32 final decisions | the correction c_k; each window is centred where the previous steps predict the balance |
 
 A decision starts on the drive pulse that applies its trial code. STROBE releases the comparator's reset at
 the start of clock 4, LATCH turns its latch on at the start of clock 7, after 15 ns of integration, and the
@@ -80,11 +80,11 @@ decision's drive pulse.
 | capture_clk pulse | 9 (45 ns) | |
 
 Each MSB search ends on a whole trial code t0, a quarter LSB, and decision noise moves it by about as much
-in silicon, sometimes by a code or two. So after each MSB search phase the controller makes 16 more
+in silicon, sometimes by a code or two. So after each MSB search phase the controller makes 32 more
 decisions as a tracking walk. The first is on t0, and each later one is one code above the one before if
 that decision kept its trial code and one code below if not, within the search window. The phase's balance
-is taken as the mean of the 16 codes decided on, and delta is the difference of the two phases' sums
-divided by 16 and rounded to a whole code, with halves going to the even code. Without noise the walk
+is taken as the mean of the 32 codes decided on, and delta is the difference of the two phases' sums
+divided by 32 and rounded to a whole code, with halves going to the even code. Without noise the walk
 alternates between t0 and t0 + 1, so both means are t0 + 1/2 and delta is t_B - t_A as with one decision
 per bit. With noise the walk follows the balance, also where the search ended off it, and the noise
 dithers the mean, so delta follows the balance inside a code. In a noiseless transient run every repeat
@@ -93,19 +93,36 @@ bit, 78 decisions, delta = t_B - t_A), and the controller testbench covers the f
 
 scripts/final_decisions.py models this final stage alone (a balance uniform within a code, the search's t0
 from one noisy decision, the walk and the rounding of the controller) and writes the rms error of delta in
-codes against the noise of one decision to benches/noise_final.inc, with 16 final decisions and with one
+codes against the noise of one decision to benches/noise_final.inc, with 32 final decisions and with one
 decision per bit:
 
 | noise per decision (codes rms) | 0 | 0.2 | 0.35 | 0.5 | 0.7 | 1.0 |
 |---|---|---|---|---|---|---|
-| rms error of delta, 16 final decisions (codes) | 0.41 | 0.37 | 0.36 | 0.38 | 0.44 | 0.56 |
-| rms error of delta, one decision per bit (codes) | 0.41 | 0.50 | 0.64 | 0.81 | 1.07 | 1.45 |
+| rms error of delta, 32 final decisions (codes) | 0.41 | 0.35 | 0.33 | 0.34 | 0.38 | 0.45 |
+| rms error of delta, one decision per bit (codes) | 0.41 | 0.50 | 0.64 | 0.81 | 1.06 | 1.45 |
 
 Without noise both are the quantisation of delta alone, 1/sqrt(6) code.
 
+Transient runs are noiseless, so the calibration's noise is estimated from .noise (benches/noise.sp). At
+the MSB 512 step the bench takes the input-referred density at CALA against the comparator's gain-node
+difference with the reset switches open and the latch off, weights it by the 15 ns integration window and
+by the swap's high-pass 4 sin^2(pi f T) between the two phases, and gives the noise of one decision,
+sigma_d, in trial codes. Averaged over the walk of 32 final decisions, one step's result carries
+sigma(delta) = sigma_d sqrt(pi / 32) codes. The project row holds it at 0.07 LSB, the noise term of the
+DNL budget, and the walk's table gives the error of delta with noise and rounding together, held against
+the budget's quantisation and noise terms together (0.122 LSB). Hand runs of signoff sim (schematic with
+the extracted MSB array):
+
+| range | sigma_d (codes) | sigma(delta) | noise and rounding together | mirror's share |
+|---|---|---|---|---|
+| 2 mA | 0.30 to 0.34 | 0.023 to 0.026 LSB | 0.082 LSB | 82 to 83% |
+| 0.5 mA | 0.76 to 0.87 | 0.059 to 0.068 LSB | 0.097 to 0.104 LSB | 80 to 81% |
+
+The comparator's sinks give 8 to 9% and its input devices 1.5 to 4%, at tt, slow and fast.
+
 The mirror and comparator are disabled on the last decision's end, when every source leaves CALA and CALB,
 and READY rises 40 clocks later, once the edge of CALA and CALB rising to VDD has left the outputs. READY
-rises 2503 clocks after the release of reset (2504 after a RANGE edge, which passes one more synchroniser
+rises 3783 clocks after the release of reset (3784 after a RANGE edge, which passes one more synchroniser
 clock), and 1223 clocks (1224) in the benches' build.
 
 ## Results
@@ -152,15 +169,18 @@ strobe to capture); transient runs are noiseless, so no DNL figure above contain
 ## Simulation cost
 
 The whole circuit holds about 1,100 PSP transistors and the controller in d_cosim, and ngspice evaluates
-every transistor at every time point. With the gated clocks a decision costs about 120 time points at tt,
-and the benches use gear integration with a charge tolerance of 1e-12 C (1e-13 C first for convert), and
-ramp the supply from zero, so that the operating point needs no source stepping (design notes,
-"Simulation time"). A dac run takes about 1,000 s of CPU. The convert bench runs its two ranges as two
-simulations side by side, one ngspice each: the 2 mA part calibrates and converts, and the 0.5 mA part
-starts in the 2 mA range, switches RANGE to 0.5 mA before its first decision, recalibrates and converts
-(hand runs: 1,442 and 1,478 s of CPU at tt, 1,830 and 1,851 s at slow). A run that ends on a time step too
-small is made again with other simulator settings, up to three attempts, and the bench prints how many it
-took (design notes, "Open findings").
+every transistor at every time point. With the gated clocks a decision has four edges (drive, STROBE,
+LATCH, capture), and a whole dac run took about 13,950 accepted time points with a charge tolerance of
+1e-12 C and 18,700 with 1e-13 C. The benches use gear integration and ramp the supply
+from zero, so that the operating point needs no source stepping (design notes, "Simulation time"). Every
+whole-circuit run starts with a charge tolerance of 1e-13 C, because with 1e-12 C five of nine dac runs of
+the new comparator stopped on a time step too small (design notes, "Open findings"). A dac run at the
+benches' count took 1,110 to 1,190 s of CPU where 1e-12 C carried it and about 1,450 s with 1e-13 C (hand
+runs without mismatch at tt, slow, sf and fs). The convert bench runs its two ranges as two simulations side
+by side, one ngspice each: the 2 mA part calibrates and converts, and the 0.5 mA part starts in the 2 mA
+range, switches RANGE to 0.5 mA before its first decision, recalibrates and converts. A run that ends on a
+time step too small is made again with other simulator settings, up to three attempts, and the bench
+prints how many it took.
 
 ## Using it
 
@@ -171,11 +191,14 @@ parts side by side, then the dac bench), found no wrong code, and gave a calibra
 every correction at zero. `make test` runs what CI runs: the measurement tests, the controller testbench, `signoff run` on
 `signoff/msb_array.toml` and then on `signoff/unasteer.toml`.
 `make dac-05` and `make power` run the 0.5 mA dac bench and the power bench at tt, and `make stimulus`
-writes the generated stimulus files again. `make ctrl-product` builds the controller with the product's 16
+writes the generated stimulus files again. `make ctrl-product` builds the controller with the product's 32
 final decisions (build/ctrl/unasteer_ctrl_product.vvp). The bench scripts load the build of `make ctrl`,
-or that one with its later READY edge when UNASTEER_FINAL_REPEATS is 16, which only the dac bench accepts
+or that one with its later READY edge when UNASTEER_FINAL_REPEATS is 32, which only the dac bench accepts
 (it prints the count as `final_repeats`). `make dac-product` makes that dac run at tt, 0.5 mA, without
-mismatch, into build/signoff/dac_product, and `make noise-table` writes benches/noise_final.inc again. `make layout` draws the MSB array into build/layout/ with
+mismatch, into build/signoff/dac_product, and `make dac-crossed` runs the dac bench in both ranges at the
+crossed process corners sf and fs (1.2 V, 27 C), both from benches/long_runs.toml, a configuration for
+these long runs alone. benches/crossed_corners.toml adds the crossed corners to the sign-off configuration
+for hand runs of the short benches. `make noise-table` writes benches/noise_final.inc again. `make layout` draws the MSB array into build/layout/ with
 Magic, extracts it and merges its fingers into the netlist that the whole-circuit benches simulate,
 `make signoff-msb` signs off the array alone (`signoff/msb_array.toml`), and `make layout-png` renders
 doc/msb_array.png.
