@@ -973,7 +973,8 @@ Time steps too small in calibration
    after a capture edge, with "trouble with node" naming xcore.ina once. A raw file of the tt, 0.5 mA deck
    up to its stop at 2.537 us showed the comparator reset with the gain nodes 0.3 V apart and the drivers'
    clock falling in the same nanosecond, and no node out of its range. The same deck with every node saved
-   ran past that point, so the stop depends on the step sequence itself. Every whole-circuit run now
+   from 2.536 us had run for 9 CPU-minutes without stopping, against 5 for the first, when it was ended,
+   so the stop seems to depend on the step sequence itself. Every whole-circuit run now
    starts with 1e-13 C, about 25% more CPU than a passing 1e-12 C run. Taking STROBE and LATCH down half a
    clock after the capture edge, away from the drive pulse, is the next thing to try.
 
