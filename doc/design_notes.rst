@@ -978,6 +978,18 @@ Time steps too small in calibration
    starts with 1e-13 C, about 25% more CPU than a passing 1e-12 C run. Taking STROBE and LATCH down half a
    clock after the capture edge, away from the drive pulse, is the next thing to try.
 
+Quarter-LSB decisions within the simulator's tolerance at 0.5 mA (open)
+   In the CI run of 4fd2d24 the dac run at fast, 0.5 mA, mismatch sample 1 calibrated the 128 carry from
+   +0.338 LSB raw to +0.553 LSB: the MSB 128 searches ended on 66 and 65 (delta -1 code) where the raw
+   step asks for about +1.4 codes. The same deck, cut at 4.6 us, gave the same results with the default
+   relative tolerance of 1e-3, and with 1e-4 it found MSB 64 at 65 and 64 (62 and 63 before) and MSB 128 at
+   65 and 66, a delta of +1 code, which calibrates that carry to about 0.09 LSB. One trial code at 0.5 mA
+   is 0.12 uA, about 0.2% of the 62 uA that each side carries in the MSB 128 step, and a relative
+   tolerance of 1e-3 allows errors of that order in the mirror's currents, so the noiseless transient run
+   itself decides a code or two wrong. The fs run with the earlier comparator moved by two codes with the
+   charge tolerance in the same way. A tighter relative tolerance in calibration costs about 40% more CPU
+   and does not fit CI's time as it stands, so this is open.
+
 Start-up was longer than half the wait (closed)
    The startup bench settles in 814 to 835 ns at tt, slow and fast (CI) and 736 to 904 ns at the crossed
    corners, against 425 to 568 ns before the comparator and bias changed. The controller waited 240 clocks

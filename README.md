@@ -128,43 +128,58 @@ clock), and 1223 clocks (1224) in the benches' build.
 ## Results
 
 The MSB array is simulated as extracted (capacitance only, fingers merged back into the schematic's
-devices); every other block is the schematic (estimated wire loads, kit junction areas), with the controller
-in d_cosim where the bench needs it. "CI" figures come from `signoff run` in one run of `.ci/run` on a fresh
-clone of commit e73f0ad with an empty HOME, made on 2026-12-21 on this machine (8 cores). "Hand runs" were
-made with `signoff sim` from the same netlists on the same day; "crossed" runs used a scratch configuration
-with the corners named under "Status".
+devices), every other block as the schematic (estimated wire loads, kit junction areas), with the controller
+in d_cosim where the bench needs it. The transient figures are noiseless: the calibration's noise in
+silicon is the estimate from .noise given beside the calibrated DNL, sigma(delta) of 0.023 to 0.026 LSB at
+2 mA and 0.059 to 0.068 LSB at 0.5 mA (noise bench, see above), which the DNL budget carries in its
+noise term. "CI" figures come from `signoff run` in one run of `.ci/run` on a fresh clone of commit 4fd2d24
+with an empty HOME, made on 2026-12-21 on this machine (8 cores). "Hand runs" were made with `signoff sim`
+from the same netlists on the same day.
 
 | figure | limit | value | corners | run |
 |---|---|---|---|---|
-| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.069 to 0.270 LSB (raw 0.61 to 1.87 LSB) | tt, slow, fast, 3 mismatch samples each | CI, dac |
-| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.135 to 0.346 LSB (raw 0.78 to 3.31 LSB) | tt, slow, fast, 3 samples each | CI, dac |
-| wrong_codes, convert bench | 0 | 0 in both ranges; largest error 0.10 LSB at 2 mA and 0.24 LSB at 0.5 mA (tt, hand run) | tt, slow, fast | CI, convert |
-| power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.95 mW | tt | CI, power |
-| g, ratio error from c_1 to c_4 | +-1% | -0.86 to +0.43% | every dac run | CI, dac |
-| g, sources bench | +-1% (own rows) | -0.06 to +0.46% without mismatch, -0.35 to +0.31% with 3 samples | tt, slow, fast at -40 and 85 C, both ranges | CI, sources |
-| source and cascode margin above Vdsat, full scale, 2 mA | 50 mV (own rows) | at least 61.9 and 62.1 mV (slow, 85 C) | tt, slow, fast at -40 and 85 C | CI, sources |
+| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.068 to 0.296 LSB (raw 0.61 to 1.87 LSB) | tt, slow, fast, 3 mismatch samples each | CI, dac |
+| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.167 to 0.429 LSB (raw 0.78 to 3.31 LSB), except **0.553 LSB at fast, sample 1** (128 carry, raw 0.338 LSB), missed | tt, slow, fast, 3 samples each | CI, dac |
+| noise on one step's result, sigma(delta), beside the DNL | 0.07 LSB (own row) | 0.023 to 0.026 LSB at 2 mA, 0.059 to 0.068 LSB at 0.5 mA (estimate from .noise) | tt, slow, fast | CI, noise |
+| least search window margin | 1 code (own row) | 56 to 61 codes | every dac run | CI, dac |
+| wrong_codes, convert bench | 0 | 0 in both ranges at tt and fast | tt, fast (slow: see Status) | CI, convert |
+| g, ratio error from c_1 to c_4 | +-1% | -0.91 to +0.39% | every dac run | CI, dac |
+| g, sources bench | +-1% (own rows) | -0.35 to +0.46% | tt, slow, fast at -40 and 85 C, both ranges, with and without 3 samples | CI, sources |
 | VBN diode cascode margin | 0 (own row) | 26.0 mV or more | tt, slow, fast at -40 and 85 C, both ranges | CI, sources |
-| dummy step where v crosses 64, after the trim | none | -0.14 to +0.65 LSB | every dac run | CI, dac |
-| offset current found by the offset step | +-31.5 uA | -2.5 to -11 uA; no SUB or MSB search ended at a limit | every dac run | CI, dac |
-| resolve_ns, comparator at +-0.1 uA | 25 ns at slow | 8.9 to 16.8 ns | tt, slow, fast at -40 and 85 C | CI, comparator |
-| comparator offset, 3 samples | none | 6.7 to 26.6 uA, worst of 31 uA and 1.1 mA common mode | tt | CI, offset |
-| offset current step and range | 1.5 uA step (own stretch row) | 0.53 to 0.55 uA largest step; 30.7 to 32.1 uA range | tt, slow, fast | CI, offset_trim |
-| phase_margin_deg, worst loop | 45 deg | 55.1 (tt), 52.4 (slow), 63.4 (fast) | tt, slow, fast | CI, stability |
-| decision noise, estimate from .noise at the MSB 512 step | none (stretch row) | 0.17 to 0.18 LSB rms at 2 mA, 0.40 to 0.50 LSB rms at 0.5 mA | tt, slow, fast | CI, noise |
-| enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.005 to 0.17 LSB | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
+| resolve_ns, comparator at +-0.1 uA, from STROBE | 25 ns at slow | 16.3 to 18.6 ns (15 ns of it integration) | tt, slow, fast at -40 and 85 C | CI, comparator |
+| differential input resistance | none (stretch row) | 601 to 1,856 ohm at 31 uA, 540 to 1,360 ohm at 1.1 mA | tt, slow, fast at -40 and 85 C | CI, comparator |
+| offset of mirror and comparator, worst of 31 uA and 1.1 mA | 20 uA (own row) | 1.5 to 12.7 uA; shift from 31 uA to 1.1 mA -8.6 to +3.1 uA (15 uA row) | 3 samples | CI, offset |
+| offset current step and range | 1.5 uA step (stretch), 25 uA range (own row) | 0.53 to 0.57 uA; 31.9 to 33.1 uA | tt, slow, fast | CI, offset_trim |
+| shift of delta between the calibration and output levels | +-0.03 LSB (own row) | -0.0028 to +0.0040 LSB | 3 samples, both ranges | CI, cal_level |
+| phase_margin_deg, worst loop | 45 deg | 52.5 to 63.6 deg | tt, slow, fast | CI, stability |
+| enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.006 to 0.169 LSB | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
 | settle_ns, 511 to 512, 2 mA | 4 ns at slow | 1.23 to 2.66 ns | tt, slow, fast at -40 and 85 C | CI, settle |
-| startup settle_ns, supply ramp and EN | 2000 ns | 814 to 835 ns | tt, slow, fast | CI, startup |
-| driver hold, droop after one pulse over 145 ns | 250 mV (own row) | 181 mV, no wrong state | fast | CI, driver_hold |
-| CALA drop below VDD, DC, mirror bench | 200 mV (own stretch row) | 117 to 191 mV | tt, slow, fast at -40 and 85 C | CI, mirror |
-| logic failures, controller testbench | 0 | 0 | Icarus | CI, logic |
-| msb_step, MSB 512 step settled within 1 LSB | 2 ns (own row, drawn array) | 1.08 to 1.64 ns; DRC 0, LVS match, 29,603 um2, 3,385 fF of wiring, open-drain fault caught | tt, slow, fast | CI, msb_array |
-| CALA below the OUTN level in the MSB 512 step | 0.2 V | 0.25 to 0.33 V at 2 mA, 0.18 to 0.24 V at 0.5 mA | every dac run | CI, dac |
-| DECIDE settled before its capture | positive | 6.1 to 16.1 ns | every dac run | CI, dac |
+| startup settle_ns, supply ramp and EN | 2000 ns | 786 to 812 ns (the wait is 2 us) | tt, slow, fast | CI, startup |
+| driver hold, droop after one pulse over 145 ns | 250 mV (own row) | 181 mV | fast | CI, driver_hold |
+| mirror trial step 31 uA to 1.1 mA | 15 ns (stretch) | 7.2 to 23.7 ns, over 15 ns at slow | tt, slow, fast at -40 and 85 C | CI, mirror |
+| logic failures, controller testbench | 0 | 0, reset_unknown_outputs 0 | Icarus | CI, logic |
+| msb_step and the drawn array | 2 ns (own row) | SIGNOFF PASS: DRC 0, LVS match, 29,603 um2, open-drain fault caught | tt, slow, fast | CI, msb_array |
 
-The dac bench calibrates at 200 MHz and then measures each code over 10 ns of a 20 ns window on a slowed
-clock, so dnl_cal is a static figure. The decision noise is a small-signal estimate (the comparator in
-reset, the input-referred density at CALA integrated over the 25 MHz noise bandwidth of the 20 ns from
-strobe to capture); transient runs are noiseless, so no DNL figure above contains it.
+Hand runs of the dac bench without mismatch, from `make dac-crossed`, `make dac-product` and `signoff sim`
+at the named corners (benches' build, one decision per bit, unless the count says 32):
+
+| corner | range | dnl_cal_lsb | dnl_raw_lsb | c_1 to c_4 (LSB) | least window margin | CPU, attempts |
+|---|---|---|---|---|---|---|
+| tt | 2 mA | 0.013 | 0.013 | 0, 0, 0, 0 | 63 | 2,019 s, 2 |
+| tt | 0.5 mA | 0.046 | 0.047 | 0, 0, 0, 0 | 63 | 1,765 s, 2 |
+| tt, 32 final decisions | 0.5 mA | 0.046 | 0.046 | 0, 0, 0, 0 | 62 | 5,266 s, 2 |
+| slow | 2 mA | 0.217 | 0.101 | 0.25, 0.5, 1, 2 | 62 | 1,737 s, 2 |
+| slow | 0.5 mA | 0.132 | 0.116 | 0, 0.25, 0.5, 0.75 | 61 | 1,189 s, 1 |
+| sf, 1.2 V, 27 C | 2 mA | 0.019 | 0.019 | 0, 0, 0, 0 | 63 | 1,112 s, 1 |
+| sf, 1.2 V, 27 C | 0.5 mA | 0.010 | 0.011 | 0, 0, 0, 0 | 63 | 1,837 s, 2 |
+| fs, 1.2 V, 27 C | 2 mA | 0.044 | 0.044 | 0, 0, 0, 0 | 63 | 1,136 s, 1 |
+| fs, 1.2 V, 27 C | 0.5 mA | 0.145 | 0.101 | 0, -0.25, -0.25, -0.75 | 61 | 1,144 s, 1 |
+
+These runs started with a charge tolerance of 1e-12 C, and the second attempt used 1e-13 C. The run at the
+product's count of 32 final decisions calibrates the same array as the benches' build: without noise the
+walk alternates between t0 and t0 + 1 in every phase (a mean of t0 + 1/2), so the corrections agree, and
+READY rises at 18.94 us. Before the comparator's integration phase, the fs run at 0.5 mA gave 0.705 LSB
+(design notes, "MSB 256 step off by 0.7 LSB at fs, 0.5 mA").
 
 ## Simulation cost
 
@@ -243,41 +258,43 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 
 ## Status
 
-The design is not signed off. The last CI run (commit e73f0ad) ended in SIGNOFF OPEN: every row that
-failed is on the pending list, and every transistor row of `signoff/unasteer.toml` was met at every corner
-and mismatch sample on the extracted array. It took 83 minutes of wall time on 8 cores (629 CPU-minutes of
-user time), within the 90-minute budget but above the 60 we aim at. Open on the pending list
-(`signoff/pending`), which CI prints:
+The design is not signed off, and this revision does not pass CI. In the last run of `.ci/run` (commit
+4fd2d24, fresh clone, empty HOME) the row dnl_cal_05ma missed at fast, mismatch sample 1, with 0.553 LSB at
+the 128 carry, which makes the verdict SIGNOFF FAIL. Every other transistor row judged by the time this
+was written was met (table above). The run had taken 116 minutes by then, with the slow convert part on
+its second attempt, far past the 90-minute budget. The miss is a simulation-accuracy effect, not yet a mended one: the same deck cut at 4.6 us with a
+relative tolerance of 1e-4 in place of the default 1e-3 found the MSB 64 and MSB 128 balances up to 3 codes
+(0.75 LSB) away from the CI run's, and its MSB 128 delta of +1 code, against -1 code in CI, would have
+calibrated that carry to about 0.09 LSB. A quarter-LSB code at 0.5 mA is 0.12 uA, or 0.2% of the current
+each side carries in the MSB 128 step, which is about what a relative tolerance of 1e-3 leaves in the
+mirror's currents. The benches need a tighter tolerance in calibration, at about 40% more CPU, or a
+comparator whose decisions sit further from the simulator's error, before this row holds again.
+Open on the pending list (`signoff/pending`), which CI
+prints:
 
-- model_agreement, inl_cal and sfdr: the real-number model is not built.
+- model_agreement, inl_cal and sfdr: the real-number model is not built, nor the row for its major-carry
+  DNL with the decision noise drawn per decision.
 - flow_routing, flow_slack_slow and flow_slack_fast: the flow script for the controller is not built.
-- Calibration noise (second review R2-2): the noise bench estimates 0.40 to 0.50 LSB rms per decision in
-  the 0.5 mA range, about 1.4 LSB at 3 sigma, which the DNL budget can't carry. The controller now
-  follows every MSB search phase with a walk of 16 final decisions, which the controller testbench covers
-  and benches/noise_final.inc tabulates, but the noise bench does not read that table yet, no dac run at
-  the product's count is recorded (`make dac-product`), and a quieter mirror is still to do.
-- CALA sits 0.25 to 0.33 V below the output level in the MSB 512 step at 2 mA, over its 0.2 V budget.
-- The enable_kick deck gave no value at the crossed corner fs, 0.5 mA, -40 C (see below).
-- The convert bench no longer runs a RANGE edge after a finished 2 mA calibration on transistors (its
-  0.5 mA part switches RANGE before its first decision), which the function rows describe.
-- The real-number model, the full 1024-code sweep, the comparator bench with mismatch, and two of the four
-  planted faults (one that moves a model figure, and the logic fault) are not built yet.
+- The convert bench does not run a RANGE edge after a finished 2 mA calibration on transistors (its 0.5 mA
+  part switches RANGE before its first decision), which the function rows describe; the controller
+  testbench runs that sequence.
+- The comparator bench runs without mismatch, the 1024-code sweep is not built, and two of the four planted
+  faults (one that moves a model figure, and the logic fault) are not built yet.
+- The mirror's full-range trial step misses its 15 ns stretch row at slow (15.5 and 23.7 ns), and
+  whole-circuit runs stop on a time step too small with a charge tolerance of 1e-12 C for a reason not yet
+  found, so they start with 1e-13 C.
 
-The controller testbench passes every case, R2-1 included. The drawn MSB array passes DRC, LVS and its own
-row (`signoff/msb_array.toml`), and its planted open drain is caught by LVS. The planted circuit fault (the
-VBN diode's cascode on VBN) is caught by the row vbn_cascode_margin.
+The controller testbench passes every case, R2-1 and the noise cases included. The drawn MSB array passes
+DRC, LVS and its own row (`signoff/msb_array.toml`), and its planted open drain is caught by LVS. The
+planted circuit fault (the VBN diode's cascode on VBN) is caught by the row vbn_cascode_margin.
 
-Crossed corners were run once outside CI with every block's short bench (sources, driver_hold,
-comparator, mirror, startup, enable_kick, settle, stability): ss at 1.08 V and 85 C, ff at 1.32 V and
--40 C, ff at 1.08 V and 85 C, sf and fs at 1.2 V and 27 C, and the passive corners crossed with the
-transistors (ss with bcs passives, ff with wcs, tt with wcs). Two benches failed there, both for reasons
-of the bench: enable_kick at ff, 1.08 V, 85 C (a driver held its code by charge for 1.7 us, longer than
-any hold in operation; the bench now refreshes it) and the first comparator case at ss, 85 C (strobed
-while the mirror was still starting; the cases now start after 300 ns). After the bias lines of the array
-were shielded, settle, startup and enable_kick ran again at the same crossings (scratch runs): settle 1.13 to
-2.62 ns, startup 736 to 904 ns, and enable_kick at most 0.171 LSB, except at fs, 0.5 mA, -40 C, where the
-enable_kick deck's operating point at full supply failed and it gave no value. That case is on the pending
-list and is not mended yet.
+Crossed corners were run outside CI in the previous revision with every block's short bench (sources,
+driver_hold, comparator, mirror, startup, enable_kick, settle, stability) at ss, 1.08 V, 85 C, ff, 1.32 V,
+-40 C, ff, 1.08 V, 85 C, sf and fs at 1.2 V, 27 C, and the passive corners crossed with the transistors. In
+this revision the crossed dac runs at sf and fs (table above) and enable_kick at fs, 1.2 V, -40 and 85 C,
+0.5 mA (0.108 and 0.166 LSB, after the deck ramps its supply from zero) were run. The short benches of the
+new comparator at the crossed corners (benches/crossed_corners.toml) were started but not finished, so
+the crossed corners are not closed for this comparator.
 
 The design review of the plan and of the first circuit, with the test that covers each finding, is in
 doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst.
