@@ -191,7 +191,9 @@ from zero, so that the operating point needs no source stepping (design notes, "
 whole-circuit run starts with a charge tolerance of 1e-13 C, because with 1e-12 C five of nine dac runs of
 the new comparator stopped on a time step too small (design notes, "Open findings"). A dac run at the
 benches' count took 1,110 to 1,190 s of CPU where 1e-12 C carried it and about 1,450 s with 1e-13 C (hand
-runs without mismatch at tt, slow, sf and fs). The convert bench runs its two ranges as two simulations side
+runs without mismatch at tt, slow, sf and fs). In the CI run of 4fd2d24 a dac run took 1,305 to 1,555 s
+(two of eighteen needed a second or third attempt) and a convert part 1,520 to 1,580 s where its first
+attempt passed, and the slow 0.5 mA convert part needed a second attempt after 30 minutes. The convert bench runs its two ranges as two simulations side
 by side, one ngspice each: the 2 mA part calibrates and converts, and the 0.5 mA part starts in the 2 mA
 range, switches RANGE to 0.5 mA before its first decision, recalibrates and converts. A run that ends on a
 time step too small is made again with other simulator settings, up to three attempts, and the bench
