@@ -263,8 +263,9 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 The design is not signed off, and this revision does not pass CI. In the last run of `.ci/run` (commit
 4fd2d24, fresh clone, empty HOME) the row dnl_cal_05ma missed at fast, mismatch sample 1, with 0.553 LSB at
 the 128 carry, which makes the verdict SIGNOFF FAIL. Every other transistor row judged by the time this
-was written was met (table above). The run had taken 116 minutes by then, with the slow convert part on
-its second attempt, far past the 90-minute budget. The miss is a simulation-accuracy effect, not yet a mended one: the same deck cut at 4.6 us with a
+was written was met (table above). The run had taken 116 minutes by then, with the slow 0.5 mA convert
+part and the power run on their third and last attempts after time steps too small, far past the 90-minute
+budget, so its last line was not seen. The miss is a simulation-accuracy effect, not yet a mended one: the same deck cut at 4.6 us with a
 relative tolerance of 1e-4 in place of the default 1e-3 found the MSB 64 and MSB 128 balances up to 3 codes
 (0.75 LSB) away from the CI run's, and its MSB 128 delta of +1 code, against -1 code in CI, would have
 calibrated that carry to about 0.09 LSB. A quarter-LSB code at 0.5 mA is 0.12 uA, or 0.2% of the current
