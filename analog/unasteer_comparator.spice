@@ -13,7 +13,7 @@ XMLTP LTB LATCH VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMRC1 NRC VBP VDD VDD sg13_lv_pmos w=2u l=1u  $ VBP unit, 10 uA
 XMRC2 VCG ENB NRC VDD sg13_lv_pmos w=2u l=0.13u
 XMRC VCG VCG NB VSS sg13_lv_nmos w=20u l=2u ng=2  $ replica of XMCA at its density
-XMRB NB NB VSS VSS sg13_lv_nmos w=2u l=1u m=2
+XMRB NB NB VSS VSS sg13_lv_nmos w=2u l=1u m=2  $ 10 uA reference level for the inputs' common mode
 XMRP VCG ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * common-mode conductance at the inputs, split between INA and INB so that the difference does not see it
@@ -27,8 +27,8 @@ XMPB2 INB INA VSS VSS sg13_lv_nmos w=2u l=1u m=6
 * pulled up fast; it falls at 30 uA.
 XMUA FU INA VSS VSS sg13_lv_nmos w=2u l=1u m=3  $ 15 uA with INA at NB
 XMUB FU INB VSS VSS sg13_lv_nmos w=2u l=1u m=3
-XMUD FU FU VDD VDD sg13_lv_pmos w=8u l=1u
-XMUM NG FU VDD VDD sg13_lv_pmos w=8u l=1u
+XMUD FU FU VDD VDD sg13_lv_pmos w=8u l=1u  $ long, so the loop's mirror copies its current flat
+XMUM NG FU VDD VDD sg13_lv_pmos w=8u l=1u  $ as XMUD
 XMUR NG NB VSS VSS sg13_lv_nmos w=2u l=1u m=6  $ 30 uA
 XMUO NG ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMMA INA NG VSS VSS sg13_lv_nmos w=200u l=2u ng=20  $ common-mode sink, large against mismatch at 1.1 mA
@@ -39,14 +39,14 @@ XMCA XA VCG INA VSS sg13_lv_nmos w=40u l=2u ng=4  $ 20 uA
 XMCB XB VCG INB VSS sg13_lv_nmos w=40u l=2u ng=4
 
 * gain node loads, split between XA and XB: diodes for the common mode, current sources for the difference
-XMLA1 XA XA VDD VDD sg13_lv_pmos w=10u l=1u
-XMLA2 XA XB VDD VDD sg13_lv_pmos w=10u l=1u
-XMLB1 XB XB VDD VDD sg13_lv_pmos w=10u l=1u
-XMLB2 XB XA VDD VDD sg13_lv_pmos w=10u l=1u
+XMLA1 XA XA VDD VDD sg13_lv_pmos w=10u l=1u  $ 10 uA each half; equal halves cancel for the difference
+XMLA2 XA XB VDD VDD sg13_lv_pmos w=10u l=1u  $ as XMLA1
+XMLB1 XB XB VDD VDD sg13_lv_pmos w=10u l=1u  $ as XMLA1
+XMLB2 XB XA VDD VDD sg13_lv_pmos w=10u l=1u  $ as XMLA1
 
 * voltage-current feedback, each input fed back from its own gain node
-XMDA INA XA VDD VDD sg13_lv_pmos w=2u l=1u
-XMDB INB XB VDD VDD sg13_lv_pmos w=2u l=1u
+XMDA INA XA VDD VDD sg13_lv_pmos w=2u l=1u  $ 15 to 30 uS: small, so 0.1 uA still moves XA by about 2 mV
+XMDB INB XB VDD VDD sg13_lv_pmos w=2u l=1u  $ as XMDA
 
 * reset while STROBE is low: inputs and gain nodes shorted
 XMSI INA STB INB VSS sg13_lv_nmos w=10u l=0.13u ng=2
@@ -56,8 +56,8 @@ XMSP XA STROBE XB VDD sg13_lv_pmos w=8u l=0.13u
 * latch, PMOS-input and clocked by LATCH; outputs held low while LATCH is low
 XMLE TT ENB VDD VDD sg13_lv_pmos w=8u l=0.13u
 XMTL TL LTB TT VDD sg13_lv_pmos w=8u l=0.13u
-XMIA PA XA TL VDD sg13_lv_pmos w=8u l=0.25u
-XMIB PB XB TL VDD sg13_lv_pmos w=8u l=0.25u
+XMIA PA XA TL VDD sg13_lv_pmos w=8u l=0.25u  $ PMOS inputs suit the gain nodes' level of 0.5 to 0.9 V
+XMIB PB XB TL VDD sg13_lv_pmos w=8u l=0.25u  $ as XMIA
 XMXA OA OB PA VDD sg13_lv_pmos w=4u l=0.13u
 XMXB OB OA PB VDD sg13_lv_pmos w=4u l=0.13u
 XMYA OA OB VSS VSS sg13_lv_nmos w=2u l=0.13u
