@@ -143,6 +143,7 @@ from the same netlists on the same day.
 | noise on one step's result, sigma(delta), beside the DNL | 0.07 LSB (own row) | 0.023 to 0.026 LSB at 2 mA, 0.059 to 0.068 LSB at 0.5 mA (estimate from .noise) | tt, slow, fast | CI, noise |
 | least search window margin | 1 code (own row) | 56 to 61 codes | every dac run | CI, dac |
 | wrong_codes, convert bench | 0 | 0 in both ranges at tt and fast | tt, fast (slow: see Status) | CI, convert |
+| power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.95 mW (third attempt, after two time steps too small) | tt | CI, power |
 | g, ratio error from c_1 to c_4 | +-1% | -0.91 to +0.39% | every dac run | CI, dac |
 | g, sources bench | +-1% (own rows) | -0.35 to +0.46% | tt, slow, fast at -40 and 85 C, both ranges, with and without 3 samples | CI, sources |
 | VBN diode cascode margin | 0 (own row) | 26.0 mV or more | tt, slow, fast at -40 and 85 C, both ranges | CI, sources |
