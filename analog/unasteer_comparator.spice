@@ -49,18 +49,18 @@ XMDA INA XA VDD VDD sg13_lv_pmos w=2u l=1u  $ 15 to 30 uS: small, so 0.1 uA stil
 XMDB INB XB VDD VDD sg13_lv_pmos w=2u l=1u  $ as XMDA
 
 * reset while STROBE is low: inputs and gain nodes shorted
-XMSI INA STB INB VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMSI INA STB INB VSS sg13_lv_nmos w=10u l=0.13u ng=2  $ inputs near 0.3 V, where an NMOS alone shorts them well
 XMSX XA STB XB VSS sg13_lv_nmos w=4u l=0.13u
-XMSP XA STROBE XB VDD sg13_lv_pmos w=8u l=0.13u
+XMSP XA STROBE XB VDD sg13_lv_pmos w=8u l=0.13u  $ gain nodes reach 0.9 V at fast, where the NMOS alone is weak
 
 * latch, PMOS-input and clocked by LATCH; outputs held low while LATCH is low
 XMLE TT ENB VDD VDD sg13_lv_pmos w=8u l=0.13u
-XMTL TL LTB TT VDD sg13_lv_pmos w=8u l=0.13u
+XMTL TL LTB TT VDD sg13_lv_pmos w=8u l=0.13u  $ latch tail switch, as wide as the input pair
 XMIA PA XA TL VDD sg13_lv_pmos w=8u l=0.25u  $ PMOS inputs suit the gain nodes' level of 0.5 to 0.9 V
 XMIB PB XB TL VDD sg13_lv_pmos w=8u l=0.25u  $ as XMIA
-XMXA OA OB PA VDD sg13_lv_pmos w=4u l=0.13u
+XMXA OA OB PA VDD sg13_lv_pmos w=4u l=0.13u  $ cross-coupled pair at half the input width, fast regeneration
 XMXB OB OA PB VDD sg13_lv_pmos w=4u l=0.13u
-XMYA OA OB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMYA OA OB VSS VSS sg13_lv_nmos w=2u l=0.13u  $ NMOS half of the latch, balanced against XMXA
 XMYB OB OA VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMZA PA LTB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMZB PB LTB VSS VSS sg13_lv_nmos w=1u l=0.13u
