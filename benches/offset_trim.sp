@@ -50,9 +50,14 @@ Xcomp ina inb en strobe latch sg o5 o4 o3 o2 o1 o0 decide vbp vdd 0 unasteer_com
 Cdec decide 0 5f
 
 .control
-* CALA minus CALB at which DECIDE turns, by bisection over +-40 uA, 0.02 uA at the end
-set settings = ( 0 1 2 4 8 16 32 63 )
+* CALA minus CALB at which DECIDE turns, by bisection over +-40 uA, 0.02 uA at the end. With OFS_SIGN low
+* only the settings that the figures use are run.
 foreach sign 1 0
+  if $sign = 1
+    set settings = ( 0 1 2 4 8 16 32 63 )
+  else
+    set settings = ( 1 63 )
+  end
   foreach code $settings
     alterparam sign = $sign
     alterparam code = $code

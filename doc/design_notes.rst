@@ -894,6 +894,31 @@ Static windows after READY
    that a figure uses are converted (0, 1023 and both codes of every major carry, with and without
    CAL_BYPASS), 20 windows instead of 36.
 
+Bench clock as a digital source (tried, not kept)
+   The first 2 us of the dac deck at fast, 0.5 mA, mismatch sample 1 (the supply ramp and the wait) took
+   154 s of CPU, 10,094 Newton iterations for 2,128 time points, with the 200 MHz sine into the
+   controller's adc_bridge, and 70 s, 4,764 iterations for 2,126 time points with the same clock as an
+   XSPICE digital source (d_source) wired straight into d_cosim; with the clock held low it took 72 s
+   (hand runs of ngspice on the deck that the CI run of 4fd2d24 wrote for that run). So each crossing of the
+   bridge's threshold costs about six Newton iterations, and in quiet stretches the clock doubles the cost
+   of a time point. A dac run at fast, 0.5 mA, samples 1 and 2 with the digital clock (signoff sim) then
+   printed 15 and 22 "time reversal ... in Icarus Shim VPI" errors, each on a clock edge that starts or
+   ends a drive pulse: the clock event reached Icarus in a time step that ngspice then rejected, and
+   Icarus can't go back. Sample 2 ran through in 1,254 s, against 1,443 s for sample 1 with the sine, but
+   a run that has sent Icarus back in time is not trusted, so the benches keep the sine. Shifting the
+   bridge's delay to 1 fs or 1 ns, or a clock with flat tops (1 - tanh(20 cos)), did not lower the
+   iterations of the wait (9,696, 10,471 and 11,430).
+
+Print steps of the short benches
+   The comparator bench ran 1,255 ns with a 20 ps print step, which caps the time step, and took about
+   430 s of CPU a run at tt. A 50 ps step gave resolve times 0.01 to 0.05 ns shorter (each case's resolve
+   time is its last time point before DECIDE reaches its rail, so it reads up to a step early) and the same
+   input resistance, rail margins and CALA drops to four digits, for 46% of the CPU (hand runs of signoff
+   sim at tt, -40 and 85 C); the bench now uses 50 ps. The offset_trim bench now bisects only the settings
+   that its figures use with OFS_SIGN low (1 and 63), 10 of 16 bisections, with the same figures at tt.
+   A 5 ns print step in enable_kick read the largest kick 0.0035 LSB (2%) lower at tt, 0.5 mA, 85 C,
+   because the kick is largest at the window's first time point, so that bench keeps 1 ns.
+
 Conversion
 ----------
 
@@ -975,8 +1000,16 @@ Time steps too small in calibration
    clock falling in the same nanosecond, and no node out of its range. The same deck with every node saved
    from 2.536 us had run for 9 CPU-minutes without stopping, against 5 for the first, when it was ended,
    so the stop seems to depend on the step sequence itself. Every whole-circuit run now
-   starts with 1e-13 C, about 25% more CPU than a passing 1e-12 C run. Taking STROBE and LATCH down half a
-   clock after the capture edge, away from the drive pulse, is the next thing to try.
+   starts with 1e-13 C, about 25% more CPU than a passing 1e-12 C run.
+
+   STROBE and LATCH now fall on the falling edge after the capture, half a clock before the drive pulse.
+   With that controller (hand runs of signoff sim, all in their first attempt unless named) the convert
+   bench at slow passed both parts (1,700 and 1,731 s of CPU, no wrong code) and power at tt gave
+   2.9523 mW in 1,604 s, where both had needed three attempts in the CI run of 4fd2d24. The dac run at
+   fast, 0.5 mA, mismatch sample 2 still stopped at 5.623 us, about 1.4 ns after a drive pulse rose and
+   before the clock's falling crossing that ends it, and passed in its second attempt. The digital clock
+   above showed the same edges sending Icarus back in time, so the stops that remain most likely come from
+   a clock crossing inside a time step that ngspice rejects.
 
 Quarter-LSB decisions within the simulator's tolerance at 0.5 mA (open)
    In the CI run of 4fd2d24 the dac run at fast, 0.5 mA, mismatch sample 1 calibrated the 128 carry from
@@ -989,6 +1022,15 @@ Quarter-LSB decisions within the simulator's tolerance at 0.5 mA (open)
    itself decides a code or two wrong. The fs run with the earlier comparator moved by two codes with the
    charge tolerance in the same way. A tighter relative tolerance in calibration costs about 40% more CPU
    and does not fit CI's time as it stands, so this is open.
+
+   The same deck cut at 4.6 us with a truncation tolerance trtol of 1 instead of 7 took exactly the same
+   11,309 time points and made the same decisions, so in these runs the time step is never limited by the
+   truncation error: it is set by the breakpoints of the bridges' edges, by Newton failures and by the
+   1 ns print step, and the accuracy of a decision is that of the Newton iteration at each time point.
+   With 1e-4 the edges took about twice the time points (18,549 accepted, 1,229 s against 804 s). With
+   STROBE and LATCH falling after the capture the same run (signoff sim, whole deck) gave 0.650 LSB: 0.551
+   at the 128 carry and 0.650 at the 256 carry, with c_1 to c_4 = -0.25, 0, -1.25 and -1.25 LSB;
+   sample 2 gave 0.257 LSB.
 
 Start-up was longer than half the wait (closed)
    The startup bench settles in 814 to 835 ns at tt, slow and fast (CI) and 736 to 904 ns at the crossed

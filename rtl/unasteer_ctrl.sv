@@ -63,7 +63,8 @@ module unasteer_ctrl #(
 
   // Decision timing in clocks from the edge that applies the trial code. STROBE releases the comparator's
   // reset, LATCH turns its latch on after the input has integrated for 15 ns, and DECIDE is captured on the
-  // edge that starts the last clock, 10 ns after LATCH.
+  // edge that starts the last clock, 10 ns after LATCH. Both fall on the falling edge after the capture, so
+  // the comparator is back in reset half a clock before the drivers retime the next trial code.
   localparam int DECISION_CLOCKS = 10;
   localparam int STROBE_START    = 4;
   localparam int LATCH_START     = STROBE_START + 3;
@@ -578,12 +579,16 @@ module unasteer_ctrl #(
   assign offset_magnitude = OFFSET_BITS'(offset_drive[7] ? -offset_drive : offset_drive);
 
   // Output registers
+  logic strobe_q;
+  logic latch_q;
+  logic decision_done;
+
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       ready   <= 1'b0;
       enable  <= 1'b0;
-      strobe  <= 1'b0;
-      latch   <= 1'b0;
+      strobe_q <= 1'b0;
+      latch_q  <= 1'b0;
       sw_data <= '0;
       sw_cal  <= '0;
       offset_sign <= 1'b0;
@@ -593,8 +598,8 @@ module unasteer_ctrl #(
       offset_size <= offset_magnitude;
       ready  <= (state_next == CONVERT);
       enable <= (state_next == START) || (state_next == SETTLE) || (state_next == SEARCH);
-      strobe <= (state_next == SEARCH) && (count_next >= COUNT_WIDTH'(STROBE_START));
-      latch  <= (state_next == SEARCH) && (count_next >= COUNT_WIDTH'(LATCH_START));
+      strobe_q <= (state_next == SEARCH) && (count_next >= COUNT_WIDTH'(STROBE_START));
+      latch_q  <= (state_next == SEARCH) && (count_next >= COUNT_WIDTH'(LATCH_START));
       if (state_next == SEARCH) begin
         sw_data <= search_data;
         sw_cal  <= search_cal;
@@ -604,6 +609,18 @@ module unasteer_ctrl #(
       end
     end
   end
+
+  // decision_done is high from the falling edge after the capture to the next falling edge. STROBE and LATCH
+  // are already low from the rising edge inside that span, so the AND gates cannot glitch.
+  always_ff @(negedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      decision_done <= 1'b0;
+    else
+      decision_done <= decision_end;
+  end
+
+  assign strobe = strobe_q & ~decision_done;
+  assign latch  = latch_q & ~decision_done;
 
   // Clock gates
   // drive_enable names the edges that apply a trial code (leaving the wait, and a decision end that starts

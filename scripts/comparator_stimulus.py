@@ -113,8 +113,15 @@ def measures():
     return lines
 
 
+# The print step caps the time step. Each case's resolve time is the last time point at which DECIDE is
+# not yet at its rail, so it reads up to a step early. At tt, -40 and 85 C, a 50 ps step gave resolve times
+# 0.01 to 0.05 ns below those of a 20 ps step for 46% of the CPU, and 100 ps 0.08 to 0.11 ns below for
+# 27%; the input resistance, rail margins and CALA drops agreed to 4 digits (hand runs of signoff sim).
+PRINT_STEP_PS = 50
+
+
 def stimulus():
-    return [NOTICE] + sources() + ["", f".tran 20p {stop_time():.1f}n"] + measures()
+    return [NOTICE] + sources() + ["", f".tran {PRINT_STEP_PS}p {stop_time():.1f}n"] + measures()
 
 
 def main():

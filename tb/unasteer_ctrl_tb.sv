@@ -244,7 +244,8 @@ module unasteer_ctrl_tb #(
 
   // Decision timing from the pins: a decision starts on a drive pulse, which also changes the switches unless
   // a final decision repeats the previous trial code. STROBE rises 4 clocks later, LATCH 3 clocks after
-  // STROBE, both stay high while the switches hold and fall together on the next decision's start.
+  // STROBE, both stay high while the switches hold and fall together on the falling edge after the capture,
+  // so the edge that starts the next decision finds them low.
   bit          timing_watch;
   int          timing_errors;
   int          timed_decisions;
@@ -315,7 +316,9 @@ module unasteer_ctrl_tb #(
   int seen_msb_trial;
   bit seen_decide;
 
-  always @(posedge clk)
+  // Taken on falling edges while STROBE is high. The last one is the edge on which STROBE falls, which comes
+  // after the capture edge and before the next trial code.
+  always @(negedge clk)
     if (strobe) begin
       seen_sub_trial = sw_data[4:1];
       seen_msb_trial = sw_data[13:6];
@@ -558,9 +561,14 @@ module unasteer_ctrl_tb #(
     gate_ready     = ready === 1'b1;
   end
 
-  // LATCH and capture in time: LATCH rises 15 ns after STROBE, and DECIDE is captured 10 ns after LATCH
+  // LATCH and capture in time: LATCH rises 15 ns after STROBE, DECIDE is captured 10 ns after LATCH, LATCH
+  // falls 2.5 ns after the capture, and no drive pulse finds STROBE or LATCH high
   realtime strobe_rise_time;
   realtime latch_rise_time;
+  realtime capture_rise_time;
+  real     capture_to_reset_least = 1.0e9;
+  real     capture_to_reset_most  = 0.0;
+  bit      captured;
   real     strobe_to_latch_least = 1.0e9;
   real     strobe_to_latch_most  = 0.0;
   real     latch_to_capture_least = 1.0e9;
@@ -587,10 +595,27 @@ module unasteer_ctrl_tb #(
       real gap;
       gap = $realtime - latch_rise_time;
       latch_captures++;
+      capture_rise_time = $realtime;
+      captured          = 1'b1;
       if (latch !== 1'b1 || strobe !== 1'b1) latch_errors++;
       if (gap < latch_to_capture_least) latch_to_capture_least = gap;
       if (gap > latch_to_capture_most)  latch_to_capture_most  = gap;
     end
+
+  always @(negedge latch) begin
+    real gap;
+    gap = $realtime - capture_rise_time;
+    // a reset or RANGE edge may end a decision at any time; only the falls on a falling clock edge are timed
+    if (gate_watch && captured && clk === 1'b0 && rst_n === 1'b1) begin
+      if (gap < capture_to_reset_least) capture_to_reset_least = gap;
+      if (gap > capture_to_reset_most)  capture_to_reset_most  = gap;
+    end
+    captured = 1'b0;
+  end
+
+  always @(posedge drive_clk)
+    if (gate_watch && (strobe === 1'b1 || latch === 1'b1))
+      latch_errors++;
 
   // Release: ENABLE falls with the calibration switches gone, RELEASE_CLOCKS edges before READY rises
   int release_checks;
@@ -1511,10 +1536,12 @@ module unasteer_ctrl_tb #(
 
     report("LATCH timing in every decision", latch_errors == 0 && latch_captures > 0
            && strobe_to_latch_least > 14.999 && strobe_to_latch_most < 15.001
-           && latch_to_capture_least > 9.999 && latch_to_capture_most < 10.001,
-           $sformatf("STROBE to LATCH %.3f to %.3f ns, LATCH to capture %.3f to %.3f ns over %0d captures, %0d errors",
+           && latch_to_capture_least > 9.999 && latch_to_capture_most < 10.001
+           && capture_to_reset_least > 2.499 && capture_to_reset_most < 2.501,
+           $sformatf({"STROBE to LATCH %.3f to %.3f ns, LATCH to capture %.3f to %.3f ns, capture to LATCH low %.3f ",
+                      "to %.3f ns over %0d captures, %0d errors"},
                      strobe_to_latch_least, strobe_to_latch_most, latch_to_capture_least, latch_to_capture_most,
-                     latch_captures, latch_errors));
+                     capture_to_reset_least, capture_to_reset_most, latch_captures, latch_errors));
 
     report("RELEASE mirror and comparator disabled before READY", release_errors == 0 && release_checks > 0,
            $sformatf("%0d READY rises checked, %0d errors (ENABLE must fall %0d edges before READY with no source on CALA or CALB)",

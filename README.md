@@ -69,14 +69,15 @@ CI's time. A calibration makes 334 decisions of 10 clocks, 16.7 us in all, after
 
 A decision starts on the drive pulse that applies its trial code. STROBE releases the comparator's reset at
 the start of clock 4, LATCH turns its latch on at the start of clock 7, after 15 ns of integration, and the
-capture pulse takes DECIDE at the start of clock 9, 10 ns later. STROBE and LATCH fall together on the next
-decision's drive pulse.
+capture pulse takes DECIDE at the start of clock 9, 10 ns later. STROBE and LATCH fall together on the
+falling edge after the capture (47.5 ns), so the comparator is back in reset half a clock before the next
+decision's drive pulse, and its reset never coincides with the drivers' edges.
 
-| signal | rises on edge | falls on edge |
+| signal | rises on edge | falls |
 |---|---|---|
 | drive_clk pulse (trial code applied, drivers retime half a clock later) | 0 | |
-| STROBE | 4 (20 ns) | 10 |
-| LATCH | 7 (35 ns) | 10 |
+| STROBE | 4 (20 ns) | falling edge of clock 9 (47.5 ns) |
+| LATCH | 7 (35 ns) | falling edge of clock 9 (47.5 ns) |
 | capture_clk pulse | 9 (45 ns) | |
 
 Each MSB search ends on a whole trial code t0, a quarter LSB, and decision noise moves it by about as much
