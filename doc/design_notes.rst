@@ -904,7 +904,7 @@ Bench clock as a digital source (tried, not kept)
    of a time point. A dac run at fast, 0.5 mA, samples 1 and 2 with the digital clock (signoff sim) then
    printed 15 and 22 "time reversal ... in Icarus Shim VPI" errors, each on a clock edge that starts or
    ends a drive pulse: the clock event reached Icarus in a time step that ngspice then rejected, and
-   Icarus can't go back. Sample 2 ran through in 1,254 s, against 1,443 s for sample 1 with the sine, but
+   Icarus can't go back. Sample 2 ran through in 1,254 s of analysis (sample 1 with the sine: 1,443 s), but
    a run that has sent Icarus back in time is not trusted, so the benches keep the sine. Shifting the
    bridge's delay to 1 fs or 1 ns, or a clock with flat tops (1 - tanh(20 cos)), did not lower the
    iterations of the wait (9,696, 10,471 and 11,430).
@@ -1011,6 +1011,12 @@ Time steps too small in calibration
    above showed the same edges sending Icarus back in time, so the stops that remain most likely come from
    a clock crossing inside a time step that ngspice rejects.
 
+   With that controller, 1e-12 C first carried five of six dac runs in their first attempt (tt and slow in
+   both ranges without mismatch, fast at 0.5 mA with samples 1 and 2) for 1,170 to 1,215 s of CPU each,
+   about 17% less than with 1e-13 C; tt at 2 mA stopped at 4.884 us, 0.6 ns after STROBE and LATCH fell,
+   and the convert bench's 2 mA part at tt stopped at 5.315 us. The dac bench now starts with 1e-12 C, the
+   convert and power benches with 1e-13 C (hand runs of signoff sim).
+
 Quarter-LSB decisions within the simulator's tolerance at 0.5 mA (open)
    In the CI run of 4fd2d24 the dac run at fast, 0.5 mA, mismatch sample 1 calibrated the 128 carry from
    +0.338 LSB raw to +0.553 LSB: the MSB 128 searches ended on 66 and 65 (delta -1 code) where the raw
@@ -1030,7 +1036,10 @@ Quarter-LSB decisions within the simulator's tolerance at 0.5 mA (open)
    With 1e-4 the edges took about twice the time points (18,549 accepted, 1,229 s against 804 s). With
    STROBE and LATCH falling after the capture the same run (signoff sim, whole deck) gave 0.650 LSB: 0.551
    at the 128 carry and 0.650 at the 256 carry, with c_1 to c_4 = -0.25, 0, -1.25 and -1.25 LSB;
-   sample 2 gave 0.257 LSB.
+   sample 2 gave 0.257 LSB. With a charge tolerance of 1e-12 C instead of 1e-13 C, which moves every time
+   step, sample 1 gave 0.132 LSB and sample 2 again 0.257 LSB. So at this corner and range a noiseless run
+   lands a code or two either way with the simulator's settings, and a single run's figure near 0.5 LSB
+   says as much about the settings as about the circuit. The dac bench now starts with 1e-12 C (below).
 
 Start-up was longer than half the wait (closed)
    The startup bench settles in 814 to 835 ns at tt, slow and fast (CI) and 736 to 904 ns at the crossed

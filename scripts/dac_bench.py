@@ -12,7 +12,7 @@ from measure import (MeasureError, carry_dnl, decide_margin, ratio_error, read_v
                      window_margin)
 from stimulus import (CARRIES, CLOCK, DECISION_CLOCKS, EDGE, MSB_SEARCH_BITS, falling_edge_after,  # noqa: E402
                       pwl_bits, pwl_lines, ramp, ready_edge, ready_edges, sine_clock)
-from whole_circuit import final_repeats, main, preamble, run, top_text  # noqa: E402
+from whole_circuit import DAC_ATTEMPTS, final_repeats, main, preamble, run, top_text  # noqa: E402
 
 # The supply and reference ramp up from zero before reset is released. An operating point at full supply
 # needed source stepping, and the pivot order that Sparse chose there made every later factorisation slow.
@@ -172,7 +172,7 @@ def figures():
     vdd = float(os.environ["SIGNOFF_VDD"])
     repeats = final_repeats()
     lines, windows, ready_at = deck(full_scale_ma, vdd, repeats)
-    log, cpu, attempts = run("dac", lines, repeats=repeats)
+    log, cpu, attempts = run("dac", lines, DAC_ATTEMPTS, repeats=repeats)
 
     names = [f"i{side}_{index}" for index in range(len(windows)) for side in ("p", "n")]
     names += ["t_ready", "cala_min", "calb_min", "out_level", "source_margin", "cascode_margin"]

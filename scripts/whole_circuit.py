@@ -44,6 +44,14 @@ RETRIED = re.compile(r"Timestep too small")
 WIDE_OPTIONS = ".option method=gear chgtol=3e-12 rshunt=1e12"
 ATTEMPTS = (RETRY_OPTIONS, OPTIONS, WIDE_OPTIONS)
 
+# Once STROBE and LATCH fell half a clock after the capture, 1e-12 C carried five of six dac runs in their
+# first attempt (tt and slow in both ranges without mismatch, fast at 0.5 mA with mismatch samples 1 and
+# 2; tt at 2 mA stopped at 4.884 us) for 1,170 to 1,215 s of CPU, about 17% less than with 1e-13 C, and
+# 1e-13 C stopped the fast run of sample 2 at 5.623 us. So the dac bench starts with 1e-12 C again.
+# The convert deck's 2 mA part still stopped with 1e-12 C at tt (5.315 us), and the power run passed with
+# 1e-13 C, so those keep their order.
+DAC_ATTEMPTS = (OPTIONS, RETRY_OPTIONS, WIDE_OPTIONS)
+
 # The convert deck ended on a time step too small with chgtol=1e-12 at tt (9.24 us of 9.73 us) and at slow
 # (3.99 us) and passed with 1e-13 at both, so its first attempt wasted half an hour. It starts with 1e-13.
 # At slow it later failed with all three settings above (at 4.0, 3.3 and 5.6 us), and the same deck with a

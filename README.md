@@ -297,9 +297,14 @@ Crossed corners were run outside CI in the previous revision with every block's 
 driver_hold, comparator, mirror, startup, enable_kick, settle, stability) at ss, 1.08 V, 85 C, ff, 1.32 V,
 -40 C, ff, 1.08 V, 85 C, sf and fs at 1.2 V, 27 C, and the passive corners crossed with the transistors. In
 this revision the crossed dac runs at sf and fs (table above) and enable_kick at fs, 1.2 V, -40 and 85 C,
-0.5 mA (0.108 and 0.166 LSB, after the deck ramps its supply from zero) were run. The short benches of the
-new comparator at the crossed corners (benches/crossed_corners.toml) were started but not finished, so
-the crossed corners are not closed for this comparator.
+0.5 mA (0.108 and 0.166 LSB, after the deck ramps its supply from zero) were run. The comparator bench of
+the new comparator ran at every crossed corner of benches/crossed_corners.toml (sf, fs, ss at 1.08 V and
+85 C, ff at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with the best-case passives, ff with the
+worst-case passives, tt with the worst-case passives), each at -40 and 85 C (hand runs of signoff sim):
+it resolved 0.1 uA in 16.3 to 18.6 ns, DECIDE ended at a rail with no input difference, and the differential input resistance
+was 540 to 1,856 ohm. The stability, startup, mirror and offset_trim benches of the new comparator were
+started at those corners and stopped unfinished to free the machine for CI, so the crossed corners are not
+closed for this comparator.
 
 The design review of the plan and of the first circuit, with the test that covers each finding, is in
 doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst.
