@@ -1037,7 +1037,9 @@ Quarter-LSB decisions within the simulator's tolerance at 0.5 mA (open)
    STROBE and LATCH falling after the capture the same run (signoff sim, whole deck) gave 0.650 LSB: 0.551
    at the 128 carry and 0.650 at the 256 carry, with c_1 to c_4 = -0.25, 0, -1.25 and -1.25 LSB;
    sample 2 gave 0.257 LSB. With a charge tolerance of 1e-12 C instead of 1e-13 C, which moves every time
-   step, sample 1 gave 0.132 LSB and sample 2 again 0.257 LSB. So at this corner and range a noiseless run
+   step, sample 1 gave 0.132 LSB and sample 2 again 0.257 LSB, and with a relative tolerance of 1e-4
+   (hand run of ngspice on the 1e-13 C deck, 2,641 s of CPU) sample 1 gave 0.247 LSB, with c_1 to c_4 =
+   0.25, 0, -1.5 and -1.0 LSB and the same raw DNL (1.738 LSB). So at this corner and range a noiseless run
    lands a code or two either way with the simulator's settings, and a single run's figure near 0.5 LSB
    says as much about the settings as about the circuit. The dac bench now starts with 1e-12 C (below).
 
