@@ -319,9 +319,16 @@ the new comparator ran at every crossed corner of benches/crossed_corners.toml (
 85 C, ff at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with the best-case passives, ff with the
 worst-case passives, tt with the worst-case passives), each at -40 and 85 C (hand runs of signoff sim):
 it resolved 0.1 uA in 16.3 to 18.6 ns, DECIDE ended at a rail with no input difference, and the differential input resistance
-was 540 to 1,856 ohm. The stability, startup, mirror and offset_trim benches of the new comparator were
-started at those corners and stopped unfinished to free the machine for CI, so the crossed corners are not
-closed for this comparator.
+was 540 to 1,856 ohm. At the same corners (signoff sim of benches/crossed_corners.toml after the CI run)
+the stability bench gave 52.3 to 64.0 deg, startup 707 to 887 ns, the offset trim a step of 0.53 to
+0.59 uA and a range of 31.9 to 33.8 uA, and the mirror a gain of 0.95 to 1.07, at least 35 mV of copy
+headroom and a CALA drop of at most 198 mV; its full-range step took 7.2 to 23.7 ns, over the 15 ns
+stretch row at four of the eighteen points, as at slow. The mirror bench's copy ratio, a stretch row
+without a limit read with the comparator in reset, printed 2.2 to 83% there and 2.2 to 44% in CI, with the
+input device's headroom below zero (-15.5 mV) at ff; the calibration's swap cancels a common copy error,
+and the dac runs meet their rows, but this reading was not looked into. The settle, sources, driver_hold
+and enable_kick benches were not run again at the crossed corners with the new comparator, so the crossed
+corners are not closed for it.
 
 The design review of the plan and of the first circuit, with the test that covers each finding, is in
 doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst.
