@@ -1012,7 +1012,7 @@ Time steps too small in calibration
    a clock crossing inside a time step that ngspice rejects.
 
    With that controller, 1e-12 C first carried five of six dac runs in their first attempt (tt and slow in
-   both ranges without mismatch, fast at 0.5 mA with samples 1 and 2) for 1,170 to 1,215 s of CPU each,
+   both ranges without mismatch, fast at 0.5 mA with samples 1 and 2) for 1,149 to 1,201 s of CPU each,
    about 17% less than with 1e-13 C; tt at 2 mA stopped at 4.884 us, 0.6 ns after STROBE and LATCH fell,
    and the convert bench's 2 mA part at tt stopped at 5.315 us. The dac bench now starts with 1e-12 C, the
    convert and power benches with 1e-13 C (hand runs of signoff sim).
@@ -1041,7 +1041,8 @@ Quarter-LSB decisions within the simulator's tolerance at 0.5 mA (open)
    (hand run of ngspice on the 1e-13 C deck, 2,641 s of CPU) sample 1 gave 0.247 LSB, with c_1 to c_4 =
    0.25, 0, -1.5 and -1.0 LSB and the same raw DNL (1.738 LSB). So at this corner and range a noiseless run
    lands a code or two either way with the simulator's settings, and a single run's figure near 0.5 LSB
-   says as much about the settings as about the circuit. The dac bench now starts with 1e-12 C (below).
+   says as much about the settings as about the circuit. The dac bench now starts with 1e-12 C (see "Time
+   steps too small in calibration").
 
 Start-up was longer than half the wait (closed)
    The startup bench settles in 814 to 835 ns at tt, slow and fast (CI) and 736 to 904 ns at the crossed

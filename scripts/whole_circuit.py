@@ -46,7 +46,7 @@ ATTEMPTS = (RETRY_OPTIONS, OPTIONS, WIDE_OPTIONS)
 
 # Once STROBE and LATCH fell half a clock after the capture, 1e-12 C carried five of six dac runs in their
 # first attempt (tt and slow in both ranges without mismatch, fast at 0.5 mA with mismatch samples 1 and
-# 2; tt at 2 mA stopped at 4.884 us) for 1,170 to 1,215 s of CPU, about 17% less than with 1e-13 C, and
+# 2; tt at 2 mA stopped at 4.884 us) for 1,149 to 1,201 s of CPU, about 17% less than with 1e-13 C, and
 # 1e-13 C stopped the fast run of sample 2 at 5.623 us. So the dac bench starts with 1e-12 C again.
 # The convert deck's 2 mA part still stopped with 1e-12 C at tt (5.315 us), and the power run passed with
 # 1e-13 C, so those keep their order.

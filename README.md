@@ -206,8 +206,8 @@ The whole circuit holds about 1,100 PSP transistors and the controller in d_cosi
 every transistor at every time point. With the gated clocks a decision has edges at six instants (the drive
 pulse's rise and fall, STROBE, LATCH, the capture pulse's rise, and its fall together with STROBE and LATCH
 falling), each of which costs 20 to 40 time points, and the 1 ns print step, which the bench clock's sine
-needs, sets the pace in between. A dac run with 1e-13 C took 19,245 accepted time points (fast, 0.5 mA,
-sample 1). The benches use gear
+needs, sets the pace in between. A dac run with 1e-13 C took 19,245 accepted time points (hand run of
+signoff sim at fast, 0.5 mA, sample 1). The benches use gear
 integration and ramp the supply from zero, so that the operating point needs no source stepping (design
 notes, "Simulation time"). The dac bench starts with a charge tolerance of 1e-12 C and the convert and
 power benches with 1e-13 C, and a run that ends on a time step too small is made again with other settings,
