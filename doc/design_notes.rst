@@ -1065,5 +1065,6 @@ Decision noise at 0.5 mA (closed)
    decision integrates) gave 0.376 LSB, and also starting the integral at 1 MHz, where the swap of the two
    phases removes slower noise, gave 0.311 LSB. The budget needs the noise under
    about 0.07 LSB rms. The comparator's integration phase and the walk of 32 final decisions now bring
-   sigma(delta) to 0.059 to 0.068 LSB at 0.5 mA (see "Decision noise from .noise, as a decision sees it"
+   the final decisions' sigma(delta) to 0.059 to 0.068 LSB at 0.5 mA; the noise of the offset and SUB
+   searches, one decision per bit, is not estimated (see "Decision noise from .noise, as a decision sees it"
    and "Mirror noise near 2qI at 0.5 mA").

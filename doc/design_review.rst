@@ -286,7 +286,8 @@ extracted MSB array where the bench uses it) unless a CI run is named.
      - high
      - Fixed. The comparator integrates for 15 ns between STROBE and a new LATCH input, and every MSB search
        phase ends in a walk of 32 final decisions whose mean is the phase's result. The noise bench gives
-       sigma(delta) of 0.023 to 0.027 LSB at 2 mA and 0.059 to 0.068 LSB at 0.5 mA at tt, slow and fast.
+       sigma(delta) of those final decisions, 0.023 to 0.027 LSB at 2 mA and 0.059 to 0.068 LSB at 0.5 mA
+       at tt, slow and fast; the offset and SUB searches' noise is not estimated (CN-9).
        The mirror gives 80 to 83% of it. A degenerated mirror lowered its share but raised the enable kick
        to 0.268 LSB at slow, 85 C, and was taken out again (design notes).
      - noise bench, project row ``calibration_noise`` (exists). Controller testbench, cases ``CN-1`` with
@@ -357,6 +358,12 @@ extracted MSB array where the bench uses it) unless a CI run is named.
        traced to node OUTP on the first drive edge of a slow code window. It is not mended, and the runs
        now start with a tighter charge tolerance (``time_step_stops`` on the pending list).
      - ``make dac-crossed`` at sf and fs in both ranges (exists, results in the README).
+   * - CN-9
+     - The noise estimate beside the calibrated DNL covers only the MSB steps' final decisions; the offset
+       and SUB searches' noise, which reaches every correction, is not estimated.
+     - low
+     - The documents say so.
+     - noise bench (exists); model with noise per decision (not built).
 
 Of the smaller findings, the decks that set their own range (sources, noise, cal_level) print ``fs_ma``
 first, so a hand run says which range it ran, and enable_kick takes the range from signoff alone. The

@@ -109,10 +109,11 @@ the MSB 512 step the bench takes the input-referred density at CALA against the 
 difference with the reset switches open and the latch off, weights it by the 15 ns integration window and
 by the swap's high-pass 4 sin^2(pi f T) between the two phases, and gives the noise of one decision,
 sigma_d, in trial codes. Averaged over the walk of 32 final decisions, one step's result carries
-sigma(delta) = sigma_d sqrt(pi / 32) codes. The project row holds it at 0.07 LSB, the noise term of the
-DNL budget, and the walk's table gives the error of delta with noise and rounding together, held against
-the budget's quantisation and noise terms together (0.122 LSB). Hand runs of signoff sim (schematic with
-the extracted MSB array):
+sigma(delta) = sigma_d sqrt(pi / 32) codes. The project row holds it at 0.07 LSB, and the walk's table
+gives the error of delta with noise and rounding together, held against 0.122 LSB. This estimate covers
+the final decisions of the MSB steps alone. The offset and SUB searches make one decision per bit, and
+their noise, which also reaches the calibrated DNL through the offset current and the dummy trim, is not
+estimated. Hand runs of signoff sim (schematic with the extracted MSB array):
 
 | range | sigma_d (codes) | sigma(delta) | noise and rounding together | mirror's share |
 |---|---|---|---|---|
@@ -130,10 +131,11 @@ clock), and 1223 clocks (1224) in the benches' build.
 
 The MSB array is simulated as extracted (capacitance only, fingers merged back into the schematic's
 devices), every other block as the schematic (estimated wire loads, kit junction areas), with the controller
-in d_cosim where the bench needs it. The transient figures are noiseless: the calibration's noise in
-silicon is the estimate from .noise given beside the calibrated DNL, sigma(delta) of 0.023 to 0.026 LSB at
-2 mA and 0.059 to 0.068 LSB at 0.5 mA (noise bench, see above), which the DNL budget carries in its
-noise term. "CI" figures come from `signoff run` in one run of `.ci/run` on a fresh clone of commit 1ffa10f
+in d_cosim where the bench needs it. The transient figures are noiseless. Beside the calibrated DNL stands
+the estimate from .noise of the MSB steps' final decisions, sigma(delta) of 0.023 to 0.026 LSB at 2 mA
+and 0.059 to 0.068 LSB at 0.5 mA (noise bench, see above). It covers those decisions alone: the noise of
+the offset and SUB searches, one decision per bit, also reaches the calibrated DNL through the offset
+current and the dummy trim, and is not estimated. "CI" figures come from `signoff run` in one run of `.ci/run` on a fresh clone of commit 1ffa10f
 with an empty HOME, made on 2026-12-21 on this machine (8 cores); it ended SIGNOFF OPEN, every failed item
 on the pending list. "Hand runs" were made with `signoff sim`
 from the same netlists on the same day.
@@ -142,7 +144,7 @@ from the same netlists on the same day.
 |---|---|---|---|---|
 | dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.082 to 0.282 LSB (raw 0.61 to 1.87 LSB) | tt, slow, fast, 3 mismatch samples each | CI, dac |
 | dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.131 to 0.344 LSB (raw 0.78 to 3.31 LSB) | tt, slow, fast, 3 samples each | CI, dac |
-| noise on one step's result, sigma(delta), beside the DNL | 0.07 LSB (own row) | 0.023 to 0.026 LSB at 2 mA, 0.059 to 0.068 LSB at 0.5 mA (estimate from .noise) | tt, slow, fast | CI, noise |
+| noise of the MSB steps' final decisions on one step's result, sigma(delta), beside the DNL (the offset and SUB searches' noise is not estimated) | 0.07 LSB (own row) | 0.023 to 0.026 LSB at 2 mA, 0.059 to 0.068 LSB at 0.5 mA (estimate from .noise) | tt, slow, fast | CI, noise |
 | least search window margin | 1 code (own row) | 56 to 61 codes | every dac run | CI, dac |
 | wrong_codes, convert bench | 0 | 0 in both ranges | tt, slow, fast | CI, convert |
 | power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.95 mW | tt | CI, power |
