@@ -22,6 +22,8 @@ XMFA YA VB CALA VDD sg13_lv_pmos w=20u l=0.5u  $ common-gate sense, 10x XMRD
 XMSA YA NB VSS VSS sg13_lv_nmos w=2u l=2u m=10  $ sense bias
 XMOA YA EN VDD VDD sg13_lv_pmos w=1u l=0.13u  $ off: gate line to VDD
 XCYA YA VSS cparasitic c=20f
+XCMA CALA YA cap_cmim w=22u l=22u  $ 0.73 pF across XM1A splits the CALA and YA poles: over 55 deg with the arrays' 1.1 pF on CALA
+XCBA YA VSS cparasitic c=10f  $ bottom plate of XCMA, on the slow node
 
 * side A copy, its cascode servoed so that DA sits a little below the CALA level
 * XMGA is wider than the sense device on purpose. At equal size the sense device's falling drain put DA up
@@ -41,6 +43,8 @@ XMFB YB VB CALB VDD sg13_lv_pmos w=20u l=0.5u
 XMSB YB NB VSS VSS sg13_lv_nmos w=2u l=2u m=10
 XMOB YB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XCYB YB VSS cparasitic c=20f
+XCMB CALB YB cap_cmim w=22u l=22u  $ as XCMA
+XCBB YB VSS cparasitic c=10f
 
 * side B copy
 XM2B DB YB VDD VDD sg13_lv_pmos w=800u l=0.3u ng=80  $ copy of XM1B

@@ -19,11 +19,14 @@ XCW_VBN vbn 0 cparasitic c=40f
 XCW_VBC vbc 0 cparasitic c=40f
 XCW_VBP vbp 0 cparasitic c=30f
 
-* array side of the mirror: common-mode and differential current, switch-drain load
+* array side of the mirror: common-mode and differential current
 Bcma cala 0 I = 1e-6*(v(cm) + 0.5*v(dif))
 Bcmb calb 0 I = 1e-6*(v(cm) - 0.5*v(dif))
-Ccala cala 0 0.5p
-Ccalb calb 0 0.5p
+* CALA and CALB carry both arrays' open calibration switches, the drawn array's wiring and the core's wire.
+* The stability bench, which wires both arrays, prints that load as load_*_pf, at most 0.95 pF at the
+* locked and crossed corners, and 1 pF stands in for it here.
+Ccala cala 0 1p
+Ccalb calb 0 1p
 
 * logic inputs through 1 kohm
 Ven en_s 0 PWL(0 0 5n 0 5.1n {vdd})

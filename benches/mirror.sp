@@ -15,8 +15,11 @@ Vstep step 0 PWL(0 0 20n 0 20.5n 1.069 70n 1.069 70.5n 0)
 Vskew skew 0 PWL(0 0 1n 0 1.5n 1)
 Bcala cala 0 I = 1e-3*(v(set) + v(step)) + 0.5e-6*v(skew)
 Bcalb calb 0 I = 1e-3*(v(set) + v(step)) - 0.5e-6*v(skew)
-Ccala cala 0 0.5p
-Ccalb calb 0 0.5p
+* CALA and CALB carry both arrays' open calibration switches, the drawn array's wiring and the core's wire.
+* The stability bench, which wires both arrays, prints that load as load_*_pf, at most 0.95 pF at the
+* locked and crossed corners, and 1 pF stands in for it here.
+Ccala cala 0 1p
+Ccalb calb 0 1p
 
 * enabled, comparator held in reset
 Ren vdd en 1k

@@ -19,8 +19,11 @@ XCW_VBP vbp 0 cparasitic c=30f
 .param cm=0.031 dif=0 dif_c=0
 Bcala cala 0 I = {1e-3*cm + 0.5e-6*dif}
 Bcalb calb 0 I = {1e-3*cm - 0.5e-6*dif}
-Ccala cala 0 0.5p
-Ccalb calb 0 0.5p
+* CALA and CALB carry both arrays' open calibration switches, the drawn array's wiring and the core's wire.
+* The stability bench, which wires both arrays, prints that load as load_*_pf, at most 0.95 pF at the
+* locked and crossed corners, and 1 pF stands in for it here.
+Ccala cala 0 1p
+Ccalb calb 0 1p
 
 * A second comparator takes the same currents straight into its inputs, for its own share of the offset.
 Bina vdd ina_c I = {1e-3*cm + 0.5e-6*dif_c}

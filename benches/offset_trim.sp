@@ -19,8 +19,11 @@ XCW_VBP vbp 0 cparasitic c=30f
 .param dif=0
 Bcala cala 0 I = {31e-6 + 0.5e-6*dif}
 Bcalb calb 0 I = {31e-6 - 0.5e-6*dif}
-Ccala cala 0 0.5p
-Ccalb calb 0 0.5p
+* CALA and CALB carry both arrays' open calibration switches, the drawn array's wiring and the core's wire.
+* The stability bench, which wires both arrays, prints that load as load_*_pf, at most 0.95 pF at the
+* locked and crossed corners, and 1 pF stands in for it here.
+Ccala cala 0 1p
+Ccalb calb 0 1p
 
 * trim setting through 1 kohm, held from the start
 .param sign=1 code=0

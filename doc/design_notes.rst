@@ -468,6 +468,31 @@ EN start-up of the new comparator
    creeps. The mirror's own nodes settle in 71 to 199 ns as before, and the bias start-up from the supply
    ramp (814 to 835 ns) still sets the controller's wait.
 
+Mirror input loop under 45 deg with the arrays on CALA (fixed)
+   The stability bench loaded CALA and CALB with 0.5 pF and no arrays, and gave 52.5 deg at slow as its
+   worst loop. CALA really carries both arrays' open calibration switches, the drawn array's wiring and the
+   core's 60 fF wire: 0.89 to 0.95 pF besides the mirror's own, which the bench, now wiring both arrays
+   as the core does (every source on OUTP), prints as load_*_pf (fast and slow). With that load the
+   regulated input (XMFA sensing CALA, XM1A driven from YA) at 31 uA gave 47.5 deg at tt, 43.1 deg at
+   slow and 59.2 deg at fast, in both ranges (hand runs of signoff sim of the new bench on the old
+   mirror). The loop's second pole is CALA itself, the sense device's 1/gm against CALA's capacitance,
+   and at slow it sits near the 101 MHz crossing.
+
+   Tried in scratch runs at slow, 0.5 mA range: a sense device two and three times as wide at 0.5 um
+   (replica and copy sense device scaled with it) raised the crossing with the pole and gave 41.9 and
+   41.8 deg; 0.4 and 0.3 um gave 43.0 and 44.2 deg; a single 40 um finger moved CALA to 26 mV below VDD
+   and was dropped; 1 pF from YA to ground gave 47.6 deg but slows YA, which the sense current slews.
+   The fix is a MIM capacitor from CALA to YA across XM1A on each side, Miller compensation that splits
+   the two poles: 0.5, 0.73 and 1 pF gave 57.4, 61.6 and 67.0 deg at slow. With 0.73 pF the input loop
+   gives 63.1 deg at tt, 62.0 deg at slow and 68.2 deg at fast at 31 uA (row mirror_input_stability),
+   and its crossing moves from 101 to 92 MHz at slow. The worst loop of the bench is now the
+   comparator's common-mode loop at 1.1 mA, 56.5 deg at slow. In hand runs at slow the mirror step reads
+   15.5 and 23.8 ns (15.5 and 23.7 before), the noise bench 0.059 LSB at 0.5 mA, comparator_resolve
+   18.5 ns, startup 786 ns, and enable_kick at most 0.168 LSB at slow and fast.
+
+   The comparator, mirror, offset and offset_trim benches now load CALA and CALB with 1 pF, above the
+   largest load that the stability bench prints, in place of 0.5 pF.
+
 Controller and co-simulation
 ----------------------------
 

@@ -308,7 +308,8 @@ extracted MSB array where the bench uses it) unless a CI run is named.
      - Fixed. Each input gets a PMOS from its own gain node (the voltage-current feedback for the
        difference), and the input common mode goes through large sinks driven by a loop of its own. The
        differential input resistance is 541 to 1,856 ohm at 31 uA and 1.1 mA. resolve_ns is 16.3 to 18.5 ns
-       from STROBE, 15 ns of it integration, and the worst phase margin 52.5 deg.
+       from STROBE, 15 ns of it integration, and the worst phase margin 56.5 deg (slow, with both arrays
+       on CALA and CALB; hand run).
      - comparator bench prints ``rin_diff_31u_ohm`` and ``rin_diff_1m1_ohm`` (exists). stability bench opens
        the difference and common-mode loops (exists).
    * - CN-4
@@ -364,6 +365,12 @@ extracted MSB array where the bench uses it) unless a CI run is named.
      - low
      - The documents say so.
      - noise bench (exists); model with noise per decision (not built).
+   * - CN-10
+     - The stability bench loaded CALA with 0.5 pF, not the arrays' 0.95 pF; the mirror's input loop then
+       had 43.1 deg at slow.
+     - medium
+     - Bench wires the arrays; 0.73 pF across XM1A: 62.0 deg.
+     - stability bench, row ``mirror_input_stability`` (exist).
 
 Of the smaller findings, the decks that set their own range (sources, noise, cal_level) print ``fs_ma``
 first, so a hand run says which range it ran, and enable_kick takes the range from signoff alone. The

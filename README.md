@@ -156,7 +156,8 @@ from the same netlists on the same day.
 | offset of mirror and comparator, worst of 31 uA and 1.1 mA | 20 uA (own row) | 1.5 to 12.7 uA; shift from 31 uA to 1.1 mA -8.6 to +3.1 uA (15 uA row) | 3 samples | CI, offset |
 | offset current step and range | 1.5 uA step (stretch), 25 uA range (own row) | 0.53 to 0.57 uA; 31.9 to 33.1 uA | tt, slow, fast | CI, offset_trim |
 | shift of delta between the calibration and output levels | +-0.03 LSB (own row) | -0.0028 to +0.0040 LSB | 3 samples, both ranges | CI, cal_level |
-| phase_margin_deg, worst loop | 45 deg | 52.5 to 63.6 deg | tt, slow, fast | CI, stability |
+| phase_margin_deg, worst loop, both arrays on CALA and CALB, both ranges | 45 deg | 56.5 to 67.3 deg (the comparator's common-mode loop at 1.1 mA) | tt, slow, fast | hand runs, stability |
+| phase margin of the mirror's regulated inputs at 31 uA | 45 deg (own row) | 62.0 to 68.2 deg | tt, slow, fast | hand runs, stability |
 | enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.006 to 0.169 LSB | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
 | settle_ns, 511 to 512, 2 mA | 4 ns at slow | 1.23 to 2.66 ns | tt, slow, fast at -40 and 85 C | CI, settle |
 | startup settle_ns, supply ramp and EN | 2000 ns | 786 to 812 ns (the wait is 2 us) | tt, slow, fast | CI, startup |
@@ -196,6 +197,8 @@ The same fast run of sample 1 gave 0.650 LSB with 1e-13 C and 0.247 LSB with a r
 (design notes, "Quarter-LSB decisions within the simulator's tolerance at 0.5 mA"): a noiseless run can land
 a trial code or two either way with the simulator's settings. The tt run at 2 mA stopped on a time step too
 small with 1e-12 C and was not repeated.
+
+Both tables were made before the mirror's input loops got their 0.73 pF compensation capacitors.
 
 In the first table, the run at the product's count of 32 final decisions calibrates the same array as the benches' build: without noise the
 walk alternates between t0 and t0 + 1 in every phase (a mean of t0 + 1/2), so the corrections agree, and
