@@ -493,6 +493,9 @@ Mirror input loop under 45 deg with the arrays on CALA (fixed)
    The comparator, mirror, offset and offset_trim benches now load CALA and CALB with 1 pF, above the
    largest load that the stability bench prints, in place of 0.5 pF.
 
+   At the crossed corners of benches/crossed_corners.toml (signoff sim, 2026-12-22) the input loops give
+   59.7 to 69.7 deg, the whole bench 56.7 to 67.3 deg, and the load 0.88 to 0.95 pF.
+
 Controller and co-simulation
 ----------------------------
 
@@ -678,6 +681,19 @@ Cast of width zero at one final decision
 
 Testbenches
 -----------
+
+Settle bench without an operating point at fs, -40 C (fixed)
+   At the crossed corner fs, 1.2 V, -40 C the settle bench's operating point failed at full supply (gmin and
+   source stepping both failed, trouble at IREF), and the row got no value. The bench now ramps the supply
+   and reference from zero, loads code 511 with single clock pulses every 100 ns while the bias settles,
+   and starts the running clock at 1.2 us, with a time point at least every 50 ps around the step. It
+   reads 2.66 ns there. At the other corners it reads longer than the deck that started from an operating
+   point (sf, -40 C: 2.65 against 1.39 ns; ss, 85 C: 2.03 against 1.90 ns; tt, slow and fast at -40 and
+   85 C: 1.72 to 2.66 ns, against 1.23 to 2.66 ns in CI before), with the same currents before and after
+   the step. The step is about one LSB, inside the band, so the figure is the time until the switching
+   glitch stays inside the band, and the glitch depends on the charge on the drivers' held nodes, which an
+   operating point sets to no real state and clocking sets as in use. Starting the 50 ps points at the
+   running clock's first edge instead of 20 ns later changed nothing.
 
 Startup figure could come from an earlier node
    The startup bench measured every node with the same ``meas`` names inside its loops, and a failed

@@ -3,10 +3,10 @@
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from deck import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -47,15 +47,7 @@ def run(tmp_path, element_lines, full_scale_ma=0.5):
         ".end",
         "",
     ])
-    path = tmp_path / "window.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return figures(tmp_path, "window.sp", deck)
 
 
 def expected(resistance, tau, full_scale_ma):

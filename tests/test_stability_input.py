@@ -1,10 +1,9 @@
 """The stability bench's input_margin_31u_deg: the worst margin of the calibration input loops at 31 uA."""
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from deck import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -28,11 +27,8 @@ def worst(tmp_path, cases):
     for loop, high, margin in cases:
         lines += [f"set loop = {loop}", f"set high = {high}", f"let margin = {margin}", selection()]
     lines += [figure(), ".endc", ".end", ""]
-    path = tmp_path / "pick.sp"
-    path.write_text("* selection of the worst input margin\nR1 a 0 1\n" + "\n".join(lines))
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    found = re.search(r"(?m)^\s*input_margin_31u_deg\s*=\s*(\S+)$", result.stdout)
-    return float(found[1]) if found else None
+    printed = figures(tmp_path, "pick.sp", "* selection of the worst input margin\nR1 a 0 1\n" + "\n".join(lines))
+    return printed.get("input_margin_31u_deg")
 
 
 @pytest.mark.parametrize("order", [1, -1])

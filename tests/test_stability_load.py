@@ -1,10 +1,9 @@
 """Known answers for the load measurement of benches/stability.sp, run on a capacitor instead of the arrays."""
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from deck import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -32,15 +31,7 @@ def run(tmp_path, element_lines, side="a"):
         ".end",
         "",
     ])
-    path = tmp_path / "load.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return figures(tmp_path, "load.sp", deck)
 
 
 @pytest.mark.parametrize("side, farad, picofarad", [("a", "1p", 1.0), ("b", "0.47p", 0.47), ("a", "2.2p", 2.2)])
@@ -73,8 +64,6 @@ def test_failed_side_keeps_no_value_of_the_side_before(tmp_path):
         ".control", "ac dec 40 1k 20g", "set span = r2",
         "set side = a", block, "set side = b", block,
         ".endc", ".end", ""])
-    (tmp_path / "two.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "two.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    printed = dict(re.findall(r"(?m)^\s*(load_\w_r2_pf)\s*=\s*(\S+)$", result.stdout))
-    assert float(printed["load_a_r2_pf"]) == pytest.approx(1.0, rel=0.005)
+    printed = figures(tmp_path, "two.sp", deck)
+    assert printed["load_a_r2_pf"] == pytest.approx(1.0, rel=0.005)
     assert "load_b_r2_pf" not in printed

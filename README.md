@@ -159,7 +159,7 @@ from the same netlists on the same day.
 | phase_margin_deg, worst loop, both arrays on CALA and CALB, both ranges | 45 deg | 56.5 to 67.3 deg (the comparator's common-mode loop at 1.1 mA) | tt, slow, fast | hand runs, stability |
 | phase margin of the mirror's regulated inputs at 31 uA | 45 deg (own row) | 62.0 to 68.2 deg | tt, slow, fast | hand runs, stability |
 | enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.006 to 0.169 LSB | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
-| settle_ns, 511 to 512, 2 mA | 4 ns at slow | 1.23 to 2.66 ns | tt, slow, fast at -40 and 85 C | CI, settle |
+| settle_ns, 511 to 512, 2 mA | 4 ns at slow | 1.72 to 2.66 ns (bench ramped from zero, see design notes) | tt, slow, fast at -40 and 85 C | hand runs, settle |
 | startup settle_ns, supply ramp and EN | 2000 ns | 786 to 812 ns (the wait is 2 us) | tt, slow, fast | CI, startup |
 | driver hold, droop after one pulse over 145 ns | 250 mV (own row) | 181 mV | fast | CI, driver_hold |
 | mirror trial step 31 uA to 1.1 mA | 15 ns (stretch) | 7.2 to 23.7 ns, over 15 ns at slow | tt, slow, fast at -40 and 85 C | CI, mirror |
@@ -176,10 +176,6 @@ at the named corners (benches' build, one decision per bit, unless the count say
 | tt, 32 final decisions | 0.5 mA | 0.046 | 0.046 | 0, 0, 0, 0 | 62 | 5,266 s, 2 |
 | slow | 2 mA | 0.217 | 0.101 | 0.25, 0.5, 1, 2 | 62 | 1,737 s, 2 |
 | slow | 0.5 mA | 0.132 | 0.116 | 0, 0.25, 0.5, 0.75 | 61 | 1,189 s, 1 |
-| sf, 1.2 V, 27 C | 2 mA | 0.019 | 0.019 | 0, 0, 0, 0 | 63 | 1,112 s, 1 |
-| sf, 1.2 V, 27 C | 0.5 mA | 0.010 | 0.011 | 0, 0, 0, 0 | 63 | 1,837 s, 2 |
-| fs, 1.2 V, 27 C | 2 mA | 0.044 | 0.044 | 0, 0, 0, 0 | 63 | 1,136 s, 1 |
-| fs, 1.2 V, 27 C | 0.5 mA | 0.145 | 0.101 | 0, -0.25, -0.25, -0.75 | 61 | 1,144 s, 1 |
 
 These runs were made with the earlier decision timing, STROBE and LATCH falling with the next drive pulse,
 and started with a charge tolerance of 1e-12 C, the second attempt using 1e-13 C. With STROBE and LATCH
@@ -193,12 +189,30 @@ falling half a clock after the capture, as now, hand runs of `signoff sim` with 
 | fast, mismatch sample 1 | 0.5 mA | 0.132 | 1.736 | 0, -0.25, -1.75, -1.75 | 58 | 1,149 s, 1 |
 | fast, mismatch sample 2 | 0.5 mA | 0.257 | 1.821 | -0.25, -0.25, 1.25, 3 | 57 | 1,174 s, 1 |
 
+With the mirror's 0.73 pF compensation capacitors, `make dac-crossed` and a hand run of `signoff sim` on
+2026-12-22 gave:
+
+| corner | range | dnl_cal_lsb | dnl_raw_lsb | c_1 to c_4 (LSB) | least window margin | CPU, attempts |
+|---|---|---|---|---|---|---|
+| slow | 0.5 mA | 0.132 | 0.116 | 0, 0.25, 0.5, 0.75 | 61 | 1,068 s, 1 |
+| sf, 1.2 V, 27 C | 2 mA | 0.017 | 0.017 | 0, 0, 0, 0 | 63 | 2,347 s, 2 |
+| sf, 1.2 V, 27 C | 0.5 mA | 0.010 | 0.011 | 0, 0, 0, 0 | 63 | 1,610 s, 2 |
+| fs, 1.2 V, 27 C | 2 mA | 0.044 | 0.044 | 0, 0, 0, 0 | 63 | 1,080 s, 1 |
+| fs, 1.2 V, 27 C | 0.5 mA | 0.027 | 0.102 | 0.5, 1, 2, 4 | 61 | 2,432 s, 2 |
+
+In the fs run at 0.5 mA the SUB step set the dummy's trim to 9 where the other runs set 8, and the MSB
+corrections took up the dummy's extra half LSB, so the major carries meet their row but the 31 to 32 step,
+where the dummy takes over from the LSB array, reads 0.67 LSB calibrated against 0.12 LSB raw
+(dummy_dnl_lsb). The specification's row holds the major carries only; its first attempt stopped on a time
+step too small at 6.346 us, after READY, at node IREF.
+
 The same fast run of sample 1 gave 0.650 LSB with 1e-13 C and 0.247 LSB with a relative tolerance of 1e-4
 (design notes, "Quarter-LSB decisions within the simulator's tolerance at 0.5 mA"): a noiseless run can land
 a trial code or two either way with the simulator's settings. The tt run at 2 mA stopped on a time step too
 small with 1e-12 C and was not repeated.
 
-Both tables were made before the mirror's input loops got their 0.73 pF compensation capacitors.
+The first two tables were made before the mirror's input loops got their 0.73 pF compensation
+capacitors.
 
 In the first table, the run at the product's count of 32 final decisions calibrates the same array as the benches' build: without noise the
 walk alternates between t0 and t0 + 1 in every phase (a mean of t0 + 1/2), so the corrections agree, and
@@ -306,7 +320,7 @@ prints:
   testbench runs that sequence.
 - The comparator bench runs without mismatch, the 1024-code sweep is not built, and two of the four planted
   faults (one that moves a model figure, and the logic fault) are not built yet.
-- The mirror's full-range trial step misses its 15 ns stretch row at slow (15.5 and 23.7 ns), and
+- The mirror's full-range trial step misses its 15 ns stretch row at slow (15.5 and 23.8 ns), and
   whole-circuit runs still stop now and then on a time step too small for a reason not yet found, and are
   made again (`time_step_stops`).
 - CI took 106 minutes, against a budget of 90.
@@ -315,25 +329,30 @@ The controller testbench passes every case, R2-1 and the noise cases included. T
 DRC, LVS and its own row (`signoff/msb_array.toml`), and its planted open drain is caught by LVS. The
 planted circuit fault (the VBN diode's cascode on VBN) is caught by the row vbn_cascode_margin.
 
-Crossed corners were run outside CI in the previous revision with every block's short bench (sources,
-driver_hold, comparator, mirror, startup, enable_kick, settle, stability) at ss, 1.08 V, 85 C, ff, 1.32 V,
--40 C, ff, 1.08 V, 85 C, sf and fs at 1.2 V, 27 C, and the passive corners crossed with the transistors. In
-this revision the crossed dac runs at sf and fs (table above) and enable_kick at fs, 1.2 V, -40 and 85 C,
-0.5 mA (0.108 and 0.166 LSB, after the deck ramps its supply from zero) were run. The comparator bench of
-the new comparator ran at every crossed corner of benches/crossed_corners.toml (sf, fs, ss at 1.08 V and
-85 C, ff at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss with the best-case passives, ff with the
-worst-case passives, tt with the worst-case passives), each at -40 and 85 C (hand runs of signoff sim):
-it resolved 0.1 uA in 16.3 to 18.6 ns, DECIDE ended at a rail with no input difference, and the differential input resistance
-was 540 to 1,856 ohm. At the same corners (signoff sim of benches/crossed_corners.toml after the CI run)
-the stability bench gave 52.3 to 64.0 deg, startup 707 to 887 ns, the offset trim a step of 0.53 to
-0.59 uA and a range of 31.9 to 33.8 uA, and the mirror a gain of 0.95 to 1.07, at least 35 mV of copy
-headroom and a CALA drop of at most 198 mV; its full-range step took 7.2 to 23.7 ns, over the 15 ns
-stretch row at four of the eighteen points, as at slow. The mirror bench's copy ratio, a stretch row
-without a limit read with the comparator in reset, printed 2.2 to 83% there and 2.2 to 44% in CI, with the
-input device's headroom below zero (-15.5 mV) at ff; the calibration's swap cancels a common copy error,
-and the dac runs meet their rows, but this reading was not looked into. The settle, sources, driver_hold
-and enable_kick benches were not run again at the crossed corners with the new comparator, so the crossed
-corners are not closed for it.
+Crossed corners (benches/crossed_corners.toml: sf and fs at 1.2 V, 27 C; fs at -40 C; ss at 1.08 V, 85 C;
+ff at 1.32 V, -40 C; ff at 1.08 V, 85 C; ss with the best-case passives; ff and tt with the worst-case
+passives) were run outside CI with `signoff sim` on 2026-12-22, with this revision's netlists, for the
+stability, mirror, offset_trim, comparator, startup, settle and enable_kick benches, the rows with a
+temperature list at -40 and 85 C:
+
+- stability: 56.7 to 67.3 deg, the mirror's input loops 59.7 to 69.7 deg, the load on CALA and CALB 0.88
+  to 0.95 pF.
+- comparator: 0.1 uA resolved in 16.3 to 18.5 ns; differential input resistance 540 to 1,360 ohm at
+  1.1 mA.
+- startup 707 to 887 ns; enable_kick at most 0.168 LSB; offset trim step 0.53 to 0.59 uA and range 31.9
+  to 33.8 uA.
+- mirror: gain 0.95 to 1.07, at least 35 mV of copy headroom, CALA drop at most 198 mV; the full-range
+  step 8.1 to 23.8 ns, over the 15 ns stretch row at the four ss points, as at slow. The copy ratio, a
+  stretch row without a limit read with the comparator in reset, printed 2.2 to 83%, with the input
+  device's headroom below zero at ff; the calibration's swap cancels a common copy error and the dac runs
+  meet their rows, but this reading was not looked into.
+- settle: its operating point failed at fs, -40 C (no value). The bench now ramps the supply from zero
+  and reads 2.66 ns there and 1.67 to 2.65 ns at sf and ss (design notes, "Settle bench without an
+  operating point at fs, -40 C").
+
+The sources and driver_hold benches hold only the bias, the arrays and the drivers, which have not
+changed since their crossed runs in an earlier revision, and were not run again. The dac bench at sf and
+fs is in the table above.
 
 The design review of the plan and of the first circuit, with the test that covers each finding, is in
 doc/design_review.rst, and the failures met on the way are in doc/design_notes.rst.
