@@ -323,7 +323,7 @@ prints:
 - The mirror's full-range trial step misses its 15 ns stretch row at slow (15.5 and 23.8 ns), and
   whole-circuit runs still stop now and then on a time step too small for a reason not yet found, and are
   made again (`time_step_stops`).
-- CI took 106 minutes, against a budget of 90.
+- CI of bc212c6 took 91 minutes, against a budget of 90.
 
 The controller testbench passes every case, R2-1 and the noise cases included. The drawn MSB array passes
 DRC, LVS and its own row (`signoff/msb_array.toml`), and its planted open drain is caught by LVS. The
