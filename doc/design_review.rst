@@ -371,6 +371,12 @@ extracted MSB array where the bench uses it) unless a CI run is named.
      - medium
      - Bench wires the arrays; 0.73 pF across XM1A: 62.0 deg.
      - stability bench, row ``mirror_input_stability`` (exist).
+   * - CN-11
+     - The corrections are held from READY and do not follow temperature, and the README did not say that
+       the calibrated DNL holds only where the calibration ran.
+     - low
+     - The README says so: calibrate again after the temperature moves.
+     - Not characterised (no run of a held calibration).
 
 Of the smaller findings, the decks that set their own range (sources, noise, cal_level) print ``fs_ma``
 first, so a hand run says which range it ran, and enable_kick takes the range from signoff alone. The

@@ -127,6 +127,11 @@ and READY rises 40 clocks later, once the edge of CALA and CALB rising to VDD ha
 rises 3783 clocks after the release of reset (3784 after a RANGE edge, which passes one more synchroniser
 clock), and 1223 clocks (1224) in the benches' build.
 
+The corrections and the dummy trim are held from READY until the next reset or RANGE edge and do not
+follow the die temperature: nothing in the controller tracks it. The calibrated DNL figures below hold at
+the temperature where the calibration ran, so calibrate again (RST_N low, or a RANGE edge) after the die
+temperature has moved. A calibration held across a change of temperature is not characterised.
+
 ## Results
 
 The MSB array is simulated as extracted (capacitance only, fingers merged back into the schematic's
@@ -142,8 +147,8 @@ from the same netlists on the same day.
 
 | figure | limit | value | corners | run |
 |---|---|---|---|---|
-| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.082 to 0.282 LSB (raw 0.61 to 1.87 LSB) | tt, slow, fast, 3 mismatch samples each | CI, dac |
-| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.131 to 0.344 LSB (raw 0.78 to 3.31 LSB) | tt, slow, fast, 3 samples each | CI, dac |
+| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.082 to 0.282 LSB (raw 0.61 to 1.87 LSB) | tt, slow, fast, 3 mismatch samples each; calibrated and measured at the same corner | CI, dac |
+| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.131 to 0.344 LSB (raw 0.78 to 3.31 LSB) | tt, slow, fast, 3 samples each; calibrated and measured at the same corner | CI, dac |
 | noise of the MSB steps' final decisions on one step's result, sigma(delta), beside the DNL (the offset and SUB searches' noise is not estimated) | 0.07 LSB (own row) | 0.023 to 0.026 LSB at 2 mA, 0.059 to 0.068 LSB at 0.5 mA (estimate from .noise) | tt, slow, fast | CI, noise |
 | least search window margin | 1 code (own row) | 56 to 61 codes | every dac run | CI, dac |
 | wrong_codes, convert bench | 0 | 0 in both ranges | tt, slow, fast | CI, convert |
@@ -167,7 +172,8 @@ from the same netlists on the same day.
 | msb_step and the drawn array | 2 ns (own row) | SIGNOFF PASS: DRC 0, LVS match, 29,603 um2, open-drain fault caught | tt, slow, fast | CI, msb_array |
 
 Hand runs of the dac bench without mismatch, from `make dac-crossed`, `make dac-product` and `signoff sim`
-at the named corners (benches' build, one decision per bit, unless the count says 32):
+at the named corners, each calibrated and measured at its own corner (benches' build, one decision per
+bit, unless the count says 32):
 
 | corner | range | dnl_cal_lsb | dnl_raw_lsb | c_1 to c_4 (LSB) | least window margin | CPU, attempts |
 |---|---|---|---|---|---|---|
