@@ -317,9 +317,11 @@ extracted MSB array where the bench uses it) unless a CI run is named.
        2 mA against a window of +-16 LSB.
      - medium
      - Fixed. With the common mode in large sinks and the difference gain set at one level, the comparator
-       alone has at most 4.4 uA, and mirror and comparator together at most 13.5 uA over 3 samples at tt,
-       slow and fast. The change from 31 uA to 1.1 mA is at most 8.7 uA. The mirror now gives most of it
-       (``comparator_mismatch`` on the pending list).
+       alone had at most 4.4 uA over 3 samples at tt, slow and fast (runs made before the mirror's
+       compensation capacitors). In the CI run of 23bc3ac, with them, mirror and comparator together give
+       up to 17.6 uA over 3 samples at tt and the change from 31 uA to 1.1 mA up to -14.6 uA, against rows
+       of 20 and 15 uA; the comparator alone gives at most 1.6 uA there. The mirror gives most of it
+       (``comparator_mismatch`` on the pending list), and the least search window margin is 55 codes.
      - offset bench over 3 samples, rows ``calibration_offset`` and ``calibration_offset_shift`` (exist).
        dac prints ``window_margin``, row ``search_window`` (exists).
    * - CN-5

@@ -140,34 +140,33 @@ in d_cosim where the bench needs it. The transient figures are noiseless. Beside
 the estimate from .noise of the MSB steps' final decisions, sigma(delta) of 0.023 to 0.026 LSB at 2 mA
 and 0.059 to 0.068 LSB at 0.5 mA (noise bench, see above). It covers those decisions alone: the noise of
 the offset and SUB searches, one decision per bit, also reaches the calibrated DNL through the offset
-current and the dummy trim, and is not estimated. "CI" figures come from `signoff run` in one run of `.ci/run` on a fresh clone of commit 1ffa10f
-with an empty HOME, made on 2026-12-21 on this machine (8 cores); it ended SIGNOFF OPEN, every failed item
-on the pending list. "Hand runs" were made with `signoff sim`
-from the same netlists on the same day.
+current and the dummy trim, and is not estimated. "CI" figures come from `signoff run` in one run of
+`.ci/run` on a fresh clone of commit 23bc3ac with an empty HOME, made on 2026-12-22 on this machine (8
+cores); it ended SIGNOFF OPEN, every failed item on the pending list.
 
 | figure | limit | value | corners | run |
 |---|---|---|---|---|
-| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.082 to 0.282 LSB (raw 0.61 to 1.87 LSB) | tt, slow, fast, 3 mismatch samples each; calibrated and measured at the same corner | CI, dac |
-| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.131 to 0.344 LSB (raw 0.78 to 3.31 LSB) | tt, slow, fast, 3 samples each; calibrated and measured at the same corner | CI, dac |
+| dnl_cal_lsb, worst major carry, 2 mA | 0.5 LSB | 0.060 to 0.262 LSB (raw 0.61 to 1.87 LSB) | tt, slow, fast, 3 mismatch samples each; calibrated and measured at the same corner | CI, dac |
+| dnl_cal_lsb, worst major carry, 0.5 mA | 0.5 LSB | 0.105 to 0.336 LSB (raw 0.78 to 3.31 LSB) | tt, slow, fast, 3 samples each; calibrated and measured at the same corner | CI, dac |
 | noise of the MSB steps' final decisions on one step's result, sigma(delta), beside the DNL (the offset and SUB searches' noise is not estimated) | 0.07 LSB (own row) | 0.023 to 0.026 LSB at 2 mA, 0.059 to 0.068 LSB at 0.5 mA (estimate from .noise) | tt, slow, fast | CI, noise |
-| least search window margin | 1 code (own row) | 56 to 61 codes | every dac run | CI, dac |
+| least search window margin | 1 code (own row) | 55 to 61 codes | every dac run | CI, dac |
 | wrong_codes, convert bench | 0 | 0 in both ranges | tt, slow, fast | CI, convert |
 | power_mw, full-scale sine at 200 MS/s, 2 mA | 8 mW | 2.95 mW | tt | CI, power |
-| g, ratio error from c_1 to c_4 | +-1% | -0.71 to +0.40% | every dac run | CI, dac |
+| g, ratio error from c_1 to c_4 | +-1% | -0.68 to +0.76% | every dac run | CI, dac |
 | g, sources bench | +-1% (own rows) | -0.35 to +0.46% | tt, slow, fast at -40 and 85 C, both ranges, with and without 3 samples | CI, sources |
 | VBN diode cascode margin | 0 (own row) | 26.0 mV or more | tt, slow, fast at -40 and 85 C, both ranges | CI, sources |
 | resolve_ns, comparator at +-0.1 uA, from STROBE | 25 ns at slow | 16.3 to 18.5 ns (15 ns of it integration) | tt, slow, fast at -40 and 85 C | CI, comparator |
 | differential input resistance | none (stretch row) | 601 to 1,856 ohm at 31 uA, 540 to 1,360 ohm at 1.1 mA | tt, slow, fast at -40 and 85 C | CI, comparator |
-| offset of mirror and comparator, worst of 31 uA and 1.1 mA | 20 uA (own row) | 1.5 to 12.7 uA; shift from 31 uA to 1.1 mA -8.6 to +3.1 uA (15 uA row) | 3 samples | CI, offset |
+| offset of mirror and comparator, worst of 31 uA and 1.1 mA | 20 uA (own row) | 2.5 to 17.6 uA; shift from 31 uA to 1.1 mA -14.6 to -0.6 uA (15 uA row), the mirror giving most (comparator alone at most 1.6 uA) | 3 samples | CI, offset |
 | offset current step and range | 1.5 uA step (stretch), 25 uA range (own row) | 0.53 to 0.57 uA; 31.9 to 33.1 uA | tt, slow, fast | CI, offset_trim |
 | shift of delta between the calibration and output levels | +-0.03 LSB (own row) | -0.0028 to +0.0040 LSB | 3 samples, both ranges | CI, cal_level |
-| phase_margin_deg, worst loop, both arrays on CALA and CALB, both ranges | 45 deg | 56.5 to 67.3 deg (the comparator's common-mode loop at 1.1 mA) | tt, slow, fast | hand runs, stability |
-| phase margin of the mirror's regulated inputs at 31 uA | 45 deg (own row) | 62.0 to 68.2 deg | tt, slow, fast | hand runs, stability |
-| enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.006 to 0.169 LSB | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
-| settle_ns, 511 to 512, 2 mA | 4 ns at slow | 1.72 to 2.66 ns (bench ramped from zero, see design notes) | tt, slow, fast at -40 and 85 C | hand runs, settle |
+| phase_margin_deg, worst loop, both arrays on CALA and CALB, both ranges | 45 deg | 56.5 to 67.3 deg (the comparator's common-mode loop at 1.1 mA) | tt, slow, fast | CI, stability |
+| phase margin of the mirror's regulated inputs at 31 uA | 45 deg (own row) | 62.0 to 68.2 deg | tt, slow, fast | CI, stability |
+| enable kick, OUTP current from READY on | 0.25 LSB (own row) | 0.006 to 0.168 LSB | tt, slow, fast, both ranges, -40 and 85 C | CI, enable_kick |
+| settle_ns, 511 to 512, 2 mA | 4 ns at slow | 1.72 to 2.66 ns (bench ramped from zero, see design notes) | tt, slow, fast at -40 and 85 C | CI, settle |
 | startup settle_ns, supply ramp and EN | 2000 ns | 786 to 812 ns (the wait is 2 us) | tt, slow, fast | CI, startup |
 | driver hold, droop after one pulse over 145 ns | 250 mV (own row) | 181 mV | fast | CI, driver_hold |
-| mirror trial step 31 uA to 1.1 mA | 15 ns (stretch) | 7.2 to 23.7 ns, over 15 ns at slow | tt, slow, fast at -40 and 85 C | CI, mirror |
+| mirror trial step 31 uA to 1.1 mA | 15 ns (stretch) | 10.1 to 23.8 ns, over 15 ns at slow | tt, slow, fast at -40 and 85 C | CI, mirror |
 | logic failures, controller testbench | 0 | 0, reset_unknown_outputs 0 | Icarus | CI, logic |
 | msb_step and the drawn array | 2 ns (own row) | SIGNOFF PASS: DRC 0, LVS match, 29,603 um2, open-drain fault caught | tt, slow, fast | CI, msb_array |
 
@@ -236,9 +235,11 @@ signoff sim at fast, 0.5 mA, sample 1). The benches use gear
 integration and ramp the supply from zero, so that the operating point needs no source stepping (design
 notes, "Simulation time"). The dac bench starts with a charge tolerance of 1e-12 C and the convert and
 power benches with 1e-13 C, and a run that ends on a time step too small is made again with other settings,
-up to three attempts; the bench prints how many it took. In the CI run of 1ffa10f a dac run took 1,068 to
-1,195 s of CPU in one attempt and 1,757 to 2,229 s in two (4 of 18), a convert part 1,718 to 1,814 s and the
-power run 1,666 s, all convert and power runs in their first attempt. The convert bench runs its two
+up to three attempts; the bench prints how many it took. In the CI run of 23bc3ac a dac run took 486 to
+575 s of CPU in one attempt and 870 to 1,142 s in two (3 of 18), a convert part 819 to 859 s and the power
+run 728 s, all convert and power runs in their first attempt. The CI run of bc212c6 on the same netlists,
+on this machine a day earlier, took about twice the CPU per run (a dac run 982 to 2,175 s), so these
+figures follow the machine's load as much as the circuit. The convert bench runs its two
 ranges as two simulations side by side, one ngspice each: the 2 mA part calibrates and converts, and the
 0.5 mA part starts in the 2 mA range, switches RANGE to 0.5 mA before its first decision, recalibrates and
 converts. The comparator bench's print step is 50 ps (design notes, "Print steps of the short benches").
@@ -304,12 +305,16 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 
 ## Status
 
-The design is not signed off. In the last run of `.ci/run` (commit 1ffa10f, fresh clone, empty HOME) the
-verdict was SIGNOFF OPEN: every transistor row was met at every corner and mismatch sample (table above),
-and everything that failed is on the pending list. That run took 106 minutes of wall time on 8 cores,
-over the 90-minute budget: the whole-circuit runs alone took 36,641 s of CPU (24,386 s for the 18 dac
-runs, four of which needed a second attempt after a time step too small, 10,589 s for the three convert
-runs and 1,666 s for power), and the convert and power runs, which come after the dac rows, ended last.
+The design is not signed off. In the last run of `.ci/run` here (commit 23bc3ac, fresh clone, empty
+HOME) the verdict was SIGNOFF OPEN: every transistor row was met at every corner and mismatch sample
+(table above), and everything that failed is on the pending list. That run took 47 minutes (2,823 s) of
+wall time on 8 cores; the whole-circuit runs took 16,656 s of CPU (10,859 s for the 18 dac runs, three of
+which needed a second attempt after a time step too small, 5,069 s for the three convert runs and 728 s
+for power). The power run, the last to start (its folder was made 1,905 s after the first dac run's),
+ended 452 s after the last convert run. The run of
+bc212c6 on the same netlists a day earlier took 91 minutes here, and the CI run that gated d3bdfff (the
+same netlists) took about 6,000 s (100 minutes), both over the 90-minute budget (`ci_time` on the
+pending list).
 The calibrated DNL of a noiseless run near 0.5 mA can move by a trial code or two with the simulator's
 settings: the dac run at fast, 0.5 mA, mismatch sample 1 gave 0.553 LSB in the CI run of 4fd2d24, 0.650
 LSB with the new decision timing and 1e-13 C, 0.132 LSB with 1e-12 C (the setting CI now uses) and 0.247
@@ -329,7 +334,8 @@ prints:
 - The mirror's full-range trial step misses its 15 ns stretch row at slow (15.5 and 23.8 ns), and
   whole-circuit runs still stop now and then on a time step too small for a reason not yet found, and are
   made again (`time_step_stops`).
-- CI of bc212c6 took 91 minutes, against a budget of 90.
+- CI took 47 minutes here for 23bc3ac, but 91 minutes here for bc212c6 and about 100 minutes in the CI
+  run that gated d3bdfff, against a budget of 90.
 
 The controller testbench passes every case, R2-1 and the noise cases included. The drawn MSB array passes
 DRC, LVS and its own row (`signoff/msb_array.toml`), and its planted open drain is caught by LVS. The
