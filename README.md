@@ -157,7 +157,7 @@ cores); it ended SIGNOFF OPEN, every failed item on the pending list.
 | VBN diode cascode margin | 0 (own row) | 26.0 mV or more | tt, slow, fast at -40 and 85 C, both ranges | CI, sources |
 | resolve_ns, comparator at +-0.1 uA, from STROBE | 25 ns at slow | 16.3 to 18.5 ns (15 ns of it integration) | tt, slow, fast at -40 and 85 C | CI, comparator |
 | differential input resistance | none (stretch row) | 601 to 1,856 ohm at 31 uA, 540 to 1,360 ohm at 1.1 mA | tt, slow, fast at -40 and 85 C | CI, comparator |
-| offset of mirror and comparator, worst of 31 uA and 1.1 mA | 20 uA (own row) | 2.5 to 17.6 uA; shift from 31 uA to 1.1 mA -14.6 to -0.6 uA (15 uA row), the mirror giving most (comparator alone at most 1.6 uA) | 3 samples | CI, offset |
+| offset of mirror and comparator, worst of 31 uA and 1.1 mA | 20 uA (own row) | 2.5 to 17.6 uA; shift from 31 uA to 1.1 mA -14.6 to -0.6 uA (15 uA row), the mirror giving most (comparator alone at most 1.6 uA) | tt, 3 samples | CI, offset |
 | offset current step and range | 1.5 uA step (stretch), 25 uA range (own row) | 0.53 to 0.57 uA; 31.9 to 33.1 uA | tt, slow, fast | CI, offset_trim |
 | shift of delta between the calibration and output levels | +-0.03 LSB (own row) | -0.0028 to +0.0040 LSB | 3 samples, both ranges | CI, cal_level |
 | phase_margin_deg, worst loop, both arrays on CALA and CALB, both ranges | 45 deg | 56.5 to 67.3 deg (the comparator's common-mode loop at 1.1 mA) | tt, slow, fast | CI, stability |
@@ -307,11 +307,12 @@ edge n + 1, so the latency is 1.5 clocks plus the driver delay.
 
 The design is not signed off. In the last run of `.ci/run` here (commit 23bc3ac, fresh clone, empty
 HOME) the verdict was SIGNOFF OPEN: every transistor row was met at every corner and mismatch sample
-(table above), and everything that failed is on the pending list. That run took 47 minutes (2,823 s) of
+(table above) except the stretch row mirror_step at slow (23.8 ns against 15 ns), and everything that
+failed is on the pending list. That run took 47 minutes (2,823 s) of
 wall time on 8 cores; the whole-circuit runs took 16,656 s of CPU (10,859 s for the 18 dac runs, three of
 which needed a second attempt after a time step too small, 5,069 s for the three convert runs and 728 s
 for power). The power run, the last to start (its folder was made 1,905 s after the first dac run's),
-ended 452 s after the last convert run. The run of
+ended 445 s after the last convert run. The run of
 bc212c6 on the same netlists a day earlier took 91 minutes here, and the CI run that gated d3bdfff (the
 same netlists) took about 6,000 s (100 minutes), both over the 90-minute budget (`ci_time` on the
 pending list).
